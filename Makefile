@@ -1,0 +1,56 @@
+# polyguard-synth
+
+KIT      ?= ihp-sg13g2
+MAGIC    ?= magic
+TCLSH    ?= tclsh
+MAGICRC  ?= $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
+TEMPLATE := template/polyguard.tmpl
+SYNTH    := $(wildcard synth/*.tcl)
+CELLS    := $(sort $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.sp)))))
+STAGE    := .ci/stage
+
+VIEWS := $(foreach cell,$(CELLS),build/mag/$(cell).mag build/gds/$(cell).gds build/lef/$(cell).lef build/cdl/$(cell).cdl)
+
+.PHONY: all library views test unit signoff clean kit
+.SECONDEXPANSION:
+
+all: library
+
+library: $(VIEWS) build/lef/polyguard_site.lef
+
+# Check the kit before any Magic run
+kit:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	@test -f "$(MAGICRC)" || { echo "kit $(KIT): no Magic rc file at $(MAGICRC)" >&2; exit 1; }
+
+# One Magic run writes the four views of a cell
+build/mag/%.mag build/gds/%.gds build/lef/%.lef build/cdl/%.cdl: cells/$$*/$$*.sp cells/$$*/$$*.cell $$(wildcard cells/$$*/$$*.groups) $(SYNTH) $(TEMPLATE) | kit
+	@mkdir -p build/log
+	@echo "synth $*"
+	@POLYGUARD_CELL=$* POLYGUARD_KIT=$(KIT) POLYGUARD_OUT=build POLYGUARD_TEMPLATE=$(TEMPLATE) \
+	  $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) synth/polyguard.tcl > build/log/$*.synth.log 2>&1 \
+	  || { grep -h "polyguard:" build/log/$*.synth.log >&2; exit 1; }
+	@grep -h "^polyguard:" build/log/$*.synth.log
+
+build/lef/polyguard_site.lef: synth/site.tcl synth/rules.tcl synth/template.tcl $(TEMPLATE) | kit
+	$(TCLSH) synth/site.tcl $(TEMPLATE) $@
+
+# Copy the built views into the committed folders; CI never runs this
+views: library
+	mkdir -p lef
+	cp build/lef/*.lef lef/
+
+unit: library
+	$(TCLSH) tests/all.tcl
+
+signoff: library
+	signoff run signoff/polyguard.toml
+
+test: kit
+	$(STAGE) library 120 $(MAKE) --no-print-directory library
+	$(STAGE) tests 360 $(TCLSH) tests/all.tcl
+	$(STAGE) pending 10 cat signoff/pending
+	$(STAGE) signoff 2400 signoff run signoff/polyguard.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,120 @@
+Design review
+=============
+
+This table holds the failing cases found by reading the plan before work began (DR-1 to DR-17) and by a second reading of it (DR-18 to DR-21), which worked cases through by hand and simulated nothing. Each row gives the case, its severity, the fix or the reason for none, and the test or sign-off item that shows the fix in the current release (template, rule reader, synthesiser core, GG2, INV_X1 and TAP).
+A part marked not built yet stays on the pending list (``signoff/pending``) until it is built. When later work changes the architecture, you read the change the same way and add its rows here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix (or reason for none)
+     - covered by
+   * - DR-1
+     - OpenROAD's buffer removal deletes the bank's DGFILT (a Y = A function) and BUF_X2 before global placement, so the bank loses its filters and two row cells go unchecked.
+     - high
+     - ``set_dont_touch`` on every bank instance in ``PRE_GLOBAL_PLACE_TCL``, the hardened cells in ``DONT_USE_CELLS``, and BUF_X2 named as the clock-tree, minimum and ABC driver buffer.
+     - Not built yet (the routed block, shown by the sign-off ``routed`` item and a test that counts DGFILT instances in the final netlist).
+   * - DR-2
+     - With the build writing straight into the committed ``lef/``, ``lib/`` and ``verilog/``, the rebuilt check compared each file with itself and a stale LEF could never fail.
+     - high
+     - The build writes to ``build/`` (LEF to ``build/lef/``). ``make views`` copies into the committed folders and CI never runs it, so ``[[rebuilt]]`` pairs each committed file with a freshly built one.
+     - The sign-off fault entry whose patch ``tests/faults/lef_writer.patch`` changes what the LEF writer emits, built with ``make build/lef/GG2.lef``. It must fail ``rebuilt``.
+   * - DR-3
+     - Only ports carried labels, so the spacing check could not find nQ_i, the guard-gates' inner nets or the master nets of TIDFF, and measured part of each group.
+     - high
+     - A plain Metal1 label on every group net in the top cell. An island holding a labelled drain belongs to that copy, and a group net with no label, or one label on two pieces, is an error.
+     - Partly built. The synthesiser's writer puts a plain Metal1 label on every group net. The spacing check and its missing-label test are not built yet (TILAT issue).
+   * - DR-4
+     - A bench deck that carries its own struck copy of TILAT gets the clean cell in its place. Nothing is injected, every strike recovers and the rewired guard-gate fault passes.
+     - high
+     - ``command`` benches copy the subcircuit out of ``$SIGNOFF_NETLIST`` and add the source to that copy. Each run prints the charge integral and whether the struck node crossed VDD/2 (``unflipped`` must be 0).
+     - Not built yet (the ``tilat_strike`` bench, its planted fault and a test with the source removed, which must fail).
+   * - DR-5
+     - The CI budget was set for 8 cores and doubled for 2, and it left out the sign-off's own checks, the faults and the tests, against a 60-minute limit.
+     - high
+     - A budget in CPU-minutes for two cores with every stage in it (35 minutes planned, bar 45), a time-out per stage and one measured run on two cores.
+     - ``.ci/run`` prints each stage's wall time and runs each stage under a time-out. The measured two-core run is named in the README.
+   * - DR-6
+     - Driven as independent vectors, TILAT's five inputs reach states such as CLK = CLKN or D1 unequal to D2 that match no latch function, so logic and arcs fail.
+     - medium
+     - ``legal = "(CLK ^ CLKN) & !(D1 ^ D2) & !(D2 ^ D3)"`` in the cell file and in the sign-off ``[[cell]]`` entry.
+     - Not built yet (TILAT's ``legal`` in its cell file and sign-off ``[[cell]]``, shown by the sign-off logic check of TILAT).
+   * - DR-7
+     - LU.d has a value field of 0 with its 6.0 um only in the message, and pSD.b is in no loaded tech file, so the parser would read 0 or nothing.
+     - medium
+     - ``rules.tcl`` reads the 6.0 um of LU.d from its message. pSD.b (0.31 um) becomes a template number citing *SG13G2 Layout Rules*.
+     - ``tests/rules.test``
+   * - DR-8
+     - The pulse's tail holds a struck node for about 1 ns, so a fixed 1 ns window calls a healthy latch upset near 0.45 pC. "Above the bound" is no number, and watching one output lets the rewired latch pass.
+     - high
+     - Observation time taken from Q. The bound is struck first and gives ``qupset = 3000`` with ``qupset_found = 0`` when nothing upsets. Crossings go in ``may_fail``, and a strike recovers only when all six nodes are within 10 % of their rails.
+     - Not built yet (``tilat_qcrit``).
+   * - DR-9
+     - A clock inverter shared by the copies of TIDFF opens all three master gates at once. A strike there while D differs writes every copy, and the voters cannot correct it.
+     - high
+     - One clock inverter per copy in its own slice. ``tidff_strike`` strikes every internal node, clock nodes included, in both clock phases with D opposite the stored value.
+     - Not built yet (TIDFF and ``tidff_strike``).
+   * - DR-10
+     - Fixed template numbers break at their limits. Abutted p+ side stripes leave a pSD gap under pSD.b, FILL1 alone breaks pSD.k, the PMOS width is 1.38 um and not 1.4, and an edited NW.f moves nothing and draws a violation.
+     - medium
+     - Side clearances derived from pSD.b and the tie implant grow, ``tap = "TAP"`` in the sign-off configuration, and the largest NMOS and PMOS widths computed from the rules on every run. A rule that no longer fits the fixed template stops the synthesiser, which names it.
+     - The sign-off ``drc`` and abutment items of GG2, INV_X1 and TAP, and ``tests/synth.test`` (NW.f edited past the template must stop with an error naming NW.f).
+   * - DR-11
+     - (max - min) / mean is twice as strict as "within 3 % of the mean", and MAJ3's inputs were compared at unlike side states.
+     - medium
+     - The figure is the largest abs(delay - mean) / mean, taken at rotation-equivalent side states.
+     - Not built yet (match benches).
+   * - DR-12
+     - The 2.0 um separation lived both in the spec and in a template file, so the check's bar could move with the layout. The kit's Metal2 track offset is not the template's.
+     - medium
+     - The number has one home, the locked limits rows, which Make reads and hands to the synthesiser, and the check only measures. The block overlay sets the Metal2 offset to 0.24 um.
+     - Partly built. The template records the Metal2 track offset 0.24 um, which differs from the offset 0 in the kit's technology LEF. Make reading the limits rows (TILAT issue) and the block overlay are not built yet.
+   * - DR-13
+     - Characterisation with 5 by 5 setup and hold tables found by bisection takes about 41 minutes a corner.
+     - high
+     - 3 by 3 constraint tables, bisection to 1 ps started from the neighbouring point, and TILAT's ``legal``, for about 7 minutes a corner.
+     - Not built yet (characteriser).
+   * - DR-14
+     - One SEU bench holding every bisection took about 4 minutes a corner, and the fault ran all of it again.
+     - medium
+     - Split into ``tilat_strike``, which takes seconds and is named by the fault, and ``tilat_qcrit``, which runs the bound first and bisects on a log scale to 5 %.
+     - Not built yet (the ``tilat_strike`` and ``tilat_qcrit`` split).
+   * - DR-15
+     - A fault built with plain ``make`` rebuilds, characterises and routes the whole library again in each of three copies.
+     - high
+     - Each fault's build remakes only the view it touches and names one check.
+     - Partly built. The first fault's build remakes one LEF (``make build/lef/GG2.lef``). TILAT's three faults are not built yet.
+   * - DR-16
+     - NAND2 gates into a NAND3 spread MAJ3's three delays by about 10 % from the NAND3's stack order alone, and no layout brings that under 3 %.
+     - high
+     - A self-dual complex gate of three rotated series pairs and an output inverter (0.0 % spread in a schematic probe).
+     - Not built yet (MAJ3).
+   * - DR-17
+     - The first issues asked for TAP-bounded DRC before TAP existed, for a committed case GDS, and for a test of the sign-off's own rebuilt check.
+     - high
+     - TAP comes with the first cells, the tests draw their spacing cases into temporary GDS, and rebuilt is shown by a planted fault.
+     - Built. TAP is built with the first cells and no GDS is committed. Rebuilt is shown by the planted fault of DR-2, not by a test of the sign-off command.
+   * - DR-18
+     - One strike on the unhardened BUF_X2 driving TIDFF's shared CLK pin clocks all three copies. With CLK low, Q1 to Q3 at 0 and D at 1, 300 fC holds CLK high for about 1 ns, every slave opens, all copies take 1 and MAJ3 votes 1. ``tidff_strike`` strikes only nodes inside TIDFF with CLK from the bench, so it cannot show this.
+     - high
+     - One clock pin per copy on TIDFF and one clock pair per copy on TILAT, fed by three separate clock trees from three block ports, and a bench that strikes a clock buffer.
+     - Not built yet (TIDFF, the routed block's clock trees and a clock-buffer strike bench).
+   * - DR-19
+     - TILAT's Q pins are its storage nodes, so an external load slows the write (60 fF through about 5 kohm at the slow corner adds about 200 ps) while the setup and pulse-width tables have no load axis. Static timing passes and the guard-gates restore the old value.
+     - medium
+     - Drive each Q pin from its own inverter inside that copy's slice, and keep striking the storage nodes.
+     - Not built yet (TILAT and its characterisation).
+   * - DR-20
+     - The separation rule covers members of one group only, so a clock node CLKN_i listed with the master group can sit about 1 um from a slave node of another copy across one tie stripe. One particle pulls both low and the slave latches the wrong value, which single-node strikes cannot show.
+     - high
+     - List each CLKN_i in copy i of both the master and the slave group, so that placement and the spacing check hold it 2.0 um from the other copies of both latches.
+     - Not built yet (TIDFF groups and the spacing check).
+   * - DR-21
+     - TILAT is characterised with exactly complementary clocks, but in a block CLKN arrives later through an inverter and wiring. A D change after CLK falls but before CLKN rises still writes through the PMOS halves of the transmission gates, while static timing against CLK passes.
+     - medium
+     - Setup and hold arcs for D against both CLK and CLKN, and both clocks propagated in the block's timing, so the earlier edge limits setup and the later edge limits hold.
+     - Not built yet (TILAT characterisation and the routed block).

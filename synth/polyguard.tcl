@@ -1,0 +1,123 @@
+# polyguard-synth cell synthesiser
+
+set synth_dir [file dirname [file normalize [info script]]]
+foreach part {rules template netlist groups place route write} {
+    source [file join $synth_dir $part.tcl]
+}
+
+proc setting {name {default ""}} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} {
+        return $::env($name)
+    }
+    if {$default eq ""} {
+        error "environment variable $name is not set"
+    }
+    return $default
+}
+
+proc synthesise {} {
+    set cell [setting POLYGUARD_CELL]
+    set cell_dir [setting POLYGUARD_CELLS cells]
+    set out [setting POLYGUARD_OUT build]
+    set kit [setting POLYGUARD_KIT]
+    template::load [setting POLYGUARD_TEMPLATE template/polyguard.tmpl]
+
+    # Kit: the template's, and the one Magic loaded
+    if {$kit ne [template::get kit]} {
+        error "kit $kit: the template is drawn for [template::get kit]"
+    }
+    if {[tech name] ne $kit} {
+        error "kit $kit: Magic loaded the technology [tech name]; check the rc file for $kit under PDK_ROOT"
+    }
+    rules::load
+    set lef [file join [setting PDK_ROOT] $kit [template::get tech_lef]]
+    place::make_frame $lef
+
+    # Inputs
+    set description [template::parse [file join $cell_dir $cell $cell.cell]]
+    set policy [dict get $description policy]
+    set netlist [netlist::read [file join $cell_dir $cell $cell.sp] [rules::get Gat.a] \
+        [expr {$policy eq "tap" ? {VDD VSS} : {}}]]
+    if {[dict get $netlist name] ne $cell} {
+        error "[file join $cell_dir $cell $cell.sp]: subcircuit [dict get $netlist name], expected $cell"
+    }
+    set groups [groups::read_optional [file join $cell_dir $cell $cell.groups] $netlist]
+    set directions {}
+    foreach {pin direction} [dict get $description pins] {
+        dict set directions $pin $direction
+    }
+    foreach port [dict get $netlist ports] {
+        if {![dict exists $directions $port]} {
+            error "[file join $cell_dir $cell $cell.cell]: no direction for port $port"
+        }
+    }
+    foreach device [dict get $netlist devices] {
+        set body [expr {[dict get $device type] eq "n" ? "VSS" : "VDD"}]
+        if {[dict get $device b] ne $body} {
+            error "device [dict get $device name]: body [dict get $device b], the template ties it to $body"
+        }
+    }
+    set group_nets {}
+    foreach group $groups {
+        foreach member [dict get $group members] {
+            lappend group_nets {*}$member
+        }
+    }
+
+    # Place and route
+    set place::shapes {}
+    set site [place::f site]
+    set labels {}
+    if {$policy eq "tap"} {
+        set width [expr {[dict get $description sites] * $site}]
+        place::draw_frame $width $policy
+        place::draw_tap_straps $width
+    } else {
+        set place::strap_supplies [expr {$policy eq "core"}]
+        set counts [place::terminal_counts [dict get $netlist devices] [dict get $netlist ports]]
+        set columns [place::columns [dict get $netlist devices]]
+        lassign [place::arrange $columns $counts] arrangement xs nodes
+        lassign [place::extent $arrangement $xs $nodes] low high
+        set margin [place::margins $policy]
+        set content [expr {$high - $low + 2 * $margin}]
+        set width [expr {ceil($content / $site - 1e-6) * $site}]
+        set offset [place::snap [expr {$margin - $low + ($width - $content) / 2.0}]]
+        place::draw_frame $width $policy
+        lassign [place::draw_devices $arrangement $xs $nodes $offset] terminals islands npad ppad
+        place::draw_islands $islands $width $policy $margin
+        set labels [route::wire $terminals $npad $ppad]
+    }
+    set height [place::f height]
+    puts "polyguard: $cell [format %.2f $width] x [format %.2f $height] um, [llength $place::shapes] shapes"
+
+    # Write the views, nothing on failure
+    set outputs [list [file join $out mag $cell.mag] [file join $out gds $cell.gds] \
+        [file join $out lef $cell.lef] [file join $out cdl $cell.cdl]]
+    file delete -force {*}$outputs
+    if {[catch {
+        write::layout $cell $width $height $place::shapes $labels [dict get $netlist ports] \
+            $directions $group_nets $out
+        write::cdl $netlist [file join $out cdl $cell.cdl]
+    } message options]} {
+        file delete -force {*}$outputs
+        return -options $options $message
+    }
+    foreach path $outputs {
+        if {![file exists $path]} {
+            file delete -force {*}$outputs
+            error "$path was not written"
+        }
+    }
+}
+
+if {[catch synthesise message]} {
+    if {$message eq ""} {
+        set message [lindex [split $::errorInfo "\n"] end]
+    }
+    puts stderr "polyguard: ERROR: $message"
+    if {[info exists ::env(POLYGUARD_TRACE)]} {
+        puts stderr $::errorInfo
+    }
+    exit 1
+}
+exit 0

@@ -1,0 +1,6 @@
+* expect 4 has no l
+.subckt BAD A Y VDD VSS
+XMP Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+XMN Y A VSS VSS sg13_lv_nmos
++ w=0.74u
+.ends BAD

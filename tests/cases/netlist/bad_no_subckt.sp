@@ -1,0 +1,3 @@
+* expect 2 outside the subcircuit
+XMP Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+XMN Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u

@@ -1,0 +1,5 @@
+* expect 3 is not a size
+.subckt BAD A Y VDD VSS
+XMP Y A VDD VDD sg13_lv_pmos w=wide l=0.13u
+XMN Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+.ends BAD

@@ -1,0 +1,3 @@
+* supplies only, as for a tap cell
+.subckt TAPCASE VDD VSS
+.ends TAPCASE

@@ -1,0 +1,70 @@
+# polyguard-synth
+
+polyguard-synth draws upset-hardened sequential cells and the core cells that a routed
+block needs for the IHP SG13G2 process. You give it a transistor netlist, a short cell
+description and, for a hardened cell, its sensitive node groups. A Tcl synthesiser running
+in Magic places the devices on a fixed 13-track template, reads every dimension from the
+kit's own rule files, and writes a Magic layout, GDS, a LEF abstract and a CDL netlist.
+
+This release contains the template, the rule reader, the synthesiser core and three cells:
+
+| cell | pins | function | size (um) |
+|---|---|---|---|
+| GG2 | A B Y VDD VSS | inverting guard-gate, Y = !A while A = B, floating while they differ | 2.88 x 5.46 |
+| INV_X1 | A Y VDD VSS | inverter | 1.44 x 5.46 |
+| TAP | VDD VSS | well and substrate ties | 0.96 x 5.46 |
+
+Everything else that the plan names is listed, with its reason, in `signoff/pending`.
+
+## Setting up
+
+You need the kit under `$PDK_ROOT/ihp-sg13g2`, Magic 8.3, Netgen, KLayout, ngspice,
+tclsh 8.6 with tcltest, GNU Make and the sign-off command `signoff`, which the project
+needs as its sign-off tool. Two commands set up everything:
+
+```
+make            # build the library into build/
+make test       # run the tests, then the whole sign-off
+```
+
+`make test` ends with `signoff run signoff/polyguard.toml`. Only a last line of
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
+pending list, which CI prints before the sign-off runs.
+
+`make views` copies the built LEF files into the committed `lef/` folder. Run it before you
+commit a change to the layout; CI never runs it, so the sign-off's `rebuilt` check compares
+what is committed with what CI has just built.
+
+## Building one cell
+
+Each cell is a Make target per view, and one Magic run writes all four:
+
+```
+make build/mag/GG2.mag      # also build/gds/GG2.gds, build/lef/GG2.lef, build/cdl/GG2.cdl
+```
+
+The inputs of a cell are in `cells/CELL/`: `CELL.sp` (one `.subckt` of `sg13_lv_nmos` and
+`sg13_lv_pmos` instances with `w`, `l` and `ng`), `CELL.cell` (policy, pin directions,
+function) and, for a cell with redundant copies, `CELL.groups`. A bad input stops the run
+with its file and line, and nothing is written. Set `KIT` to build for another kit folder
+under `$PDK_ROOT`; the template is drawn for `ihp-sg13g2` only, so any other name stops
+with an error.
+
+The template and its numbers are described in `doc/template.md`.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| `synth/` | the synthesiser (Magic Tcl): rule reader, netlist and groups readers, placement, routing, writers |
+| `template/` | the template's fixed numbers |
+| `cells/CELL/` | netlist, cell description and groups |
+| `lef/` | committed LEF abstracts and the site, written by `make views` |
+| `doc/` | template, design review |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tests/` | tcltest files (`tclsh tests/all.tcl`), `cases/` and `faults/` |
+| `.ci/` | the CI entry `.ci/run` and its timed stage runner |
+
+## Run times
+
+The synthesiser and CI times below are filled in from measured runs.

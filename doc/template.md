@@ -1,0 +1,90 @@
+# Cell template
+
+Every polyguard cell is 13 Metal1 tracks tall (5.46 um) and a whole number of
+`polyguard_site` widths (0.48 um) wide. The rails, the four tie bands and the NWell edge
+sit at fixed heights, so that any cell abuts any other cell in either orientation and in
+rows that share rails. The geometry between those heights is computed from the kit's
+rules each time the synthesiser runs. The fixed numbers live in
+`template/polyguard.tmpl`, and `synth/rules.tcl` reads the rules from the Magic
+technology files that Magic has loaded and from the kit's technology LEF.
+
+```
+ y (um)
+ 5.64  ┌───────────────────────────────────────┐  n+ tie band (nsd), contacts under VDD
+ 5.46  ├──────────── VDD rail (Metal1 0.44) ───┤  cell top, NWell to 5.88
+ 5.28  └───────────────────────────────────────┘
+ 4.95      ┌───────────────┐                       PMOS row top (pSD.i + pSD.d1)
+           │  PMOS  W<=1.38│
+ 3.57      └───────────────┘                       PMOS row bottom at the largest W
+           [pad]  [pad]                            poly pads, contact 0.21 below the row
+ 3.06  ┌───────────────────────────────────────┐  inner n+ tie band
+ 2.76  └───────────────────────────────────────┘
+ 2.52  ─ ─ ─ ─ ─ ─ ─ ─ NWell edge ─ ─ ─ ─ ─ ─ ─
+ 2.28  ┌───────────────────────────────────────┐  inner p+ tie band
+ 1.98  └───────────────────────────────────────┘
+           [pad]  [pad]                            poly pads, contact 0.21 above the row
+ 1.47      ┌───────────────┐                       NMOS row top at the largest W
+           │  NMOS  W<=0.96│
+ 0.51      └───────────────┘                       NMOS row bottom (pSD.j + pSD.c1)
+ 0.18  ┌───────────────────────────────────────┐
+ 0.00  ├──────────── VSS rail (Metal1 0.44) ───┤  cell bottom
+-0.18  └───────────────────────────────────────┘  p+ tie band (psd), contacts under VSS
+```
+
+## Fixed numbers
+
+| item | value | source |
+|---|---|---|
+| site | `polyguard_site`, 0.48 by 5.46 um, class CORE, symmetry Y | Metal2 pitch 0.48 and 13 Metal1 pitches of 0.42 (technology LEF) |
+| rails | Metal1, 0.44 um wide, centred on y = 0 (VSS) and y = 5.46 (VDD) | the kit cells' rail width |
+| outer tie bands | 0.36 um tall, centred on the rails, edge to edge | at least Cnt.a + 2 Cnt.c = 0.30 |
+| inner p+ band | y = 1.98 to 2.28, edge to edge | Cnt.a + 2 Cnt.c = 0.30, NW.f = 0.24 to the NWell edge |
+| NWell | from y = 2.52 to 0.24 um past the VDD band (5.88), and 0.24 um past both sides | NW.e = 0.24 |
+| inner n+ band | y = 2.76 to 3.06, edge to edge | NW.e = 0.24 inside the NWell, Cnt.a + 2 Cnt.c |
+| Metal1 pin tracks | y = 0.42 k for k from 2 to 11 | Metal1 pitch |
+| Metal2 tracks | x = 0.24 + 0.48 k | Metal2 pitch; the technology LEF gives offset 0 |
+| pSD space | 0.31 um | pSD.b of *SG13G2 Layout Rules*, in no Magic technology file of the kit |
+| pSD to N+ Activ | 0.18 um | pSD.d of *SG13G2 Layout Rules*, in no Magic technology file of the kit |
+
+## Numbers computed at every run
+
+The values below are those of the kit as installed. The synthesiser recomputes each of
+them from the named rules, so an edited rule moves the geometry.
+
+| item | value (um) | rules |
+|---|---|---|
+| NMOS row bottom | 0.51 | band edge 0.18 + `pSD.j + pSD.c1` (0.33) |
+| PMOS row top | 4.95 | band edge 5.28 - `pSD.i + pSD.d1` (0.33) |
+| poly pad contact from its row | 0.21 | the larger of Cnt.e (0.14) and the Metal1 clearance to the contact strips (M1.b 0.18 - Cnt.c 0.07 + 2 M1.c1 0.05) |
+| poly pad | 0.30 square | Cnt.a + 2 Cnd.d |
+| largest NMOS width | 0.96 | inner p+ band - Gat.d - Cnd.d - Cnt.a - pad offset - row bottom |
+| largest PMOS width | 1.38 | row top - pad offset - Cnt.a - Cnd.d - Gat.d - inner n+ band |
+| gate end cap | 0.18 | Gat.c |
+| gate to contact | 0.11 | Cnt.f |
+| uncontacted gate pitch | 0.48 | poly pads 0.30 + Gat.b 0.18 |
+| contact to the next gate when its Metal1 passes the pad row | 0.38 | strip 0.20 + M1.b 0.18 |
+| Metal1 strip width | 0.20 | the Via1 landing, `V1.a + 2 * M2.c` |
+| side stripe offset | 0.185 | pSD.b / 2 + the tie implant grow of 0.03 (cifoutput PSD) |
+| side stripe width | 0.30 | Cnt.a + 2 Cnt.c |
+| device to side stripe | 0.21 | the larger of Act.b and pSD.d + the tie implant grow |
+| core cell side margin | 0.18 | the PMOS implant grow (cifoutput PSD, pSD.c), at least Act.b / 2 |
+
+If an edited rule no longer fits between the fixed heights, the synthesiser stops and names
+the rule. For example, NW.f above 0.24 um leaves no room between the inner p+ band and the
+NWell edge.
+
+## Ties
+
+Every cell contains the four bands. The outer bands are contacted once a site under the
+rails. The inner bands differ by cell kind:
+
+| kind | cells | inner bands |
+|---|---|---|
+| hardened | GG2, TILAT, TIDFF, MAJ3_X1, MAJ3_X2, DGFILT | joined to the outer bands by vertical tie stripes at both sides and between copies, so each copy's NMOS sits in a closed p+ ring and its PMOS in a closed n+ ring |
+| core | INV_X1, INV_X4, BUF_X2, TIEHI, TIELO | contacted and strapped to the rail by every source strip, which keeps the 0.38 um clearance to the pads |
+| tap | TAP | contacted once a site and strapped to the rails |
+
+In a core cell the PMOS implant reaches both sides exactly, because the pdiff stops 0.18 um
+from the side. Two abutted core cells therefore share one implant, and a core cell beside
+a hardened one keeps its implant more than 0.31 um from the neighbour's. The sign-off
+places every row cell between TAP cells (`tap = "TAP"`).
