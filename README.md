@@ -67,4 +67,13 @@ The template and its numbers are described in `doc/template.md`.
 
 ## Run times
 
-The synthesiser and CI times below are filled in from measured runs.
+These times were measured on 2026-12-22 on a clean clone of commit 5012897, with the runs
+held to two cores (`taskset -c 0,1`) and an empty HOME.
+
+| run | wall time |
+|---|---|
+| one Magic synthesiser run, GG2 / INV_X1 / TAP, on one core | 0.31 / 0.26 / 0.26 s |
+| `.ci/run` in all | 26 s |
+| its stages: library, tests, sign-off | 1 s, 9 s, 16 s |
+
+The sign-off is short because most of its checks stop at files that are not built yet.
