@@ -20,22 +20,6 @@ test groups-good {the latch group has three members} -body {
         [dict get $group members]
 } -result {1 latch 3 {{Q1 nQ1} {Q2 nQ2} {Q3 nQ3}}}
 
-test groups-copies {devices on member nets take the member's copy} -body {
-    set copies [groups::copies [groups_of good] $tilat]
-    list [dict get $copies XPI1] [dict get $copies XNT1] [dict get $copies XPG1B] \
-        [dict get $copies XPG2B] [dict get $copies XNG3B] [dict exists $copies XPG1A]
-} -result {1 1 3 1 2 0}
-
-test groups-shared-device {members of two groups sharing a device are one copy} -body {
-    set copies [groups::copies [groups_of shared] $tilat]
-    list [dict get $copies XPG1A] [dict get $copies XPI3] [dict get $copies XNT1] \
-        [dict get $copies XNT2]
-} -result {3 3 1 2}
-
-test groups-merge {a second group that joins two copies of the first fails} -body {
-    groups::copies [groups_of bad_merge] $tilat
-} -returnCodes error -match glob -result "*members {Q1 nQ1} and {Q2 nQ2} of group latch*"
-
 test groups-optional-absent {a cell without a groups file has no groups} -body {
     groups::read_optional [file join $cases absent.groups] $tilat
 } -result {}

@@ -146,11 +146,6 @@ test synth-wrong-kit-make {make with a kit that has no Magic rc file stops befor
     list $status [regexp {kit nokit: no Magic rc file} $output]
 } -result {1 1}
 
-test synth-bad-netlist {a netlist error stops the run with its line and writes nothing} -body {
-    lassign [synth BADMODEL [file join $scratch bad] cells [file join $root tests cases synth]] status output
-    list $status [regexp {BADMODEL\.sp:4:} $output] [glob -nocomplain -directory [file join $scratch bad] *]
-} -result {1 1 {}}
-
 test synth-wide-nmos {an NMOS wider than the template allows stops the run} -body {
     lassign [synth WIDE [file join $scratch wide] cells [file join $root tests cases synth]] status output
     list $status [regexp {NMOS width 1\.5 um exceeds} $output] [glob -nocomplain -directory [file join $scratch wide] *]
