@@ -13,6 +13,7 @@ VIEWS := $(foreach cell,$(CELLS),build/mag/$(cell).mag build/gds/$(cell).gds bui
 
 .PHONY: all library views test unit signoff clean kit
 .SECONDEXPANSION:
+.DELETE_ON_ERROR:
 
 all: library
 

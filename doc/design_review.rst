@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the failing cases found by reading the plan before work began (DR-1 to DR-17) and by a second reading of it (DR-18 to DR-21), in which nothing was simulated. Each row gives the case, its severity, the fix or the reason for none, and the test or sign-off item that shows the fix in the current release (template, rule reader, synthesiser core, GG2, INV_X1 and TAP).
+This table holds the failing cases found by reading the plan before work began (DR-1 to DR-17) and by a second reading of it (DR-18 to DR-21), in which nothing was simulated, and those measured on the first built cells (DR-22 to DR-24). Each row gives the case, its severity, the fix or the reason for none, and the test or sign-off item that shows the fix in the current release (template, rule reader, synthesiser core with its bounded placement and maze router, GG2, INV_X1, INV_X4, BUF_X2 and TAP).
 A part marked not built yet stays on the pending list (``signoff/pending``) until it is built. When later work changes the architecture, you read the change the same way and add its rows here.
 
 .. list-table::
@@ -118,3 +118,18 @@ A part marked not built yet stays on the pending list (``signoff/pending``) unti
      - medium
      - Setup and hold arcs for D against both CLK and CLKN, and both clocks propagated in the block's timing, so the earlier edge limits setup and the later edge limits hold.
      - Not built yet (TILAT characterisation and the routed block).
+   * - DR-22
+     - OpenROAD's detailed router stopped with "no access point" on every INV_X1 A and GG2 B. The Metal1 pin bars were 0.20 um wide, the smallest Via1 landing of the technology LEF is 0.21 by 0.29 um, and the neighbouring metal sat exactly M1.b away.
+     - high
+     - Every signal pin is a vertical Metal1 bar centred on a Metal2 track, as wide as the smallest Via1 landing read from the technology LEF's VIA definitions, and at least three Metal1 tracks long, so the landing at its middle track lies inside it with M1.b to any other metal.
+     - ``tests/pin_access.test`` routes every built row cell in both orientations between TAP cells in OpenROAD with 0 violations, and fails a pin one grid step narrower than the landing. ``tests/pins.test`` finds a landing on a Metal2 track in every pin of every built cell.
+   * - DR-23
+     - A two-stage netlist stopped with "no free Metal1 track joins its columns". Placement kept the narrowest order whatever its routing, routing allowed one jog a net, and the order search tried every flip, so a 24-device netlist grew Magic to 24 GB.
+     - high
+     - The order of the columns comes from a search bounded by a count of scored orders (every order while there are few, else a greedy order improved by swaps), scored by width, diffusion breaks and net spans. A maze router on the Metal1 tracks, Metal2 tracks and device columns routes net by net and rips up the nets in a blocked net's way up to a fixed count. The best orders are routed in turn before the cell grows a site.
+     - BUF_X2 and INV_X4 through the sign-off's drawn checks. ``tests/place.test`` orders the 24-device case within the count, and ``tests/route.test`` shows a crossing taken on Metal2, a rip-up, the rip-up limit and a net with no route.
+   * - DR-24
+     - ``ng=2`` was accepted and written to the CDL, but one gate was drawn. ``nf=`` was ignored, an ``l`` of 1e30 crashed Magic, and a failed rebuild left the previous views for the sign-off to judge.
+     - medium
+     - A device with ``ng`` above 1 is drawn as that many gates on one diffusion, sources and drains alternating, joined by a poly bar along the pad row. The synthesiser removes a cell's old views before it reads the inputs. Unknown parameters and sizes past the template are the subject of the input-checking work.
+     - Partly built. INV_X4 (``ng=4``) passes lvs, and ``tests/synth.test`` counts its eight gates in the ``.mag`` and shows that a run that stops leaves no views. ``nf=`` and the largest length are not refused yet.

@@ -1,17 +1,25 @@
 # Frame, column placement and device geometry
 
 namespace eval place {
-    variable strap_supplies 0
+    # Orders of a slice's columns that the search may score
+    variable order_limit 2000
+    # Weight of a net's horizontal span against cell width in an order's score
+    variable span_weight 0.5
+    # Orders handed to the router, best first, before the cell grows a site
+    variable route_tries 4
+    # Score added for each row of a core cell with no supply contact at an end,
+    # since its inner-band strap then stands between the nets
+    variable strap_penalty 1.0
     variable frame {}
     variable shapes {}
     variable grid 0
 }
 
-proc place::r {name {layer ""}} {
+proc place::rule {name {layer ""}} {
     return [rules::get $name $layer]
 }
 
-proc place::t {key} {
+proc place::number {key} {
     return [template::get $key]
 }
 
@@ -30,7 +38,7 @@ proc place::add {layer x1 y1 x2 y2 {net ""}} {
     lappend shapes [list $layer [snap $x1] [snap $y1] [snap $x2] [snap $y2] $net]
 }
 
-proc place::f {key} {
+proc place::get {key} {
     variable frame
     return [dict get $frame $key]
 }
@@ -43,26 +51,27 @@ proc place::make_frame {lef_path} {
     rules::load_lef $lef_path
     set m1pitch [rules::lef Metal1 PITCH]
     set m2pitch [rules::lef Metal2 PITCH]
-    set height [expr {[t tracks] * $m1pitch}]
-    set site [expr {[t site_pitches] * $m2pitch}]
+    set height [expr {[number tracks] * $m1pitch}]
+    set site [expr {[number site_pitches] * $m2pitch}]
 
     # Contact, poly pad and strip sizes
-    set contact [r Cnt.a]
-    set enclose [r Cnt.c]
-    set pad_enclose [r Cnd.d]
-    set m1_end [r M1.c1]
-    set via_width [r {V1.a + 2 * M2.c}]
-    set strip [expr {max([r M1.a], $contact, $via_width)}]
+    set contact [rule Cnt.a]
+    set enclose [rule Cnt.c]
+    set pad_enclose [rule Cnd.d]
+    set m1_end [rule M1.c1]
+    set cut [rule {V1.a + 2 * M2.c}]
+    lassign [rules::via_landing Metal1 Metal2] landing m2_landing
+    set strip [expr {max([rule M1.a], $contact, $cut, [lindex $landing 0])}]
     set pad [expr {$contact + 2 * $pad_enclose}]
     set band_need [expr {$contact + 2 * $enclose}]
 
     # Outer tie bands
-    set tie_half [t tie_half]
+    set tie_half [number tie_half]
     if {2 * $tie_half < $band_need} {
         error "rule Cnt.c: a tie band of [expr {2 * $tie_half}] um cannot hold a contact (Cnt.a + 2 Cnt.c = $band_need um)"
     }
-    lassign [t inner_ptie] pband0 pband1
-    lassign [t inner_ntie] nband0 nband1
+    lassign [number inner_ptie] pband0 pband1
+    lassign [number inner_ntie] nband0 nband1
     foreach {name low high} [list inner_ptie $pband0 $pband1 inner_ntie $nband0 $nband1] {
         if {$high - $low < $band_need - 1e-9} {
             error "rule Cnt.c: template $name is [expr {$high - $low}] um, below Cnt.a + 2 Cnt.c = $band_need um"
@@ -70,55 +79,99 @@ proc place::make_frame {lef_path} {
     }
 
     # NWell edge against the inner bands
-    set nwell_y [t nwell_y]
-    if {$nwell_y - $pband1 < [r NW.f] - 1e-9} {
-        error "rule NW.f: [r NW.f] um from P tie to NWell does not fit the template\
+    set nwell_y [number nwell_y]
+    if {$nwell_y - $pband1 < [rule NW.f] - 1e-9} {
+        error "rule NW.f: [rule NW.f] um from P tie to NWell does not fit the template\
             (inner p tie ends at $pband1 um, NWell edge at $nwell_y um)"
     }
-    if {$nband0 - $nwell_y < [r NW.e] - 1e-9} {
-        error "rule NW.e: [r NW.e] um NWell overlap of N tie does not fit the template\
+    if {$nband0 - $nwell_y < [rule NW.e] - 1e-9} {
+        error "rule NW.e: [rule NW.e] um NWell overlap of N tie does not fit the template\
             (NWell edge at $nwell_y um, inner n tie starts at $nband0 um)"
     }
 
     # Device rows
-    set nmos_bottom [expr {$tie_half + [r {pSD.j + pSD.c1}]}]
-    set pmos_top [expr {$height - $tie_half - [r {pSD.i + pSD.d1}]}]
+    set nmos_bottom [expr {$tie_half + [rule {pSD.j + pSD.c1}]}]
+    set pmos_top [expr {$height - $tie_half - [rule {pSD.i + pSD.d1}]}]
 
     # Poly pads sit above the NMOS row and below the PMOS row: the pad must clear
     # the diffusion (Cnt.e) and its Metal1 must clear the contact strips (M1.b)
-    set pad_offset [expr {max([r Cnt.e], -$enclose + $m1_end + [r M1.b] + $m1_end)}]
-    set pad_room [expr {$pad_offset + $contact + $pad_enclose + [r Gat.d]}]
+    set pad_offset [expr {max([rule Cnt.e], -$enclose + $m1_end + [rule M1.b] + $m1_end)}]
+    set pad_room [expr {$pad_offset + $contact + $pad_enclose + [rule Gat.d]}]
     set nmos_max [expr {$pband0 - $pad_room - $nmos_bottom}]
     set pmos_max [expr {$pmos_top - $pad_room - $nband1}]
-    if {$nwell_y - ($nmos_bottom + $nmos_max) < [r NW.d] - 1e-9} {
-        set nmos_max [expr {$nwell_y - [r NW.d] - $nmos_bottom}]
+    if {$nwell_y - ($nmos_bottom + $nmos_max) < [rule NW.d] - 1e-9} {
+        set nmos_max [expr {$nwell_y - [rule NW.d] - $nmos_bottom}]
     }
 
     # Side clearances: p+ ties stay far enough in that abutted implants keep pSD.b
     set tie_grow [rules::bloat PSD allpactivetap]
     set pdiff_grow [rules::bloat PSD allpactivenontap]
-    set stripe_offset [snap_up [expr {[t psd_space] / 2.0 + $tie_grow}]]
+    set stripe_offset [snap_up [expr {[number psd_space] / 2.0 + $tie_grow}]]
     set stripe_width $band_need
-    set to_stripe [expr {max([r Act.b], [t psd_to_nactive] + $tie_grow)}]
-    set core_margin [expr {max([r Act.b] / 2.0, $pdiff_grow)}]
+    set to_stripe [expr {max([rule Act.b], [number psd_to_nactive] + $tie_grow)}]
+    set core_margin [expr {max([rule Act.b] / 2.0, $pdiff_grow)}]
 
     set frame [dict create \
         height $height site $site m1pitch $m1pitch m2pitch $m2pitch \
-        rail [expr {[t rail_width] / 2.0}] tie_half $tie_half \
+        rail [expr {[number rail_width] / 2.0}] tie_half $tie_half \
         nwell_y $nwell_y pband [list $pband0 $pband1] nband [list $nband0 $nband1] \
         nmos_bottom $nmos_bottom pmos_top $pmos_top nmos_max $nmos_max pmos_max $pmos_max \
         pad_offset $pad_offset contact $contact enclose $enclose pad $pad \
-        pad_enclose $pad_enclose m1_end $m1_end strip $strip m1_space [r M1.b] \
-        gate_to_contact [r Cnt.f] poly_space [r Gat.b] poly_end [r Gat.c] \
-        diff_space [r Act.b] nwell_enclose [r NW.e] \
+        pad_enclose $pad_enclose m1_end $m1_end strip $strip m1_space [rule M1.b] \
+        gate_to_contact [rule Cnt.f] poly_space [rule Gat.b] poly_end [rule Gat.c] \
+        diff_space [rule Act.b] nwell_enclose [rule NW.e] \
         stripe_offset $stripe_offset stripe_width $stripe_width to_stripe $to_stripe \
-        core_margin $core_margin pdiff_grow $pdiff_grow psd_space [t psd_space] \
-        band_contact_space [r Cnt.b] grid $grid]
+        core_margin $core_margin pdiff_grow $pdiff_grow psd_space [number psd_space] \
+        band_contact_space [rule Cnt.b] grid $grid \
+        cut $cut landing $landing m2_landing $m2_landing m2_wire [rule M2.a] m1_width [rule M1.a] \
+        m2_space [rule M2.b] cut_space [rule {V1.b - 2 * M2.c}] \
+        m1_area [rule M1.d] m2_area [rule M2.d] tracks [number tracks] \
+        metal2_offset [number metal2_offset]]
     return $frame
 }
 
-# Columns: devices paired by common gate, NMOS with PMOS
-proc place::columns {devices} {
+# Fingers of one device on one diffusion, sources and drains alternating
+proc place::fingers {device flip} {
+    if {$device eq {}} {
+        return {}
+    }
+    set count [dict get $device ng]
+    set width [expr {[dict get $device w] / $count}]
+    if {abs($width / [get grid] - round($width / [get grid])) > 1e-6} {
+        error "device [dict get $device name]: w/ng = [format %g $width] um is off the\
+            [get grid] um grid"
+    }
+    set finger [dict replace $device w [snap $width] ng 1]
+    set chain {}
+    for {set i 0} {$i < $count} {incr i} {
+        if {$i % 2 == 0} {
+            lappend chain [list $finger [dict get $device s] [dict get $device d]]
+        } else {
+            lappend chain [list $finger [dict get $device d] [dict get $device s]]
+        }
+    }
+    if {$flip} {
+        set chain [lmap item [lreverse $chain] {
+            lassign $item finger left right
+            list $finger $right $left
+        }]
+    }
+    return $chain
+}
+
+# Orientations of a device that give different diffusion orders
+proc place::flips {device} {
+    if {$device eq {}} {
+        return {0}
+    }
+    set nets [lmap item [fingers $device 0] {lindex $item 1}]
+    lappend nets [lindex [fingers $device 0] end 2]
+    return [expr {$nets eq [lreverse $nets] ? {0} : {0 1}}]
+}
+
+# Units of placement: an NMOS and a PMOS on one gate, or on one pair of
+# diffusion nets, share columns; any other device stands alone
+proc place::units {devices} {
     set nmos {}
     set pmos {}
     foreach device $devices {
@@ -128,36 +181,56 @@ proc place::columns {devices} {
             lappend pmos $device
         }
     }
-    set columns {}
+    set units {}
     set used {}
-    foreach n $nmos {
-        set partner {}
-        foreach p $pmos {
-            if {[dict get $p name] in $used} {
-                continue
+    foreach test {gate diffusion} {
+        set left {}
+        foreach n $nmos {
+            set partner {}
+            foreach p $pmos {
+                if {[dict get $p name] in $used || [dict get $p ng] != [dict get $n ng]} {
+                    continue
+                }
+                if {$test eq "gate"} {
+                    set match [expr {[dict get $p g] eq [dict get $n g]}]
+                } else {
+                    set match [expr {[lsort [list [dict get $p s] [dict get $p d]]]
+                        eq [lsort [list [dict get $n s] [dict get $n d]]]}]
+                }
+                if {$match} {
+                    set partner $p
+                    lappend used [dict get $p name]
+                    break
+                }
             }
-            if {[dict get $p g] eq [dict get $n g]} {
-                set partner $p
-                lappend used [dict get $p name]
-                break
+            if {$partner eq {}} {
+                lappend left $n
+            } else {
+                lappend units [list $n $partner]
             }
         }
-        lappend columns [list $n $partner]
+        set nmos $left
+    }
+    foreach n $nmos {
+        lappend units [list $n {}]
     }
     foreach p $pmos {
         if {[dict get $p name] ni $used} {
-            lappend columns [list {} $p]
+            lappend units [list {} $p]
         }
     }
-    return $columns
+    return $units
 }
 
-# Diffusion terminals of every net, for deciding which shared nodes need a contact
+# Diffusion and gate terminals of every net, finger by finger, and one more for a port
 proc place::terminal_counts {devices ports} {
     set counts {}
     foreach device $devices {
-        foreach key {s d g} {
-            dict incr counts [dict get $device $key]
+        foreach finger [fingers $device 0] {
+            lassign $finger part left right
+            dict incr counts $left
+            dict incr counts $right
+            dict incr counts [dict get $part g]
         }
     }
     foreach port $ports {
@@ -171,28 +244,263 @@ proc place::is_supply {net} {
 }
 
 # Contacts that carry Metal1 past the pad rows: signals, and the supply straps of core cells
-proc place::escapes {net} {
-    variable strap_supplies
-    return [expr {![is_supply $net] || $strap_supplies}]
+proc place::escapes {net strap} {
+    return [expr {![is_supply $net] || $strap}]
 }
 
-# One row of an arrangement: device, left net and right net per column
-proc place::oriented {device flip} {
-    if {$device eq {}} {
-        return {}
+# Columns of a choice: per unit its index and the flips of its NMOS and PMOS
+proc place::columns_of {units choice} {
+    set slots {}
+    foreach pick $choice {
+        lassign $pick index nflip pflip
+        lassign [lindex $units $index] n p
+        set nchain [fingers $n $nflip]
+        set pchain [fingers $p $pflip]
+        set count [expr {max([llength $nchain], [llength $pchain])}]
+        for {set k 0} {$k < $count} {incr k} {
+            lappend slots [list [lindex $nchain $k] [lindex $pchain $k]]
+        }
     }
-    if {$flip} {
-        return [list $device [dict get $device d] [dict get $device s]]
+    return $slots
+}
+
+# Gate and contact positions of every net, relative to the first gate
+proc place::net_columns {arrangement xs nodes strap} {
+    set result {}
+    for {set k 0} {$k < [llength $arrangement]} {incr k} {
+        set x [lindex $xs $k]
+        foreach row {0 1} {
+            set item [lindex $arrangement $k $row]
+            if {$item eq {}} {
+                continue
+            }
+            lassign $item device
+            set length [dict get $device l]
+            lappend result [list gate [dict get $device g] $x]
+            lassign [dict get $nodes $row $k left] kind net escapes
+            if {$kind eq "end"} {
+                lappend result [list diff $net [expr {$x - [contact_offset $length $escapes]}]]
+            }
+            lassign [dict get $nodes $row $k right] kind net escapes
+            if {$kind eq "end"} {
+                lappend result [list diff $net [expr {$x + [contact_offset $length $escapes]}]]
+            } elseif {$kind eq "shared"} {
+                set next [lindex $xs [expr {$k + 1}]]
+                lappend result [list diff $net [snap [expr {($x + $next) / 2.0}]]]
+            }
+        }
     }
-    return [list $device [dict get $device s] [dict get $device d]]
+    return $result
+}
+
+# Score of an order: its width, its diffusion breaks and the spans of its nets
+proc place::score {units choice counts strap} {
+    variable span_weight
+    variable strap_penalty
+    set arrangement [columns_of $units $choice]
+    lassign [measure $arrangement $counts $strap] xs nodes
+    lassign [extent $arrangement $xs $nodes] low high
+    set breaks 0
+    foreach row {0 1} {
+        set ends 0
+        dict for {k sides} [dict get $nodes $row] {
+            if {[lindex [dict get $sides right] 0] eq "end"} {
+                incr ends
+            }
+        }
+        incr breaks [expr {max($ends - 1, 0)}]
+    }
+    set spans [dict create]
+    foreach column [net_columns $arrangement $xs $nodes $strap] {
+        lassign $column kind net x
+        if {[is_supply $net]} {
+            continue
+        }
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] least most
+            dict set spans $net [list [expr {min($least, $x)}] [expr {max($most, $x)}]]
+        } else {
+            dict set spans $net [list $x $x]
+        }
+    }
+    set span 0.0
+    dict for {net range} $spans {
+        set span [expr {$span + [lindex $range 1] - [lindex $range 0]}]
+    }
+    set width [expr {$high - $low}]
+    set value [expr {$width + $breaks * [get diff_space] + $span_weight * $span}]
+    if {$strap} {
+        foreach row {0 1} {
+            set ends {}
+            dict for {k sides} [dict get $nodes $row] {
+                lappend ends $k
+            }
+            set first [tcl::mathfunc::min {*}$ends]
+            set last [tcl::mathfunc::max {*}$ends]
+            if {![is_supply [lindex [dict get $nodes $row $first left] 1]]
+                    && ![is_supply [lindex [dict get $nodes $row $last right] 1]]} {
+                set value [expr {$value + $strap_penalty}]
+            }
+        }
+    }
+    return [list $value $width $breaks $span]
+}
+
+# The candidate with the least score; the first of equals
+proc place::pick {candidates} {
+    set best {}
+    foreach candidate $candidates {
+        if {$best eq {} || [lindex $candidate 0] < [lindex $best 0] - 1e-9} {
+            set best $candidate
+        }
+    }
+    return $best
+}
+
+proc place::options {unit} {
+    lassign $unit n p
+    set result {}
+    foreach nflip [flips $n] {
+        foreach pflip [flips $p] {
+            lappend result [list $nflip $pflip]
+        }
+    }
+    return $result
+}
+
+# Order the units of a slice: every order while there are few, else a greedy
+# order improved by swaps, never more than order_limit scored orders
+proc place::arrange {units counts strap} {
+    variable order_limit
+    variable route_tries
+    set count [llength $units]
+    if {$count == 0} {
+        error "no devices to place"
+    }
+    set size 1
+    for {set i 0} {$i < $count} {incr i} {
+        set size [expr {$size * ($i + 1) * [llength [options [lindex $units $i]]]}]
+        if {$size > $order_limit} {
+            break
+        }
+    }
+    set tried 0
+    set ranked {}
+    if {$size <= $order_limit} {
+        exhaustive $units $counts $strap {} [iota $count] tried ranked
+    } else {
+        lappend ranked [greedy $units $counts $strap tried]
+    }
+
+    # The best orders of distinct score, for the router to take in turn
+    set result {}
+    set scores {}
+    foreach candidate [lsort -real -index 0 $ranked] {
+        set value [format %.6f [lindex $candidate 0]]
+        if {$value in $scores} {
+            continue
+        }
+        lappend scores $value
+        lassign $candidate value width breaks span choice
+        set arrangement [columns_of $units $choice]
+        lassign [measure $arrangement $counts $strap] xs nodes
+        lappend result [dict create arrangement $arrangement xs $xs nodes $nodes \
+            score $value width $width breaks $breaks span $span choice $choice]
+        if {[llength $result] >= $route_tries} {
+            break
+        }
+    }
+    return [dict create tried $tried limit $order_limit orders $result]
+}
+
+proc place::exhaustive {units counts strap prefix rest triedvar rankedvar} {
+    upvar 1 $triedvar tried $rankedvar ranked
+    if {[llength $rest] == 0} {
+        incr tried
+        lappend ranked [concat [score $units $prefix $counts $strap] [list $prefix]]
+        return
+    }
+    foreach index $rest {
+        set others [lsearch -all -inline -not -exact $rest $index]
+        foreach option [options [lindex $units $index]] {
+            exhaustive $units $counts $strap [linsert $prefix end [list $index {*}$option]] \
+                $others tried ranked
+        }
+    }
+}
+
+proc place::greedy {units counts strap triedvar} {
+    variable order_limit
+    upvar 1 $triedvar tried
+
+    # Build left to right, taking the unit that scores best after the prefix
+    set choice {}
+    set rest [iota [llength $units]]
+    while {[llength $rest]} {
+        set candidates {}
+        foreach index $rest {
+            foreach option [options [lindex $units $index]] {
+                set trial [linsert $choice end [list $index {*}$option]]
+                if {[incr tried] > $order_limit} {
+                    error "placement: [llength $units] units need more than $order_limit scored orders"
+                }
+                lappend candidates [concat [score $units $trial $counts $strap] [list $trial]]
+            }
+        }
+        set choice [lindex [pick $candidates] end]
+        set rest [lsearch -all -inline -not -exact $rest [lindex $choice end 0]]
+    }
+    set best [concat [score $units $choice $counts $strap] [list $choice]]
+
+    # Swap pairs and turn units while that lowers the score and the count allows
+    set better 1
+    while {$better && $tried < $order_limit} {
+        set better 0
+        set count [llength $choice]
+        for {set i 0} {$i < $count && $tried < $order_limit} {incr i} {
+            set trials {}
+            for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+                set trial $choice
+                lset trial $i [lindex $choice $j]
+                lset trial $j [lindex $choice $i]
+                lappend trials $trial
+            }
+            foreach option [options [lindex $units [lindex $choice $i 0]]] {
+                if {$option ne [lrange [lindex $choice $i] 1 2]} {
+                    lappend trials [lreplace $choice $i $i [list [lindex $choice $i 0] {*}$option]]
+                }
+            }
+            foreach trial $trials {
+                if {$tried >= $order_limit} {
+                    break
+                }
+                incr tried
+                set candidate [concat [score $units $trial $counts $strap] [list $trial]]
+                if {[lindex $candidate 0] < [lindex $best 0] - 1e-9} {
+                    set best $candidate
+                    set choice $trial
+                    set better 1
+                }
+            }
+        }
+    }
+    return $best
+}
+
+proc place::iota {count} {
+    set list {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend list $i
+    }
+    return $list
 }
 
 # Gate centres and node kinds for one arrangement
-proc place::measure {arrangement counts} {
-    set contact [f contact]
-    set to_contact [f gate_to_contact]
-    set escape [expr {[f strip] + [f m1_space]}]
-    set pad_pitch [expr {max([f pad] + [f poly_space], [f strip] + [f m1_space])}]
+proc place::measure {arrangement counts strap} {
+    set contact [get contact]
+    set to_contact [get gate_to_contact]
+    set escape [expr {[get strip] + [get m1_space]}]
+    set pad_pitch [expr {max([get pad] + [get poly_space], [get strip] + [get m1_space])}]
 
     set count [llength $arrangement]
     set xs {}
@@ -210,7 +518,7 @@ proc place::measure {arrangement counts} {
             set before [dict get $previous $row]
             dict set previous $row $k
             if {$before < 0} {
-                dict set nodes $row $k left [list end $left [escapes $left]]
+                dict set nodes $row $k left [list end $left [escapes $left $strap]]
                 continue
             }
             lassign [lindex $arrangement $before $row] other other_left other_right
@@ -218,12 +526,12 @@ proc place::measure {arrangement counts} {
             set shared [expr {$other_right eq $left && $before == $k - 1 \
                 && [dict get $other w] == [dict get $device w]}]
             if {$shared && [dict get $counts $left] <= 2 && ![is_supply $left]} {
-                set need [expr {$other_length / 2.0 + [f poly_space] + $length / 2.0}]
+                set need [expr {$other_length / 2.0 + [get poly_space] + $length / 2.0}]
                 set node [list plain $left 0]
                 dict set nodes $row $before right $node
                 dict set nodes $row $k left $node
             } elseif {$shared} {
-                set escapes [escapes $left]
+                set escapes [escapes $left $strap]
                 set half [expr {$to_contact + $contact / 2.0}]
                 set need [expr {$other_length / 2.0 + 2 * $half + $length / 2.0}]
                 if {$escapes} {
@@ -233,10 +541,10 @@ proc place::measure {arrangement counts} {
                 dict set nodes $row $before right $node
                 dict set nodes $row $k left $node
             } else {
-                set escape_right [escapes $other_right]
-                set escape_left [escapes $left]
+                set escape_right [escapes $other_right $strap]
+                set escape_left [escapes $left $strap]
                 set need [expr {[end_reach $other_length $escape_right] \
-                    + [f diff_space] + [end_reach $length $escape_left]}]
+                    + [get diff_space] + [end_reach $length $escape_left]}]
                 dict set nodes $row $before right [list end $other_right $escape_right]
                 dict set nodes $row $k left [list end $left $escape_left]
             }
@@ -248,7 +556,7 @@ proc place::measure {arrangement counts} {
         set last [dict get $previous $row]
         if {$last >= 0} {
             set right [lindex $arrangement $last $row 2]
-            dict set nodes $row $last right [list end $right [escapes $right]]
+            dict set nodes $row $last right [list end $right [escapes $right $strap]]
         }
     }
     return [list $xs $nodes]
@@ -256,15 +564,15 @@ proc place::measure {arrangement counts} {
 
 # Distance from a gate centre to its end contact's centre, and to the diffusion end
 proc place::contact_offset {length escapes} {
-    set centre [expr {$length / 2.0 + [f gate_to_contact] + [f contact] / 2.0}]
+    set centre [expr {$length / 2.0 + [get gate_to_contact] + [get contact] / 2.0}]
     if {$escapes} {
-        set centre [expr {max($centre, [f strip] + [f m1_space])}]
+        set centre [expr {max($centre, [get strip] + [get m1_space])}]
     }
     return $centre
 }
 
 proc place::end_reach {length escapes} {
-    return [expr {[contact_offset $length $escapes] + [f contact] / 2.0 + [f enclose]}]
+    return [expr {[contact_offset $length $escapes] + [get contact] / 2.0 + [get enclose]}]
 }
 
 # Extent of the devices: least left and greatest right diffusion edge
@@ -292,96 +600,41 @@ proc place::extent {arrangement xs nodes} {
     return [list $low $high]
 }
 
-# Choose the order and orientation of columns with the least width
-proc place::arrange {columns counts} {
-    set count [llength $columns]
-    set best {}
-    set best_width 1e9
-    set orders [permutations [iota $count]]
-    if {$count > 4} {
-        set orders [list [iota $count]]
-    }
-    foreach order $orders {
-        set flips [expr {1 << (2 * $count)}]
-        for {set mask 0} {$mask < $flips} {incr mask} {
-            set arrangement {}
-            set position 0
-            foreach index $order {
-                lassign [lindex $columns $index] n p
-                set nflip [expr {($mask >> (2 * $position)) & 1}]
-                set pflip [expr {($mask >> (2 * $position + 1)) & 1}]
-                lappend arrangement [list [oriented $n $nflip] [oriented $p $pflip]]
-                incr position
-            }
-            lassign [measure $arrangement $counts] xs nodes
-            lassign [extent $arrangement $xs $nodes] low high
-            set width [expr {$high - $low}]
-            if {$width < $best_width - 1e-9} {
-                set best_width $width
-                set best [list $arrangement $xs $nodes]
-            }
-        }
-    }
-    return $best
-}
-
-proc place::iota {count} {
-    set list {}
-    for {set i 0} {$i < $count} {incr i} {
-        lappend list $i
-    }
-    return $list
-}
-
-proc place::permutations {list} {
-    if {[llength $list] <= 1} {
-        return [list $list]
-    }
-    set result {}
-    foreach item $list {
-        set rest [lsearch -all -inline -not -exact $list $item]
-        foreach tail [permutations $rest] {
-            lappend result [concat [list $item] $tail]
-        }
-    }
-    return $result
-}
-
 # Cell width in sites and the left edge of the devices
 proc place::margins {policy} {
     if {$policy eq "hardened"} {
-        return [expr {[f stripe_offset] + [f stripe_width] + [f to_stripe]}]
+        return [expr {[get stripe_offset] + [get stripe_width] + [get to_stripe]}]
     }
-    return [f core_margin]
+    return [get core_margin]
 }
 
 # Bands, NWell, rails, band contacts and side stripes
 proc place::draw_frame {width policy} {
-    set height [f height]
-    set tie [f tie_half]
-    set contact [f contact]
-    lassign [f pband] pband0 pband1
-    lassign [f nband] nband0 nband1
-    set overlap [f nwell_enclose]
+    set height [get height]
+    set tie [get tie_half]
+    set contact [get contact]
+    lassign [get pband] pband0 pband1
+    lassign [get nband] nband0 nband1
+    set overlap [get nwell_enclose]
 
-    add nwell [expr {-$overlap}] [f nwell_y] [expr {$width + $overlap}] [expr {$height + $tie + $overlap}]
+    add nwell [expr {-$overlap}] [get nwell_y] [expr {$width + $overlap}] [expr {$height + $tie + $overlap}]
     add psd 0 [expr {-$tie}] $width $tie VSS
     add psd 0 $pband0 $width $pband1 VSS
     add nsd 0 $nband0 $width $nband1 VDD
     add nsd 0 [expr {$height - $tie}] $width [expr {$height + $tie}] VDD
-    add m1 0 [expr {-[f rail]}] $width [f rail] VSS
-    add m1 0 [expr {$height - [f rail]}] $width [expr {$height + [f rail]}] VDD
+    add m1 0 [expr {-[get rail]}] $width [get rail] VSS
+    add m1 0 [expr {$height - [get rail]}] $width [expr {$height + [get rail]}] VDD
 
     # Contact the outer bands under the rails, one contact a site
-    for {set x [expr {[f site] / 2.0}]} {$x < $width} {set x [expr {$x + [f site]}]} {
+    for {set x [expr {[get site] / 2.0}]} {$x < $width} {set x [expr {$x + [get site]}]} {
         add psc [expr {$x - $contact / 2}] [expr {-$contact / 2}] [expr {$x + $contact / 2}] [expr {$contact / 2}] VSS
         add nsc [expr {$x - $contact / 2}] [expr {$height - $contact / 2}] [expr {$x + $contact / 2}] [expr {$height + $contact / 2}] VDD
     }
 
     # Close the rings at both sides of a hardened cell
     if {$policy eq "hardened"} {
-        set offset [f stripe_offset]
-        set stripe [f stripe_width]
+        set offset [get stripe_offset]
+        set stripe [get stripe_width]
         foreach x0 [list $offset [expr {$width - $offset - $stripe}]] {
             add psd $x0 0 [expr {$x0 + $stripe}] $pband1 VSS
             add nsd $x0 $nband0 [expr {$x0 + $stripe}] $height VDD
@@ -391,27 +644,27 @@ proc place::draw_frame {width policy} {
 
 # Contact the inner bands and strap them to the rails (TAP)
 proc place::draw_tap_straps {width} {
-    set contact [f contact]
-    set half [expr {[f strip] / 2.0}]
-    set end [f m1_end]
-    lassign [f pband] pband0 pband1
-    lassign [f nband] nband0 nband1
+    set contact [get contact]
+    set half [expr {[get strip] / 2.0}]
+    set end [get m1_end]
+    lassign [get pband] pband0 pband1
+    lassign [get nband] nband0 nband1
     set pmid [expr {($pband0 + $pband1) / 2.0}]
     set nmid [expr {($nband0 + $nband1) / 2.0}]
-    for {set x [expr {[f site] / 2.0}]} {$x < $width} {set x [expr {$x + [f site]}]} {
+    for {set x [expr {[get site] / 2.0}]} {$x < $width} {set x [expr {$x + [get site]}]} {
         add psc [expr {$x - $contact / 2}] [expr {$pmid - $contact / 2}] [expr {$x + $contact / 2}] [expr {$pmid + $contact / 2}] VSS
         add nsc [expr {$x - $contact / 2}] [expr {$nmid - $contact / 2}] [expr {$x + $contact / 2}] [expr {$nmid + $contact / 2}] VDD
         add m1 [expr {$x - $half}] 0 [expr {$x + $half}] [expr {$pmid + $contact / 2 + $end}] VSS
-        add m1 [expr {$x - $half}] [expr {$nmid - $contact / 2 - $end}] [expr {$x + $half}] [f height] VDD
+        add m1 [expr {$x - $half}] [expr {$nmid - $contact / 2 - $end}] [expr {$x + $half}] [get height] VDD
     }
 }
 
 # Rows of diffusion, contacts, gates and pads; returns the routing terminals
 proc place::draw_devices {arrangement xs nodes offset} {
     set terminals {}
-    set contact [f contact]
-    set enclose [f enclose]
-    set pad_half [expr {[f pad] / 2.0}]
+    set contact [get contact]
+    set enclose [get enclose]
+    set pad_half [expr {[get pad] / 2.0}]
 
     # Row extents and pad positions from the widest device of each row
     set widest {0 0.0 1 0.0}
@@ -427,15 +680,39 @@ proc place::draw_devices {arrangement xs nodes offset} {
         }
     }
     foreach {row limit label} {0 nmos_max NMOS 1 pmos_max PMOS} {
-        if {[dict get $widest $row] > [f $limit] + 1e-9} {
-            error "$label width [dict get $widest $row] um exceeds the [f $limit] um that the template\
+        if {[dict get $widest $row] > [get $limit] + 1e-9} {
+            error "$label width [dict get $widest $row] um exceeds the [get $limit] um that the template\
                 leaves under Cnt.e, Cnd.d, Gat.d and M1.b"
         }
     }
-    set ntop [expr {[f nmos_bottom] + [dict get $widest 0]}]
-    set pbottom [expr {[f pmos_top] - [dict get $widest 1]}]
-    set npad [list [expr {$ntop + [f pad_offset]}] [expr {$ntop + [f pad_offset] + $contact}]]
-    set ppad [list [expr {$pbottom - [f pad_offset] - $contact}] [expr {$pbottom - [f pad_offset]}]]
+    set ntop [expr {[get nmos_bottom] + [dict get $widest 0]}]
+    set pbottom [expr {[get pmos_top] - [dict get $widest 1]}]
+    set npad [list [expr {$ntop + [get pad_offset]}] [expr {$ntop + [get pad_offset] + $contact}]]
+    set ppad [list [expr {$pbottom - [get pad_offset] - $contact}] [expr {$pbottom - [get pad_offset]}]]
+
+    # Fingers of one device share a poly bar along the pad row and one pad, on a
+    # Metal2 track where a finger lies on one, so that no Metal1 joins them
+    set combs {}
+    foreach row {0 1} {
+        for {set k 0} {$k < [llength $arrangement]} {incr k} {
+            set item [lindex $arrangement $k $row]
+            if {$item ne {}} {
+                dict lappend combs $row,[dict get [lindex $item 0] name] [expr {$offset + [lindex $xs $k]}]
+            }
+        }
+    }
+    set pads {}
+    dict for {key fingers} $combs {
+        set chosen [lindex $fingers 0]
+        foreach x $fingers {
+            set steps [expr {($x - [get metal2_offset]) / [get m2pitch]}]
+            if {abs($steps - round($steps)) < 1e-6} {
+                set chosen $x
+                break
+            }
+        }
+        dict set pads $key $chosen
+    }
 
     foreach row {0 1} {
         set diffusion [expr {$row == 0 ? "ndiff" : "pdiff"}]
@@ -451,27 +728,34 @@ proc place::draw_devices {arrangement xs nodes offset} {
             set length [dict get $device l]
             set w [dict get $device w]
             if {$row == 0} {
-                set y0 [f nmos_bottom]
+                set y0 [get nmos_bottom]
                 set y1 [expr {$y0 + $w}]
                 lassign $npad pad0 pad1
-                set poly0 [expr {$y0 - [f poly_end]}]
-                set poly1 [expr {$pad1 + [f pad_enclose]}]
+                set poly0 [expr {$y0 - [get poly_end]}]
+                set poly1 [expr {$pad1 + [get pad_enclose]}]
             } else {
-                set y1 [f pmos_top]
+                set y1 [get pmos_top]
                 set y0 [expr {$y1 - $w}]
                 lassign $ppad pad0 pad1
-                set poly0 [expr {$pad0 - [f pad_enclose]}]
-                set poly1 [expr {$y1 + [f poly_end]}]
+                set poly0 [expr {$pad0 - [get pad_enclose]}]
+                set poly1 [expr {$y1 + [get poly_end]}]
             }
             if {$w - 2 * $enclose < $contact - 1e-9} {
                 error "device [dict get $device name]: w = $w um cannot hold a contact (Cnt.a + 2 Cnt.c)"
             }
 
-            # Gate and its pad
-            add poly [expr {$x - $length / 2}] $poly0 [expr {$x + $length / 2}] $poly1 [dict get $device g]
-            add poly [expr {$x - $pad_half}] [expr {$pad0 - [f pad_enclose]}] [expr {$x + $pad_half}] [expr {$pad1 + [f pad_enclose]}] [dict get $device g]
-            add pc [expr {$x - $contact / 2}] $pad0 [expr {$x + $contact / 2}] $pad1 [dict get $device g]
-            lappend terminals [list gate [dict get $device g] $row $x $pad0 $pad1]
+            # Gate, its comb and its pad
+            set gate [dict get $device g]
+            set fingers [dict get $combs $row,[dict get $device name]]
+            add poly [expr {$x - $length / 2}] $poly0 [expr {$x + $length / 2}] $poly1 $gate
+            if {$x == [lindex $fingers 0]} {
+                add poly [expr {$x - $pad_half}] [expr {$pad0 - [get pad_enclose]}] \
+                    [expr {[lindex $fingers end] + $pad_half}] [expr {$pad1 + [get pad_enclose]}] $gate
+            }
+            if {$x == [dict get $pads $row,[dict get $device name]]} {
+                add pc [expr {$x - $contact / 2}] $pad0 [expr {$x + $contact / 2}] $pad1 $gate
+                lappend terminals [list gate $gate $row $x $pad0 $pad1]
+            }
 
             # Left node
             lassign [dict get $nodes $row $k left] kind net escapes
@@ -492,7 +776,7 @@ proc place::draw_devices {arrangement xs nodes offset} {
                 lappend islands($row) [list [lindex $island 0] $end $y0 $y1]
             } elseif {$kind eq "shared"} {
                 set next [expr {$offset + [lindex $xs [expr {$k + 1}]]}]
-                set centre [expr {($x + $next) / 2.0}]
+                set centre [snap [expr {($x + $next) / 2.0}]]
                 add $cut [expr {$centre - $contact / 2}] [expr {$y0 + $enclose}] [expr {$centre + $contact / 2}] [expr {$y1 - $enclose}] $net
                 lappend terminals [list diff $net $row $centre [expr {$y0 + $enclose}] [expr {$y1 - $enclose}]]
             }
@@ -503,7 +787,7 @@ proc place::draw_devices {arrangement xs nodes offset} {
 
 # Diffusion islands; in a core cell the PMOS implant must reach both sides or stay pSD.b away
 proc place::draw_islands {islands width policy margin} {
-    set grow [f pdiff_grow]
+    set grow [get pdiff_grow]
     foreach row {0 1} {
         if {![dict exists $islands $row]} {
             continue
@@ -512,8 +796,8 @@ proc place::draw_islands {islands width policy margin} {
         if {$row == 1} {
             for {set i 0} {$i < [llength $list] - 1} {incr i} {
                 set gap [expr {[lindex $list [expr {$i + 1}] 0] - [lindex $list $i 1]}]
-                if {$gap > 2 * $grow && $gap < 2 * $grow + [f psd_space]} {
-                    lset list $i 1 [expr {[lindex $list [expr {$i + 1}] 0] - [f diff_space]}]
+                if {$gap > 2 * $grow && $gap < 2 * $grow + [get psd_space]} {
+                    lset list $i 1 [expr {[lindex $list [expr {$i + 1}] 0] - [get diff_space]}]
                 }
             }
             if {$policy ne "hardened"} {
@@ -527,4 +811,161 @@ proc place::draw_islands {islands width policy margin} {
             add $type $x0 $y0 $x1 $y1
         }
     }
+}
+
+# Metal1 of the contacts and pads: supply strips to their rail (and in a core cell
+# on to the inner band), signal strips and pads as terminals for the router
+proc place::metal {terminals width strap} {
+    set half [expr {[get strip] / 2.0}]
+    set end [get m1_end]
+    set contact [get contact]
+    set height [get height]
+    set rail [get rail]
+    set fixed [list [list m1 0.0 [expr {-$rail}] $width $rail VSS] \
+        [list m1 0.0 [expr {$height - $rail}] $width [expr {$height + $rail}] VDD]]
+    set routed {}
+    set supply_gates {}
+
+    # Strap the supply contact nearest a cell side to its inner band, and more
+    # only where the band would run LU.d from a strap. A strap walls off the Metal1
+    # rows between the pad rows, so none stands inside the cell without need.
+    set straps {}
+    if {$strap} {
+        foreach net {VSS VDD} {
+            set xs [lsort -real [lmap terminal $terminals {
+                expr {[lindex $terminal 0] eq "diff" && [lindex $terminal 1] eq $net
+                    ? [lindex $terminal 3] : [continue]}
+            }]]
+            if {[llength $xs] == 0} {
+                continue
+            }
+            set first [lindex $xs 0]
+            set last [lindex $xs end]
+            set chosen [expr {$first <= $width - $last ? $first : $last}]
+            dict lappend straps $net $chosen
+            foreach x $xs {
+                set nearest [tcl::mathfunc::min {*}[lmap y [dict get $straps $net] {expr {abs($y - $x)}}]]
+                if {$nearest > [rule LU.d]} {
+                    dict lappend straps $net $x
+                }
+            }
+            set reach [tcl::mathfunc::max {*}[lmap y [dict get $straps $net] {expr {max($y, $width - $y)}}]]
+            if {[llength [dict get $straps $net]] == 1 && $reach > [rule LU.d]} {
+                dict lappend straps $net [expr {$chosen == $first ? $last : $first}]
+            }
+        }
+    }
+    foreach terminal $terminals {
+        lassign $terminal kind net row x low high
+        set strapped [expr {[dict exists $straps $net] && $x in [dict get $straps $net]}]
+        set x1 [snap [expr {$x - $half}]]
+        set x2 [snap [expr {$x + $half}]]
+        set y1 [snap [expr {$low - $end}]]
+        set y2 [snap [expr {$high + $end}]]
+        if {$kind eq "diff" && $net eq "VSS"} {
+            if {$row != 0} {
+                error "net VSS reaches a PMOS diffusion; only NMOS sources may tie to VSS"
+            }
+            set y1 0.0
+            if {$strapped} {
+                set middle [expr {([lindex [get pband] 0] + [lindex [get pband] 1]) / 2.0}]
+                add psc [expr {$x - $contact / 2}] [expr {$middle - $contact / 2}] \
+                    [expr {$x + $contact / 2}] [expr {$middle + $contact / 2}] VSS
+                set y2 [snap [expr {$middle + $contact / 2 + $end}]]
+            }
+        } elseif {$kind eq "diff" && $net eq "VDD"} {
+            if {$row != 1} {
+                error "net VDD reaches an NMOS diffusion; only PMOS sources may tie to VDD"
+            }
+            set y2 $height
+            if {$strapped} {
+                set middle [expr {([lindex [get nband] 0] + [lindex [get nband] 1]) / 2.0}]
+                add nsc [expr {$x - $contact / 2}] [expr {$middle - $contact / 2}] \
+                    [expr {$x + $contact / 2}] [expr {$middle + $contact / 2}] VDD
+                set y1 [snap [expr {$middle - $contact / 2 - $end}]]
+            }
+        } else {
+            lappend routed [list $net $x1 $y1 $x2 $y2]
+            if {$kind eq "gate" && [is_supply $net] && $net ni $supply_gates} {
+                lappend supply_gates $net
+            }
+        }
+        add m1 $x1 $y1 $x2 $y2 $net
+        lappend fixed [list m1 $x1 $y1 $x2 $y2 $net]
+    }
+
+    # A gate on a supply is routed to its rail
+    foreach net $supply_gates {
+        set y [expr {$net eq "VSS" ? 0.0 : $height}]
+        lappend routed [list $net 0.0 [expr {$y - $rail}] $width [expr {$y + $rail}]]
+    }
+    return [list $fixed $routed]
+}
+
+# Shift of the devices inside the cell that puts the most port columns on Metal2
+# tracks, nearest the centre among equals
+proc place::offset {arrangement xs nodes strap low high margin width ports} {
+    set grid [get grid]
+    set pitch [get m2pitch]
+    set track0 [get metal2_offset]
+    set least [snap_up [expr {$margin - $low}]]
+    set most [expr {$width - $margin - $high}]
+    set centre [expr {$margin - $low + ($width - 2 * $margin - $high + $low) / 2.0}]
+    set columns {}
+    foreach column [net_columns $arrangement $xs $nodes $strap] {
+        lassign $column kind net x
+        if {$net in $ports && ![is_supply $net]} {
+            lappend columns $x
+        }
+    }
+    set best {}
+    for {set shift $least} {$shift <= $most + 1e-9} {set shift [expr {$shift + $grid}]} {
+        set shift [snap $shift]
+        set aligned 0
+        foreach x $columns {
+            set steps [expr {($x + $shift - $track0) / $pitch}]
+            if {abs($steps - round($steps)) < 1e-6} {
+                incr aligned
+            }
+        }
+        set candidate [list $aligned [expr {-abs($shift - $centre)}] $shift]
+        if {$best eq {} || [lindex $candidate 0] > [lindex $best 0]
+                || ([lindex $candidate 0] == [lindex $best 0] && [lindex $candidate 1] > [lindex $best 1] + 1e-9)} {
+            set best $candidate
+        }
+    }
+    if {$best eq {}} {
+        error "devices [format %.3f [expr {$high - $low}]] um wide do not fit a cell of $width um"
+    }
+    return [lindex $best 2]
+}
+
+# Metal2 track positions inside a cell
+proc place::tracks {width} {
+    set result {}
+    for {set x [get metal2_offset]} {$x < $width} {set x [expr {$x + [get m2pitch]}]} {
+        lappend result [snap $x]
+    }
+    return $result
+}
+
+# Metal1 track positions from rail to rail
+proc place::rows {} {
+    set result {}
+    for {set k 0} {$k <= [get tracks]} {incr k} {
+        lappend result [snap [expr {$k * [get m1pitch]}]]
+    }
+    return $result
+}
+
+# Router settings of a drawn cell
+proc place::route_settings {width fixed routed ports columns} {
+    return [dict create width $width height [get height] columns $columns \
+        tracks [tracks $width] rows [rows] wire [get strip] m2_wire [get m2_wire] cut [get cut] \
+        space_m1 [get m1_space] space_m2 [get m2_space] space_v1 [get cut_space] \
+        width_m1 [get m1_width] width_m2 [get m2_wire] width_v1 [get cut] \
+        keep_m1 [expr {[get m1_space] / 2.0}] keep_m2 [expr {[get m2_space] / 2.0}] \
+        area_m1 [get m1_area] area_m2 [get m2_area] \
+        landing [list [get landing] [get m2_landing]] \
+        fixed $fixed terminals $routed ports $ports]
 }

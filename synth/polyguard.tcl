@@ -20,6 +20,11 @@ proc synthesise {} {
     set cell_dir [setting POLYGUARD_CELLS cells]
     set out [setting POLYGUARD_OUT build]
     set kit [setting POLYGUARD_KIT]
+
+    # Remove the old views first, so that a run that stops leaves none behind
+    set outputs [list [file join $out mag $cell.mag] [file join $out gds $cell.gds] \
+        [file join $out lef $cell.lef] [file join $out cdl $cell.cdl]]
+    file delete -force {*}$outputs
     template::load [setting POLYGUARD_TEMPLATE template/polyguard.tmpl]
 
     # Kit: the template's, and the one Magic loaded
@@ -66,34 +71,69 @@ proc synthesise {} {
 
     # Place and route
     set place::shapes {}
-    set site [place::f site]
+    set site [place::get site]
     set labels {}
     if {$policy eq "tap"} {
         set width [expr {[dict get $description sites] * $site}]
         place::draw_frame $width $policy
         place::draw_tap_straps $width
     } else {
-        set place::strap_supplies [expr {$policy eq "core"}]
-        set counts [place::terminal_counts [dict get $netlist devices] [dict get $netlist ports]]
-        set columns [place::columns [dict get $netlist devices]]
-        lassign [place::arrange $columns $counts] arrangement xs nodes
-        lassign [place::extent $arrangement $xs $nodes] low high
+        set strap [expr {$policy eq "core"}]
+        set devices [dict get $netlist devices]
+        set counts [place::terminal_counts $devices [dict get $netlist ports]]
+        set ports {}
+        foreach port [dict get $netlist ports] {
+            if {[dict get $directions $port] ni {power ground}} {
+                lappend ports $port
+            }
+        }
+        set placement [place::arrange [place::units $devices] $counts $strap]
+        puts "polyguard: $cell placement scored [dict get $placement tried] orders\
+            (limit [dict get $placement limit])"
         set margin [place::margins $policy]
-        set content [expr {$high - $low + 2 * $margin}]
-        set width [expr {ceil($content / $site - 1e-6) * $site}]
-        set offset [place::snap [expr {$margin - $low + ($width - $content) / 2.0}]]
-        place::draw_frame $width $policy
-        lassign [place::draw_devices $arrangement $xs $nodes $offset] terminals islands npad ppad
-        place::draw_islands $islands $width $policy $margin
-        set labels [route::wire $terminals $npad $ppad]
+
+        # Route the best orders in turn at the least width, then with one more site
+        set routed_ok 0
+        foreach extra {0 1} {
+            foreach order [dict get $placement orders] {
+                set arrangement [dict get $order arrangement]
+                set xs [dict get $order xs]
+                set nodes [dict get $order nodes]
+                lassign [place::extent $arrangement $xs $nodes] low high
+                set content [expr {$high - $low + 2 * $margin}]
+                set width [expr {(ceil($content / $site - 1e-6) + $extra) * $site}]
+                set place::shapes {}
+                set offset [place::offset $arrangement $xs $nodes $strap $low $high $margin $width $ports]
+                place::draw_frame $width $policy
+                lassign [place::draw_devices $arrangement $xs $nodes $offset] terminals islands npad ppad
+                place::draw_islands $islands $width $policy $margin
+                lassign [place::metal $terminals $width $strap] fixed routed
+                set columns [lsort -real -unique [lmap terminal $terminals {lindex $terminal 3}]]
+                if {![catch {route::run [place::route_settings $width $fixed $routed $ports $columns]} result options]} {
+                    set routed_ok 1
+                    break
+                }
+                puts "polyguard: $cell order of score [format %.2f [dict get $order score]] at\
+                    [format %.2f $width] um: $result"
+            }
+            if {$routed_ok} {
+                break
+            }
+        }
+        if {!$routed_ok} {
+            return -options $options $result
+        }
+        puts "polyguard: $cell placed with [dict get $order breaks] diffusion breaks"
+        lassign $result wires labels ripups
+        foreach wire $wires {
+            place::add {*}$wire
+        }
+        puts "polyguard: $cell routed with $ripups rip-ups"
     }
-    set height [place::f height]
+    set height [place::get height]
     puts "polyguard: $cell [format %.2f $width] x [format %.2f $height] um, [llength $place::shapes] shapes"
 
     # Write the views, nothing on failure
-    set outputs [list [file join $out mag $cell.mag] [file join $out gds $cell.gds] \
-        [file join $out lef $cell.lef] [file join $out cdl $cell.cdl]]
-    file delete -force {*}$outputs
     if {[catch {
         write::layout $cell $width $height $place::shapes $labels [dict get $netlist ports] \
             $directions $group_nets $out

@@ -4,6 +4,7 @@ namespace eval rules {
     variable entries {}
     variable bloats {}
     variable lefdata {}
+    variable vias {}
     variable files {}
     variable lambda_nm 0
     variable drc_scale 0
@@ -356,15 +357,19 @@ proc rules::bloat {ciflayer type} {
     return [expr {[lindex $values 0] * $cif_unit_nm / 1000.0}]
 }
 
-# Technology LEF: layer properties such as PITCH, WIDTH and OFFSET
+# Technology LEF: layer properties such as PITCH, WIDTH and OFFSET, and the
+# rectangles of each fixed VIA
 proc rules::load_lef {path} {
     variable lefdata
+    variable vias
     set lefdata {}
+    set vias {}
     if {![file readable $path]} {
         error "technology LEF $path: not found or not readable"
     }
     set handle [open $path]
     set layer ""
+    set via ""
     set start 0
     set number 0
     set open 0
@@ -374,11 +379,32 @@ proc rules::load_lef {path} {
         if {$line eq ""} {
             continue
         }
+        if {$via ne ""} {
+            if {[regexp -nocase {^END\s+(\S+)$} $line -> name] && $name eq $via} {
+                set via ""
+            } elseif {[regexp {^LAYER\s+(\S+)\s*;$} $line -> name]} {
+                set via_layer $name
+            } elseif {[regexp {^RECT\s+(.*?)\s*;$} $line -> numbers]} {
+                if {[llength $numbers] != 4 || ![string is list $numbers]
+                        || [lsearch -not -regexp $numbers {^-?[0-9.]+$}] >= 0} {
+                    error "technology LEF $path line $number: RECT not read: $line"
+                }
+                if {$via_layer eq ""} {
+                    error "technology LEF $path line $number: RECT of VIA $via before its LAYER"
+                }
+                dict lappend vias $via [list $via_layer {*}$numbers]
+            }
+            continue
+        }
         if {$layer eq ""} {
             if {[regexp {^LAYER\s+(\S+)$} $line -> name]} {
                 set layer $name
                 set start $number
                 set open 0
+            } elseif {[regexp -nocase {^VIA\s+(\S+)(\s+DEFAULT)?$} $line -> name]} {
+                set via $name
+                set via_layer ""
+                set start $number
             }
             continue
         }
@@ -403,7 +429,44 @@ proc rules::load_lef {path} {
     if {$layer ne ""} {
         error "technology LEF $path: LAYER $layer at line $start has no END"
     }
+    if {$via ne ""} {
+        error "technology LEF $path: VIA $via at line $start has no END"
+    }
     return [dict size $lefdata]
+}
+
+# Smallest landing of a via between two metals, as {lower upper} rectangles
+# {width height}. Of the vias with the least lower area, the one narrowest in x
+# on both metals is taken, because pins and Metal2 wires run vertically.
+proc rules::via_landing {lower upper} {
+    variable vias
+    set candidates {}
+    dict for {name rects} $vias {
+        set sizes {}
+        foreach rect $rects {
+            lassign $rect layer x1 y1 x2 y2
+            if {$layer ni [list $lower $upper]} {
+                continue
+            }
+            if {[dict exists $sizes $layer]} {
+                error "technology LEF: VIA $name has two rectangles on $layer"
+            }
+            dict set sizes $layer [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+        }
+        if {[dict exists $sizes $lower] && [dict exists $sizes $upper]} {
+            lassign [dict get $sizes $lower] width height
+            set upper_width [lindex [dict get $sizes $upper] 0]
+            lappend candidates [list [expr {$width * $height}] $width $upper_width \
+                [dict get $sizes $lower] [dict get $sizes $upper]]
+        }
+    }
+    if {[llength $candidates] == 0} {
+        error "technology LEF: no VIA joins $lower and $upper"
+    }
+    foreach index {2 1 0} {
+        set candidates [lsort -real -index $index $candidates]
+    }
+    return [lrange [lindex $candidates 0] 3 4]
 }
 
 proc rules::lef {layer key} {

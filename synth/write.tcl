@@ -71,7 +71,7 @@ proc write::layout {name width height shapes labels ports directions group_nets 
     load $name
     paint_shapes $shapes
 
-    set size [place::f strip]
+    set size [place::get strip]
     set index 0
     foreach port $ports {
         incr index
@@ -115,6 +115,66 @@ proc write::layout {name width height shapes labels ports directions group_nets 
     }
     gds write [file join $out gds $name.gds]
     lef write [file join $out lef $name.lef] -nomaster
+    obstruct_upper [file join $out lef $name.lef]
+}
+
+# Move every pin shape above Metal1 into OBS: a router reaches pins on Metal1 only,
+# and must see the cell's Metal2 as blockage
+proc write::obstruct_upper {path} {
+    set handle [open $path]
+    set lines [split [read $handle] "\n"]
+    close $handle
+
+    set kept {}
+    set moved {}
+    set in_port 0
+    set layer ""
+    set obs_at -1
+    foreach line $lines {
+        set words [string trim $line]
+        if {$words eq "PORT"} {
+            set in_port 1
+            set layer ""
+        } elseif {$in_port && $words eq "END"} {
+            set in_port 0
+        } elseif {$in_port && [regexp {^LAYER\s+(\S+)\s*;$} $words -> layer]} {
+            if {$layer ne "Metal1"} {
+                dict lappend moved $layer
+                continue
+            }
+        } elseif {$in_port && $layer ne "Metal1" && [string match RECT* $words]} {
+            dict lappend moved $layer $words
+            continue
+        } elseif {$words eq "OBS"} {
+            set obs_at [llength $kept]
+        }
+        lappend kept $line
+    }
+    if {[dict size $moved] == 0} {
+        return 0
+    }
+
+    # Rectangles that moved join the OBS section, which is made where the cell has none
+    set added {}
+    dict for {layer rects} $moved {
+        lappend added "      LAYER $layer ;"
+        foreach rect $rects {
+            lappend added "        $rect"
+        }
+    }
+    if {$obs_at < 0} {
+        set end [lsearch -regexp $kept {^END\s+\S+\s*$}]
+        if {$end < 0} {
+            error "$path: no END of the macro"
+        }
+        set kept [linsert $kept $end "  OBS" {*}$added "  END"]
+    } else {
+        set kept [linsert $kept [expr {$obs_at + 1}] {*}$added]
+    }
+    set handle [open $path w]
+    puts -nonewline $handle [join $kept "\n"]
+    close $handle
+    return [llength $added]
 }
 
 # CDL: the input netlist written again

@@ -295,4 +295,36 @@ test lef-unterminated {a LAYER without END fails} -body {
     rules::load_lef [file join $cases unterminated.lef]
 } -returnCodes error -match glob -result {technology LEF *: LAYER Metal1 at line 5 has no END}
 
+# Via landings
+test via-landing-kit {smallest Via1 landing of the kit on Metal1 and Metal2} -body {
+    rules::load_lef $kit_lef
+    rules::via_landing Metal1 Metal2
+} -result {{0.21 0.29} {0.2 0.29}}
+
+foreach order {first last} {
+    test via-landing-small-$order "the via with the smaller Metal1 area wins when it comes $order" -body {
+        rules::load_lef [file join $cases via_small_$order.lef]
+        rules::via_landing Metal1 Metal2
+    } -result {{0.2 0.3} {0.2 0.4}}
+}
+
+test via-landing-tie-lower {of equal Metal1 areas, the narrower Metal1 in x wins} -body {
+    rules::load_lef [file join $cases via_tie_lower.lef]
+    rules::via_landing Metal1 Metal2
+} -result {{0.2 0.3} {0.3 0.2}}
+
+test via-landing-tie-upper {of equal Metal1 landings, the narrower Metal2 in x wins} -body {
+    rules::load_lef [file join $cases via_tie_upper.lef]
+    rules::via_landing Metal1 Metal2
+} -result {{0.2 0.3} {0.2 0.3}}
+
+test via-landing-none {no via between the layers fails naming them} -body {
+    rules::load_lef [file join $cases via_none.lef]
+    rules::via_landing Metal1 Metal2
+} -returnCodes error -result {technology LEF: no VIA joins Metal1 and Metal2}
+
+test via-unterminated {a VIA without END fails} -body {
+    rules::load_lef [file join $cases via_unterminated.lef]
+} -returnCodes error -match glob -result {technology LEF *via_unterminated.lef: VIA Via1_XX at line 3 has no END}
+
 cleanupTests

@@ -5,6 +5,7 @@ namespace import ::tcltest::*
 
 set root [pwd]
 source [file join $root synth rules.tcl]
+source [file join $root synth netlist.tcl]
 set kit ihp-sg13g2
 set kit_magic [file join $::env(PDK_ROOT) $kit libs.tech magic]
 set scratch [file join $root build tmp synth_test]
@@ -192,6 +193,51 @@ foreach {name line} {bad_joined 2 bad_missing 3} {
             [glob -nocomplain -directory $out *]
     } -result {1 1 1 {}}
 }
+
+# Rectangles of one layer in a saved .mag
+proc count_rects {magfile layer} {
+    set handle [open $magfile]
+    set text [read $handle]
+    close $handle
+    set count 0
+    set section ""
+    foreach line [split $text "\n"] {
+        if {[regexp {^<< (\S+) >>} $line -> section]} {
+            continue
+        }
+        if {$section eq $layer && [string match "rect *" $line]} {
+            incr count
+        }
+    }
+    return $count
+}
+
+test synth-fingers {INV_X4 draws as many gates as its netlist's ng adds up to} -body {
+    lassign [synth INV_X4 [file join $scratch fingers]] status output
+    if {$status} {
+        error $output
+    }
+    set netlist [netlist::read [file join $root cells INV_X4 INV_X4.sp] 0.13]
+    set fingers 0
+    foreach device [dict get $netlist devices] {
+        incr fingers [dict get $device ng]
+    }
+    set mag [file join $scratch fingers mag INV_X4.mag]
+    list $fingers [expr {[count_rects $mag nmos] + [count_rects $mag pmos]}]
+} -result {8 8}
+
+test synth-failed-rerun {a run that stops removes the views of the run before it} -body {
+    set out [file join $scratch rerun]
+    lassign [synth GG2 $out] status output
+    set before [llength [glob -nocomplain -directory $out */GG2.*]]
+    set cells [file join $scratch rerun_cells]
+    file delete -force $cells
+    file mkdir [file join $cells GG2]
+    file copy [file join $root cells GG2 GG2.cell] [file join $cells GG2]
+    file copy [file join $root tests cases netlist bad_model.sp] [file join $cells GG2 GG2.sp]
+    lassign [synth GG2 $out cells $cells] status output
+    list $before $status [glob -nocomplain -directory $out */GG2.*]
+} -result {4 1 {}}
 
 file delete -force $scratch
 cleanupTests

@@ -1,0 +1,156 @@
+# Placement tests
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [pwd]
+foreach part {rules template netlist place} {
+    source [file join $root synth $part.tcl]
+}
+set kit ihp-sg13g2
+rules::load_tech [file join $env(PDK_ROOT) $kit libs.tech magic $kit.tech]
+template::load [file join $root template polyguard.tmpl]
+place::make_frame [file join $env(PDK_ROOT) $kit [template::get tech_lef]]
+
+proc devices_of {path} {
+    return [dict get [netlist::read $path [rules::get Gat.a]] devices]
+}
+
+proc device {type name d g s w {ng 1}} {
+    return [dict create name $name type $type d $d g $g s $s b [expr {$type eq "n" ? "VSS" : "VDD"}] \
+        w $w l 0.13 ng $ng]
+}
+
+# Nets along a chain of fingers
+proc nets {chain} {
+    set result [lindex $chain 0 1]
+    foreach item $chain {
+        lappend result [lindex $item 2]
+    }
+    return $result
+}
+
+# Fingers
+test place-fingers {four fingers share the width and alternate source and drain} -body {
+    set chain [place::fingers [device n XMN Y A VSS 2.96 4] 0]
+    list [llength $chain] [dict get [lindex $chain 0 0] w] [nets $chain]
+} -result {4 0.74 {VSS Y VSS Y VSS}}
+
+test place-fingers-flip {a turned chain runs the other way} -body {
+    nets [place::fingers [device n XMN Y A VSS 2.22 3] 1]
+} -result {Y VSS Y VSS}
+
+test place-fingers-off-grid {a finger width off the grid is refused} -body {
+    place::fingers [device n XMN Y A VSS 1.0 3] 0
+} -returnCodes error -match glob -result {device XMN: w/ng = 0.333333 um is off the 0.005 um grid}
+
+test place-flips-even {an even chain with equal ends has one orientation} -body {
+    list [place::flips [device n XMN Y A VSS 1.48 2]] [place::flips [device n XMN Y A VSS 0.74 1]]
+} -result {0 {0 1}}
+
+# Units
+test place-units-gate {NMOS and PMOS on one gate share a unit} -body {
+    set units [place::units [devices_of [file join $root cells GG2 GG2.sp]]]
+    lmap unit $units {list [dict get [lindex $unit 0] name] [dict get [lindex $unit 1] name]}
+} -result {{XMN2 XMP2} {XMN1 XMP1}}
+
+test place-units-diffusion {a transmission gate pairs by its diffusion nets} -body {
+    set units [place::units [list [device n XN Q CLK D 0.74] [device p XP D CLKN Q 1.12]]]
+    lmap unit $units {list [dict get [lindex $unit 0] name] [dict get [lindex $unit 1] name]}
+} -result {{XN XP}}
+
+test place-units-alone {devices with no partner stand alone} -body {
+    set units [place::units [list [device n XN Q A D 0.74] [device p XP Q B VDD 1.12 2]]]
+    lmap unit $units {list [expr {[lindex $unit 0] eq {} ? "-" : [dict get [lindex $unit 0] name]}] \
+        [expr {[lindex $unit 1] eq {} ? "-" : [dict get [lindex $unit 1] name]}]}
+} -result {{XN -} {- XP}}
+
+test place-counts-fingers {terminal counts go finger by finger} -body {
+    set counts [place::terminal_counts [list [device n XMN Y A VSS 1.48 2]] {A Y}]
+    list [dict get $counts VSS] [dict get $counts Y] [dict get $counts A]
+} -result {2 3 3}
+
+# The search
+test place-search-bounded {the 24-device case is ordered within the stated count} -body {
+    set devices [devices_of [file join $root tests cases groups tilat.sp]]
+    set counts [place::terminal_counts $devices {}]
+    set placement [place::arrange [place::units $devices] $counts 0]
+    puts "place.test: 24 devices, [dict get $placement tried] scored orders of [dict get $placement limit]"
+    list [llength $devices] [expr {[dict get $placement tried] > 0}] \
+        [expr {[dict get $placement tried] <= $place::order_limit}] [dict get $placement limit]
+} -result [list 24 1 1 $place::order_limit]
+
+test place-search-count-every {a small cell scores every order} -body {
+    set devices [devices_of [file join $root cells GG2 GG2.sp]]
+    set placement [place::arrange [place::units $devices] [place::terminal_counts $devices {A B Y VDD VSS}] 0]
+    dict get $placement tried
+} -result 32
+
+test place-search-limit {a search that needs more orders than the limit stops with the count} -setup {
+    set saved $place::order_limit
+    set place::order_limit 10
+} -body {
+    set devices [devices_of [file join $root tests cases groups tilat.sp]]
+    place::arrange [place::units $devices] [place::terminal_counts $devices {}] 0
+} -cleanup {
+    set place::order_limit $saved
+} -returnCodes error -result {placement: 12 units need more than 10 scored orders}
+
+# An inverter and a second inverter whose input is the first one's output: in a
+# cell with no band straps the order that shares VSS is better, whichever unit
+# comes first
+set first [list [device n XN1 X A VSS 0.74] [device p XP1 X A VDD 1.12]]
+set second [list [device n XN2 Y X VSS 0.74] [device p XP2 Y X VDD 1.12]]
+foreach {name devices} [list given [concat $first $second] reversed [concat $second $first]] {
+    test place-search-both-orders-$name "the better of two unequal orders is kept ($name)" -body {
+        set counts [place::terminal_counts $devices {A Y VDD VSS}]
+        set placement [place::arrange [place::units $devices] $counts 0]
+        set best [lindex [dict get $placement orders] 0]
+        set second [lindex [dict get $placement orders] 1]
+        list [dict get $best breaks] [expr {[dict get $second score] > [dict get $best score]}]
+    } -result {0 1}
+}
+
+test place-pick-first-lower {pick takes the lower score given first} -body {
+    place::pick {{1.0 low} {2.0 high}}
+} -result {1.0 low}
+
+test place-pick-second-lower {pick takes the lower score given second} -body {
+    place::pick {{2.0 high} {1.0 low}}
+} -result {1.0 low}
+
+test place-pick-equal {of equal scores pick keeps the first} -body {
+    place::pick {{1.0 first} {1.0 second}}
+} -result {1.0 first}
+
+# Straps: the supply contact nearest a side, wherever it stands in the list
+proc straps {terminals width} {
+    set place::shapes {}
+    place::metal $terminals $width 1
+    set result {}
+    foreach shape $place::shapes {
+        if {[lindex $shape 0] eq "psc"} {
+            lappend result [format %.3f [expr {([lindex $shape 1] + [lindex $shape 3]) / 2}]]
+        }
+    }
+    return $result
+}
+
+test place-strap-left {the strap goes to the contact nearer the left side} -body {
+    straps {{diff VSS 0 0.33 0.6 1.1} {diff VSS 0 3.45 0.6 1.1}} 3.84
+} -result 0.330
+
+test place-strap-right {the strap goes to the contact nearer the right side} -body {
+    straps {{diff VSS 0 3.51 0.6 1.1} {diff VSS 0 0.39 0.6 1.1}} 3.84
+} -result 3.510
+
+test place-strap-lu {a band longer than LU.d from its strap gets a second strap} -body {
+    set far [expr {0.33 + [rules::get LU.d] + 0.5}]
+    straps [list {diff VSS 0 0.33 0.6 1.1} [list diff VSS 0 $far 0.6 1.1]] [expr {$far + 0.5}]
+} -result [list 0.330 [format %.3f [expr {0.33 + [rules::get LU.d] + 0.5}]]]
+
+test place-supply-on-pmos {VSS on a PMOS diffusion is refused} -body {
+    place::metal {{diff VSS 1 0.33 3.9 4.9}} 1.44 1
+} -returnCodes error -result {net VSS reaches a PMOS diffusion; only NMOS sources may tie to VSS}
+
+cleanupTests

@@ -1,0 +1,173 @@
+# Router tests
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [pwd]
+foreach part {rules template place route} {
+    source [file join $root synth $part.tcl]
+}
+set kit ihp-sg13g2
+rules::load_tech [file join $env(PDK_ROOT) $kit libs.tech magic $kit.tech]
+template::load [file join $root template polyguard.tmpl]
+place::make_frame [file join $env(PDK_ROOT) $kit [template::get tech_lef]]
+set space [place::get m1_space]
+set wire [place::get strip]
+set grid [place::get grid]
+
+# A square of Metal1 one wire wide on a net, centred on a point
+proc pad {net x y} {
+    set half [expr {$::wire / 2.0}]
+    return [list m1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] $net]
+}
+
+# Settings of a cell three tracks wide with rails, fixed metal and terminals
+proc cell {fixed terminals {ports {}}} {
+    set width [expr {3 * [place::get site]}]
+    set rail [place::get rail]
+    set height [place::get height]
+    set shapes [list [list m1 0.0 [expr {-$rail}] $width $rail VSS] \
+        [list m1 0.0 [expr {$height - $rail}] $width [expr {$height + $rail}] VDD]]
+    foreach shape $fixed {
+        lappend shapes $shape
+    }
+    set routed {}
+    foreach shape $terminals {
+        lappend shapes $shape
+        lassign $shape layer x1 y1 x2 y2 net
+        lappend routed [list $net $x1 $y1 $x2 $y2]
+    }
+    return [place::route_settings $width $shapes $routed $ports {}]
+}
+
+proc track {k} {
+    return [expr {[place::get metal2_offset] + $k * [place::get m2pitch]}]
+}
+
+proc row {k} {
+    return [expr {$k * [place::get m1pitch]}]
+}
+
+# Layers each net was routed on
+proc layers {shapes} {
+    set result {}
+    foreach shape $shapes {
+        lassign $shape layer x1 y1 x2 y2 net
+        if {![dict exists $result $net] || $layer ni [dict get $result $net]} {
+            dict lappend result $net $layer
+        }
+    }
+    dict for {net list} $result {
+        dict set result $net [lsort $list]
+    }
+    return [lsort -stride 2 $result]
+}
+
+# Least Metal1 distance between shapes of different nets, in um
+proc least_gap {shapes} {
+    set least 1e9
+    set count [llength $shapes]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $shapes $i] layer ax1 ay1 ax2 ay2 a
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $shapes $j] other bx1 by1 bx2 by2 b
+            if {$layer ne "m1" || $other ne "m1" || $a eq $b} {
+                continue
+            }
+            set gx [expr {max(0.0, max($ax1, $bx1) - min($ax2, $bx2))}]
+            set gy [expr {max(0.0, max($ay1, $by1) - min($ay2, $by2))}]
+            set least [expr {min($least, hypot($gx, $gy))}]
+        }
+    }
+    return $least
+}
+
+# Two nets that cross: the horizontal one stays on Metal1, so the vertical one climbs
+set crossing [cell {} [list [pad H [track 0] [row 6]] [pad H [track 2] [row 6]] \
+    [pad V [track 1] [row 2]] [pad V [track 1] [row 11]]]]
+
+test route-crossing {of two crossing nets one takes Metal2} -body {
+    lassign [route::run $crossing] shapes labels ripups
+    layers $shapes
+} -result {H m1 V {m1 m2 v1}}
+
+test route-crossing-spacing {the crossing keeps M1.b between the nets} -body {
+    lassign [route::run $crossing] shapes
+    expr {[least_gap [concat $shapes [dict get $crossing fixed]]] >= $space - 1e-9}
+} -result 1
+
+# A net walled off on Metal1 has no route at all
+set walled [cell [list [list m1 [expr {[track 1] - $wire / 2}] 0.0 [expr {[track 1] + $wire / 2}] \
+    [place::get height] W]] [list [pad Z [track 0] [row 6]] [pad Z [track 2] [row 6]]]]
+
+test route-no-route {a net with no possible route stops the run with its name} -body {
+    route::run $walled
+} -returnCodes error -result {net Z: no route}
+
+# X routed first runs straight through the only way Y has, so Y rips it up;
+# Metal2 of another net keeps Y off every track
+set covers {}
+foreach k {0 1 2} {
+    set half [expr {[place::get m2_wire] / 2}]
+    lappend covers [list m2 [expr {[track $k] - $half}] [row 2] [expr {[track $k] + $half}] [row 11] B]
+}
+set blocking [cell $covers [list [pad X [track 0] [row 6]] [pad X [track 2] [row 6]] \
+    [pad Y [track 1] [row 5]] [pad Y [track 1] [row 7]]]]
+
+test route-ripup {a blocked net rips up the net in its way and both route} -body {
+    lassign [route::run $blocking] shapes labels ripups
+    list $ripups [layers $shapes] [expr {[least_gap [concat $shapes [dict get $blocking fixed]]] >= $space - 1e-9}]
+} -result {1 {X m1 Y m1} 1}
+
+test route-ripup-limit {the rip-up count reached stops the run} -setup {
+    set saved $route::ripup_limit
+    set route::ripup_limit 0
+} -body {
+    route::run $blocking
+} -cleanup {
+    set route::ripup_limit $saved
+} -returnCodes error -result {net Y: no route within 0 rip-ups (blocked by X)}
+
+# A port gets a pin: three Metal1 rows on one Metal2 track, labelled at its middle
+test route-pin {a port's label sits on a Metal2 track and a Metal1 row} -body {
+    set settings [cell {} [list [pad A [track 1] [row 3]] [pad A [track 1] [row 9]]] A]
+    lassign [route::run $settings] shapes labels
+    lassign [dict get $labels A] x y
+    set on_track [expr {abs(($x - [track 0]) / [place::get m2pitch] - round(($x - [track 0]) / [place::get m2pitch])) < 1e-6}]
+    set on_row [expr {abs($y / [place::get m1pitch] - round($y / [place::get m1pitch])) < 1e-6}]
+    list $on_track $on_row
+} -result {1 1}
+
+test route-port-without-terminal {a port with nothing to route is an error} -body {
+    route::run [cell {} [list [pad A [track 1] [row 3]] [pad A [track 1] [row 9]]] {A Q}]
+} -returnCodes error -result {net Q: port with no terminal to route}
+
+# Relations of two rectangles, in nm, just past each limit and exactly at it
+set s [route::nm $space]
+set w [route::nm [place::get m1_width]]
+foreach {name a b result} [list \
+    at-space      {0 0 210 210} [list [expr {210 + $s}] 0 [expr {420 + $s}] 210] far \
+    under-space   {0 0 210 210} [list [expr {205 + $s}] 0 [expr {415 + $s}] 210] close \
+    corner-at     {0 0 100 100} {208 244 300 300} far \
+    corner-under  {0 0 100 100} {208 243 300 300} close \
+    abut-wide     [list 0 0 210 $w] [list 210 0 420 $w] touch \
+    abut-narrow   [list 0 0 210 [expr {$w - 5}]] [list 210 0 420 210] neck \
+    jog-overlap   {0 0 210 1000} {100 790 310 2000} touch \
+    long-overlap  {0 0 210 1000} {100 785 310 2000} bad \
+    neck-at       [list 0 0 210 210] [list [expr {210 - 96}] [expr {210 - 128}] 500 500] touch \
+    neck-under    [list 0 0 210 210] [list [expr {210 - 95}] [expr {210 - 125}] 500 500] neck \
+] {
+    test route-relation-$name "relation $name" -body {
+        route::relation $a $b $s $w
+    } -result $result
+}
+
+test route-union-area {overlapping rectangles count once} -body {
+    route::union_area {{0 0 100 100} {50 0 150 100} {0 200 10 210}}
+} -result 15100
+
+test route-union-area-order {the union does not depend on the order} -body {
+    route::union_area {{0 200 10 210} {50 0 150 100} {0 0 100 100}}
+} -result 15100
+
+cleanupTests

@@ -6,19 +6,27 @@ description and, for a hardened cell, its sensitive node groups. A Tcl synthesis
 in Magic places the devices on a fixed 13-track template, reads every dimension from the
 kit's own rule files, and writes a Magic layout, GDS, a LEF abstract and a CDL netlist.
 
-This release contains the template, the rule reader, the synthesiser core and three cells:
+This release contains the template, the rule reader, the synthesiser core with its
+bounded placement and maze router, and five cells:
 
 | cell | pins | function | size (um) |
 |---|---|---|---|
 | GG2 | A B Y VDD VSS | inverting guard-gate, Y = !A while A = B, floating while they differ | 2.88 x 5.46 |
 | INV_X1 | A Y VDD VSS | inverter | 1.44 x 5.46 |
+| INV_X4 | A Y VDD VSS | inverter, four fingers | 3.84 x 5.46 |
+| BUF_X2 | A Y VDD VSS | buffer, two stages | 3.84 x 5.46 |
 | TAP | VDD VSS | well and substrate ties | 0.96 x 5.46 |
+
+Every signal pin is a vertical Metal1 bar on a Metal2 track, as wide as the smallest Via1
+landing of the kit's technology LEF, so a router reaches it with a Via1 wherever it
+crosses a Metal1 track. Metal2 inside a cell is listed under OBS.
 
 Everything else that the plan names is listed, with its reason, in `signoff/pending`.
 
 ## Setting up
 
-You need the kit under `$PDK_ROOT/ihp-sg13g2`, Magic 8.3, Netgen, KLayout, ngspice,
+You need the kit under `$PDK_ROOT/ihp-sg13g2`, the kit's OpenROAD-flow-scripts platform
+under `$FLOW_HOME/platforms/ihp-sg13g2`, Magic 8.3, Netgen, KLayout, ngspice, OpenROAD,
 tclsh 8.6 with tcltest, GNU Make and the sign-off command `signoff`, which the project
 needs as its sign-off tool. Two commands set up everything:
 
@@ -50,7 +58,17 @@ with its file and line, and nothing is written. Set `KIT` to build for another k
 under `$PDK_ROOT`; the template is drawn for `ihp-sg13g2` only, so any other name stops
 with an error.
 
-The template and its numbers are described in `doc/template.md`.
+The template and its numbers are described in `doc/template.md`. A run prints how many
+column orders its placement scored (at most the `order_limit` of `synth/place.tcl`) and
+how many nets its router ripped up (at most the `ripup_limit` of `synth/route.tcl`). A
+net that cannot be routed stops the run with its name.
+
+## Pin access
+
+`tests/pin_access.test` places every built row cell, in both orientations with TAP cells
+between them, in two rows of a small OpenROAD floorplan with the template's tracks, and
+routes a netlist that reaches every signal pin. A pin with no access point or any
+violation left after detailed routing fails it.
 
 ## Repository
 

@@ -41,7 +41,7 @@ technology files that Magic has loaded and from the kit's technology LEF.
 | inner p+ band | y = 1.98 to 2.28, edge to edge | Cnt.a + 2 Cnt.c = 0.30, NW.f = 0.24 to the NWell edge |
 | NWell | from y = 2.52 to 0.24 um past the VDD band (5.88), and 0.24 um past both sides | NW.e = 0.24 |
 | inner n+ band | y = 2.76 to 3.06, edge to edge | NW.e = 0.24 inside the NWell, Cnt.a + 2 Cnt.c |
-| Metal1 pin tracks | y = 0.42 k for k from 2 to 11 | Metal1 pitch |
+| Metal1 tracks | y = 0.42 k, the router's rows from rail to rail | Metal1 pitch |
 | Metal2 tracks | x = 0.24 + 0.48 k | Metal2 pitch; the technology LEF gives offset 0 |
 | pSD space | 0.31 um | pSD.b of *SG13G2 Layout Rules*, in no Magic technology file of the kit |
 | pSD to N+ Activ | 0.18 um | pSD.d of *SG13G2 Layout Rules*, in no Magic technology file of the kit |
@@ -62,8 +62,8 @@ them from the named rules, so an edited rule moves the geometry.
 | gate end cap | 0.18 | Gat.c |
 | gate to contact | 0.11 | Cnt.f |
 | uncontacted gate pitch | 0.48 | poly pads 0.30 + Gat.b 0.18 |
-| contact to the next gate when its Metal1 passes the pad row | 0.38 | strip 0.20 + M1.b 0.18 |
-| Metal1 strip width | 0.20 | the Via1 landing, `V1.a + 2 * M2.c` |
+| contact to the next gate when its Metal1 passes the pad row | 0.39 | strip 0.21 + M1.b 0.18 |
+| Metal1 wire and strip width | 0.21 | the narrow side of the technology LEF's smallest Via1 landing (0.21 by 0.29), at least `V1.a + 2 * M2.c` and M1.a |
 | side stripe offset | 0.185 | pSD.b / 2 + the tie implant grow of 0.03 (cifoutput PSD) |
 | side stripe width | 0.30 | Cnt.a + 2 Cnt.c |
 | device to side stripe | 0.21 | the larger of Act.b and pSD.d + the tie implant grow |
@@ -81,10 +81,33 @@ rails. The inner bands differ by cell kind:
 | kind | cells | inner bands |
 |---|---|---|
 | hardened | GG2, TILAT, TIDFF, MAJ3_X1, MAJ3_X2, DGFILT | joined to the outer bands by vertical tie stripes at both sides and between copies, so each copy's NMOS sits in a closed p+ ring and its PMOS in a closed n+ ring |
-| core | INV_X1, INV_X4, BUF_X2, TIEHI, TIELO | contacted and strapped to the rail by every source strip, which keeps the 0.38 um clearance to the pads |
+| core | INV_X1, INV_X4, BUF_X2, TIEHI, TIELO | contacted and strapped to the rail by the supply strip nearest a cell side, and by another only where the band would run more than LU.d (6 um) from a strap |
 | tap | TAP | contacted once a site and strapped to the rails |
 
 In a core cell the PMOS implant reaches both sides exactly, because the pdiff stops 0.18 um
 from the side. Two abutted core cells therefore share one implant, and a core cell beside
 a hardened one keeps its implant more than 0.31 um from the neighbour's. The sign-off
 places every row cell between TAP cells (`tap = "TAP"`).
+
+## Pins and wiring
+
+Every signal pin is a vertical Metal1 bar 0.21 um wide, centred on a Metal2 track and
+at least three Metal1 tracks long, so the Via1 landing at its middle track lies inside
+it with M1.b to any other metal. A router can therefore land a Via1 on the pin wherever
+the bar crosses a Metal1 track. The pin width is read from the VIA definitions of the
+technology LEF, never typed.
+
+Inside a cell, wires run on a grid of the Metal1 tracks, the Metal2 tracks and the device
+columns. Metal1 runs both ways. Metal2 runs only vertically on Metal2 tracks, and the LEF
+lists all of it under OBS, pins included, so the block's router treats it as blockage and
+reaches each pin on Metal1. Every piece of Metal1 and Metal2 meets its minimum area (M1.d,
+M2.d).
+
+The fingers of a device with `ng` above 1 are drawn on one diffusion with sources and
+drains alternating. Their gates are joined by a poly bar along the pad row and contacted
+once, on a Metal2 track where a finger lies on one, so no Metal1 is needed to join them.
+
+A core cell straps only one supply contact of each row to its inner band, because a
+strap from the rail to the band leaves too little room for a Metal1 wire between the
+VSS and VDD straps. The placement therefore prefers orders with a supply contact at a
+row end.
