@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the failing cases found by reading the plan before work began (DR-1 to DR-17) and by a second reading of it (DR-18 to DR-21), in which nothing was simulated, and those measured on the first built cells (DR-22 to DR-24). Each row gives the case, its severity, the fix or the reason for none, and the test or sign-off item that shows the fix in the current release (template, rule reader, synthesiser core with its bounded placement and maze router, GG2, INV_X1, INV_X4, BUF_X2 and TAP).
+This table holds the failing cases found by reading the plan before work began (DR-1 to DR-17) and by a second reading of it (DR-18 to DR-21), in which nothing was simulated, and those measured on the first built cells (DR-22 to DR-24). DR-31 to DR-37 come from one reviewer who had no part in the bounded placement and maze router, and who built concrete cells through them. Each row gives the case, its severity, the fix or the reason for none, and the test or sign-off item that shows the fix in the current release (template, rule reader, synthesiser core with its bounded placement and maze router, GG2, INV_X1, INV_X4, BUF_X2 and TAP).
 A part marked not built yet stays on the pending list (``signoff/pending``) until it is built. When later work changes the architecture, you read the change the same way and add its rows here.
 
 .. list-table::
@@ -133,3 +133,38 @@ A part marked not built yet stays on the pending list (``signoff/pending``) unti
      - medium
      - A device with ``ng`` above 1 is drawn as that many gates on one diffusion, sources and drains alternating, joined by a poly bar along the pad row. The synthesiser removes a cell's old views before it reads the inputs. Unknown parameters and sizes past the template are the subject of the input-checking work.
      - Partly built. INV_X4 (``ng=4``) passes lvs, and ``tests/synth.test`` counts its eight gates in the ``.mag`` and shows that a run that stops leaves no views. ``nf=`` and the largest length are not refused yet.
+   * - DR-31
+     - The router cannot take a crossing in a real cell. In four inverters placed so that n1 and n2 interleave once, routing n1 and n2 alone fails, and MAJ3 of three rotated series pairs fails in every order at two widths. A net that must climb to Metal2 needs a Via1 landing on a Metal2 track beside its contact, and with contacts 0.39 um from the gates the track falls where the landing comes within M1.b of the next gate's pad.
+     - high
+     - Open. Contact columns of nets that must cross have to lie on Metal2 tracks, or the router needs a jog and via at the pad rows. Until then the placement avoids crossings (DR-33).
+     - ``tests/synth.test`` case MAJ3, a listed miss on the pending list.
+   * - DR-32
+     - The placer did not read the groups, so a cell of two copies (DUO) was drawn with both copies' NMOS on one diffusion island, drains 0.64 um apart with no tie stripe, and passed drc, lvs and lef.
+     - high
+     - A cell with sensitive groups stops with an error until each copy gets its own slice.
+     - ``tests/synth.test`` case DUO, which must stop and leave no views.
+   * - DR-33
+     - Past the exhaustive count the greedy search handed the router one order, and the score ignored crossings, so four inverters in a row failed at both widths while a crossing-free order routes.
+     - high
+     - The score counts the pairs of nets that must cross (columns that alternate twice, or a net joining both rows inside another's span) at about the width of a diffusion break, and the greedy and swap phases keep every full order they score for the router to take in turn.
+     - ``tests/synth.test`` cases CHAIN and CHAIN_NG route; ``tests/place.test`` counts the crossing of a nested net.
+   * - DR-34
+     - Rip-ups repeated one cycle of nets with no memory. MAJ3 with 400 rip-ups took 7.6 s and still failed, naming only the last blocker.
+     - high
+     - A wire gains cost each time nets fight over it, and the same net blocked by the same nets a third time stops the run, naming every net in the cycle.
+     - ``tests/route.test`` case of two nets that each need the other's only way.
+   * - DR-35
+     - An NMOS and PMOS on one gate with unequal finger counts stood alone, and scoring an order whose first units had no PMOS stopped with a bare Tcl error (key "1" not known in dictionary).
+     - medium
+     - The score skips a row with no devices.
+     - ``tests/place.test`` scores such an order, and ``tests/synth.test`` case CHAIN_NG (two NMOS fingers, one PMOS) routes.
+   * - DR-36
+     - ``order_limit`` is 2000 whatever the size. A 60-device TIDFF of 30 units spends 1,860 scored orders on greedy construction, and one of 32 units stops with the count.
+     - medium
+     - Open. Each copy is placed in its own slice of about ten units, which the TILAT work builds.
+     - Not built yet (per-slice placement).
+   * - DR-37
+     - Pairing by gate first put a master transmission gate's NMOS (gate CLKN1) with the slave's PMOS, so neither transmission gate shared its diffusion.
+     - medium
+     - Devices on the same two diffusion nets pair first, then devices on one gate. Pairing only within a copy comes with the slices.
+     - ``tests/place.test`` case of a transmission gate with an earlier gate match.

@@ -10,6 +10,9 @@ namespace eval place {
     # Score added for each row of a core cell with no supply contact at an end,
     # since its inner-band strap then stands between the nets
     variable strap_penalty 1.0
+    # Score added for each pair of nets that must cross, about the width of a
+    # diffusion break, because a crossing takes Metal2 and often does not route
+    variable crossing_weight 2.0
     variable frame {}
     variable shapes {}
     variable grid 0
@@ -169,8 +172,8 @@ proc place::flips {device} {
     return [expr {$nets eq [lreverse $nets] ? {0} : {0 1}}]
 }
 
-# Units of placement: an NMOS and a PMOS on one gate, or on one pair of
-# diffusion nets, share columns; any other device stands alone
+# Units of placement: an NMOS and a PMOS on one pair of diffusion nets (a
+# transmission gate), or else on one gate, share columns; any other device stands alone
 proc place::units {devices} {
     set nmos {}
     set pmos {}
@@ -183,7 +186,7 @@ proc place::units {devices} {
     }
     set units {}
     set used {}
-    foreach test {gate diffusion} {
+    foreach test {diffusion gate} {
         set left {}
         foreach n $nmos {
             set partner {}
@@ -264,7 +267,7 @@ proc place::columns_of {units choice} {
     return $slots
 }
 
-# Gate and contact positions of every net, relative to the first gate
+# Gate and contact positions of every net, relative to the first gate, with their row
 proc place::net_columns {arrangement xs nodes strap} {
     set result {}
     for {set k 0} {$k < [llength $arrangement]} {incr k} {
@@ -276,17 +279,17 @@ proc place::net_columns {arrangement xs nodes strap} {
             }
             lassign $item device
             set length [dict get $device l]
-            lappend result [list gate [dict get $device g] $x]
+            lappend result [list gate [dict get $device g] $x $row]
             lassign [dict get $nodes $row $k left] kind net escapes
             if {$kind eq "end"} {
-                lappend result [list diff $net [expr {$x - [contact_offset $length $escapes]}]]
+                lappend result [list diff $net [expr {$x - [contact_offset $length $escapes]}] $row]
             }
             lassign [dict get $nodes $row $k right] kind net escapes
             if {$kind eq "end"} {
-                lappend result [list diff $net [expr {$x + [contact_offset $length $escapes]}]]
+                lappend result [list diff $net [expr {$x + [contact_offset $length $escapes]}] $row]
             } elseif {$kind eq "shared"} {
                 set next [lindex $xs [expr {$k + 1}]]
-                lappend result [list diff $net [snap [expr {($x + $next) / 2.0}]]]
+                lappend result [list diff $net [snap [expr {($x + $next) / 2.0}]] $row]
             }
         }
     }
@@ -296,12 +299,16 @@ proc place::net_columns {arrangement xs nodes strap} {
 # Score of an order: its width, its diffusion breaks and the spans of its nets
 proc place::score {units choice counts strap} {
     variable span_weight
+    variable crossing_weight
     variable strap_penalty
     set arrangement [columns_of $units $choice]
     lassign [measure $arrangement $counts $strap] xs nodes
     lassign [extent $arrangement $xs $nodes] low high
     set breaks 0
     foreach row {0 1} {
+        if {![dict exists $nodes $row]} {
+            continue
+        }
         set ends 0
         dict for {k sides} [dict get $nodes $row] {
             if {[lindex [dict get $sides right] 0] eq "end"} {
@@ -328,9 +335,13 @@ proc place::score {units choice counts strap} {
         set span [expr {$span + [lindex $range 1] - [lindex $range 0]}]
     }
     set width [expr {$high - $low}]
-    set value [expr {$width + $breaks * [get diff_space] + $span_weight * $span}]
+    set value [expr {$width + $breaks * [get diff_space] + $span_weight * $span
+        + $crossing_weight * [crossings $arrangement $xs $nodes $strap]}]
     if {$strap} {
         foreach row {0 1} {
+            if {![dict exists $nodes $row]} {
+                continue
+            }
             set ends {}
             dict for {k sides} [dict get $nodes $row] {
                 lappend ends $k
@@ -344,6 +355,45 @@ proc place::score {units choice counts strap} {
         }
     }
     return [list $value $width $breaks $span]
+}
+
+# Pairs of signal nets that must cross: their columns alternate twice along the
+# row, or one lies inside the other's span and joins both rows, so that its
+# wire between the rows walls the other off
+proc place::crossings {arrangement xs nodes strap} {
+    set positions [dict create]
+    set rows [dict create]
+    foreach column [net_columns $arrangement $xs $nodes $strap] {
+        lassign $column kind net x row
+        if {![is_supply $net]} {
+            dict lappend positions $net $x
+            dict set rows $net $row 1
+        }
+    }
+    set nets [lsort [dict keys $positions]]
+    set count 0
+    foreach a $nets {
+        foreach b $nets {
+            if {[string compare $a $b] >= 0} {
+                continue
+            }
+            set merged [lsort -real -index 0 [concat \
+                [lmap x [dict get $positions $a] {list $x $a}] \
+                [lmap x [dict get $positions $b] {list $x $b}]]]
+            set sequence {}
+            foreach entry $merged {
+                if {[lindex $sequence end] ne [lindex $entry 1]} {
+                    lappend sequence [lindex $entry 1]
+                }
+            }
+            set turns [llength $sequence]
+            set inner [lindex $sequence 1]
+            if {$turns >= 4 || ($turns == 3 && [dict size [dict get $rows $inner]] == 2)} {
+                incr count
+            }
+        }
+    }
+    return $count
 }
 
 # The candidate with the least score; the first of equals
@@ -389,7 +439,7 @@ proc place::arrange {units counts strap} {
     if {$size <= $order_limit} {
         exhaustive $units $counts $strap {} [iota $count] tried ranked
     } else {
-        lappend ranked [greedy $units $counts $strap tried]
+        greedy $units $counts $strap tried ranked
     }
 
     # The best orders of distinct score, for the router to take in turn
@@ -429,9 +479,9 @@ proc place::exhaustive {units counts strap prefix rest triedvar rankedvar} {
     }
 }
 
-proc place::greedy {units counts strap triedvar} {
+proc place::greedy {units counts strap triedvar rankedvar} {
     variable order_limit
-    upvar 1 $triedvar tried
+    upvar 1 $triedvar tried $rankedvar ranked
 
     # Build left to right, taking the unit that scores best after the prefix
     set choice {}
@@ -451,6 +501,7 @@ proc place::greedy {units counts strap triedvar} {
         set rest [lsearch -all -inline -not -exact $rest [lindex $choice end 0]]
     }
     set best [concat [score $units $choice $counts $strap] [list $choice]]
+    lappend ranked $best
 
     # Swap pairs and turn units while that lowers the score and the count allows
     set better 1
@@ -476,6 +527,7 @@ proc place::greedy {units counts strap triedvar} {
                 }
                 incr tried
                 set candidate [concat [score $units $trial $counts $strap] [list $trial]]
+                lappend ranked $candidate
                 if {[lindex $candidate 0] < [lindex $best 0] - 1e-9} {
                     set best $candidate
                     set choice $trial
@@ -782,7 +834,7 @@ proc place::draw_devices {arrangement xs nodes offset} {
             }
         }
     }
-    return [list $terminals [array get islands] $npad $ppad]
+    return [list $terminals [array get islands]]
 }
 
 # Diffusion islands; in a core cell the PMOS implant must reach both sides or stay pSD.b away

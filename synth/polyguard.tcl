@@ -47,6 +47,13 @@ proc synthesise {} {
         error "[file join $cell_dir $cell $cell.sp]: subcircuit [dict get $netlist name], expected $cell"
     }
     set groups [groups::read_optional [file join $cell_dir $cell $cell.groups] $netlist]
+
+    # Copies of a group need slices of their own, which are not built yet; a cell
+    # drawn without them would put copies on one diffusion
+    if {[llength $groups]} {
+        error "[file join $cell_dir $cell $cell.groups]: a slice per copy is not built yet,\
+            so a cell with sensitive groups is not drawn"
+    }
     set directions {}
     foreach {pin direction} [dict get $description pins] {
         dict set directions $pin $direction
@@ -105,7 +112,7 @@ proc synthesise {} {
                 set place::shapes {}
                 set offset [place::offset $arrangement $xs $nodes $strap $low $high $margin $width $ports]
                 place::draw_frame $width $policy
-                lassign [place::draw_devices $arrangement $xs $nodes $offset] terminals islands npad ppad
+                lassign [place::draw_devices $arrangement $xs $nodes $offset] terminals islands
                 place::draw_islands $islands $width $policy $margin
                 lassign [place::metal $terminals $width $strap] fixed routed
                 set columns [lsort -real -unique [lmap terminal $terminals {lindex $terminal 3}]]

@@ -8,15 +8,17 @@ namespace eval route {
     # Cost of a via and the weight of Metal2 against Metal1, so that Metal2 stays free
     variable via_cost 1000
     variable metal2_weight 3
-    # Cost of each wire of another net that a rip-up search runs through
+    # Cost of each wire of another net that a rip-up search runs through, and the
+    # cost a wire gains each time nets fight over it, so that rip-ups do not cycle
     variable ripup_penalty 100000
+    variable history_cost 400
 
     # Grid, items and routing state of the cell in hand
     variable config {}
     variable columns {}
     variable rows {}
     variable tracks {}
-    variable state {items draw near owner fixed blocked adjacent banned tree pins}
+    variable state {items draw near owner fixed blocked adjacent banned tree pins history}
     foreach name $state {
         variable $name
     }
@@ -352,6 +354,7 @@ proc route::usable {id net {soft 0}} {
 proc route::search {net sources goal soft} {
     variable adjacent
     variable items
+    variable history
     set distance [dict create]
     set previous [dict create]
     set costs {}
@@ -419,6 +422,9 @@ proc route::search {net sources goal soft} {
                 lappend others {*}$more
             }
             set total [expr {$cost + $step + [llength $others] * $::route::ripup_penalty}]
+            if {[info exists history($edge)]} {
+                set total [expr {$total + $history($edge) * $::route::history_cost}]
+            }
             if {[dict exists $distance $next] && [dict get $distance $next] <= $total} {
                 continue
             }
@@ -554,6 +560,7 @@ proc route::rip_up {net} {
 # One connection of a net: its path, its blocking nets, or nothing at all
 proc route::connect {net sources goal} {
     variable banned
+    variable history
     variable retry_limit
     for {set try 0} {$try <= $retry_limit} {incr try} {
         set found [search $net $sources $goal 0]
@@ -573,7 +580,11 @@ proc route::connect {net sources goal} {
     }
     set blockers {}
     foreach id [lindex $found 1] {
-        foreach other [usable $id $net 1] {
+        set others [usable $id $net 1]
+        if {[llength $others]} {
+            incr history($id)
+        }
+        foreach other $others {
             if {$other ni $blockers} {
                 lappend blockers $other
             }
@@ -699,8 +710,10 @@ proc route::run {settings} {
     }
     set queue [lmap entry [lsort -integer -decreasing -index 1 $order] {lindex $entry 0}]
 
-    # Route net by net, ripping up the nets in the way of a blocked one
+    # Route net by net, ripping up the nets in the way of a blocked one; the same
+    # net blocked by the same nets a third time is a cycle and stops the run
     set ripups 0
+    set seen [dict create]
     while {[llength $queue]} {
         set net [lindex $queue 0]
         set queue [lrange $queue 1 end]
@@ -726,6 +739,17 @@ proc route::run {settings} {
                 if {$ripups + [llength $blockers] > $ripup_limit} {
                     error "net $net: no route within $ripup_limit rip-ups (blocked by [join $blockers {, }])"
                 }
+                set key [list $net [lsort $blockers]]
+                dict incr seen $key
+                if {[dict get $seen $key] > 2} {
+                    set cycle {}
+                    dict for {entry times} $seen {
+                        if {$times > 1} {
+                            lappend cycle {*}[lindex $entry 0] {*}[lindex $entry 1]
+                        }
+                    }
+                    error "net $net: no route, rip-ups cycle among [join [lsort -unique $cycle] {, }]"
+                }
                 foreach other $blockers {
                     rip_up $other
                     incr ripups
@@ -735,7 +759,6 @@ proc route::run {settings} {
             }
         }
     }
-    set settled [array size owner]
 
     # Lengthen pins along their track while the column is free
     foreach net [lsort [array names pins]] {

@@ -59,6 +59,13 @@ test place-units-diffusion {a transmission gate pairs by its diffusion nets} -bo
     lmap unit $units {list [dict get [lindex $unit 0] name] [dict get [lindex $unit 1] name]}
 } -result {{XN XP}}
 
+test place-units-diffusion-first {a transmission gate pairs by diffusion before a gate match} -body {
+    set units [place::units [list [device n XNM Q CLKN D 0.74] [device p XPS Y CLKN Z 1.12] \
+        [device p XPM D CLK Q 1.12]]]
+    lmap unit $units {list [expr {[lindex $unit 0] eq {} ? "-" : [dict get [lindex $unit 0] name]}] \
+        [expr {[lindex $unit 1] eq {} ? "-" : [dict get [lindex $unit 1] name]}]}
+} -result {{XNM XPM} {- XPS}}
+
 test place-units-alone {devices with no partner stand alone} -body {
     set units [place::units [list [device n XN Q A D 0.74] [device p XP Q B VDD 1.12 2]]]
     lmap unit $units {list [expr {[lindex $unit 0] eq {} ? "-" : [dict get [lindex $unit 0] name]}] \
@@ -96,20 +103,23 @@ test place-search-limit {a search that needs more orders than the limit stops wi
     set place::order_limit $saved
 } -returnCodes error -result {placement: 12 units need more than 10 scored orders}
 
-# An inverter and a second inverter whose input is the first one's output: in a
-# cell with no band straps the order that shares VSS is better, whichever unit
-# comes first
+# An inverter and a second inverter whose input is the first one's output: the
+# search keeps the same best score, and a worse second, whichever unit comes first
+proc best_order {devices} {
+    set counts [place::terminal_counts $devices {A Y VDD VSS}]
+    set placement [place::arrange [place::units $devices] $counts 0]
+    lassign [dict get $placement orders] best second
+    return [list [format %.3f [dict get $best score]] [dict get $best breaks] \
+        [expr {[dict get $second score] > [dict get $best score]}]]
+}
 set first [list [device n XN1 X A VSS 0.74] [device p XP1 X A VDD 1.12]]
 set second [list [device n XN2 Y X VSS 0.74] [device p XP2 Y X VDD 1.12]]
-foreach {name devices} [list given [concat $first $second] reversed [concat $second $first]] {
-    test place-search-both-orders-$name "the better of two unequal orders is kept ($name)" -body {
-        set counts [place::terminal_counts $devices {A Y VDD VSS}]
-        set placement [place::arrange [place::units $devices] $counts 0]
-        set best [lindex [dict get $placement orders] 0]
-        set second [lindex [dict get $placement orders] 1]
-        list [dict get $best breaks] [expr {[dict get $second score] > [dict get $best score]}]
-    } -result {0 1}
-}
+
+test place-search-both-orders {the better of two unequal orders is kept in both input orders} -body {
+    set given [best_order [concat $first $second]]
+    set reversed [best_order [concat $second $first]]
+    list [expr {$given eq $reversed}] [lindex $given 2]
+} -result {1 1}
 
 test place-pick-first-lower {pick takes the lower score given first} -body {
     place::pick {{1.0 low} {2.0 high}}
@@ -122,6 +132,25 @@ test place-pick-second-lower {pick takes the lower score given second} -body {
 test place-pick-equal {of equal scores pick keeps the first} -body {
     place::pick {{1.0 first} {1.0 second}}
 } -result {1.0 first}
+
+test place-score-lone-row {an order whose first units have no PMOS scores} -body {
+    set units [place::units [list [device n XN1 X A VSS 0.74] [device n XN2 Y B VSS 1.48 2] \
+        [device p XP2 Y B VDD 1.12]]]
+    llength [place::score $units {{0 0 0}} [place::terminal_counts {} {}] 1]
+} -result 4
+
+test place-crossings-nested {a net that joins both rows inside another's span is one crossing} -body {
+    set devices [list [device n XN1 X A VSS 0.74] [device p XP1 X A VDD 1.12] \
+        [device n XN2 Y X VSS 0.74] [device p XP2 Y X VDD 1.12]]
+    set counts [place::terminal_counts $devices {A Y VDD VSS}]
+    set units [place::units $devices]
+    set shared [place::columns_of $units {{0 1 1} {1 0 0}}]
+    set apart [place::columns_of $units {{0 0 0} {1 0 0}}]
+    lmap arrangement [list $shared $apart] {
+        lassign [place::measure $arrangement $counts 0] xs nodes
+        place::crossings $arrangement $xs $nodes 0
+    }
+} -result {1 0}
 
 # Straps: the supply contact nearest a side, wherever it stands in the list
 proc straps {terminals width} {

@@ -128,6 +128,13 @@ test route-ripup-limit {the rip-up count reached stops the run} -setup {
     set route::ripup_limit $saved
 } -returnCodes error -result {net Y: no route within 0 rip-ups (blocked by X)}
 
+# X and Y each need the other's only way, so rip-ups cycle and the run names both
+test route-ripup-cycle {rip-ups that repeat stop the run before the limit} -body {
+    set settings [cell $covers [list [pad X [track 0] [row 6]] [pad X [track 2] [row 6]] \
+        [pad Y [track 1] [row 2]] [pad Y [track 1] [row 11]]]]
+    route::run $settings
+} -returnCodes error -match glob -result {net ?: no route, rip-ups cycle among X, Y}
+
 # A port gets a pin: three Metal1 rows on one Metal2 track, labelled at its middle
 test route-pin {a port's label sits on a Metal2 track and a Metal1 row} -body {
     set settings [cell {} [list [pad A [track 1] [row 3]] [pad A [track 1] [row 9]]] A]

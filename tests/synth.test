@@ -239,5 +239,23 @@ test synth-failed-rerun {a run that stops removes the views of the run before it
     list $before $status [glob -nocomplain -directory $out */GG2.*]
 } -result {4 1 {}}
 
+# Case cells: nets that must cross, unequal finger counts, copies and a majority gate
+set case_cells [file join $root tests cases synth]
+foreach {cell expected} {CHAIN 0 CHAIN_NG 0 MAJ3 0} {
+    test synth-case-$cell "$cell places and routes" -body {
+        lassign [synth $cell [file join $scratch cases] cells $case_cells] status output
+        if {$status} {
+            puts [lindex [split [string trim $output] "\n"] end]
+        }
+        list $status [file exists [file join $scratch cases mag $cell.mag]]
+    } -result {0 1}
+}
+
+test synth-groups-refused {a cell with sensitive groups stops until copies get slices} -body {
+    lassign [synth DUO [file join $scratch duo] cells $case_cells] status output
+    list $status [regexp {DUO\.groups: a slice per copy is not built yet} $output] \
+        [glob -nocomplain -directory [file join $scratch duo] *]
+} -result {1 1 {}}
+
 file delete -force $scratch
 cleanupTests
