@@ -671,7 +671,7 @@ proc route::access_nodes {rect} {
     return $nodes
 }
 
-# Route a cell; returns {shapes labels} in microns
+# Route a cell; returns {shapes labels ripups}, lengths in microns
 proc route::run {settings} {
     variable ripup_limit
     variable pins
@@ -768,13 +768,12 @@ proc route::run {settings} {
         minimum_area $net m1
         minimum_area $net m2
     }
-    return [list [shapes] [labels $terminals] $ripups]
+    return [list [shapes] [labels] $ripups]
 }
 
 proc route::extend_pin {net} {
     variable pins
-    variable rows
-    variable owner
+    variable items
     lassign [split $pins($net) ,] kind c r
     set low [expr {$r - 1}]
     set high [expr {$r + 1}]
@@ -782,7 +781,7 @@ proc route::extend_pin {net} {
     while {$grown} {
         set grown 0
         foreach {edge node side} [list v,$c,$high n,$c,[expr {$high + 1}] up v,$c,[expr {$low - 1}] n,$c,[expr {$low - 1}] down] {
-            if {![info exists ::route::items($edge)] || [usable $edge $net] eq "-1" || [usable $node $net] eq "-1"} {
+            if {![info exists items($edge)] || [usable $edge $net] eq "-1" || [usable $node $net] eq "-1"} {
                 continue
             }
             if {[violation $net [list $edge $node]] ne ""} {
@@ -982,7 +981,7 @@ proc route::shapes {} {
 }
 
 # Label places: a port at the middle of its pin, another net on its own metal
-proc route::labels {terminals} {
+proc route::labels {} {
     variable pins
     variable columns
     variable rows
