@@ -296,7 +296,8 @@ proc place::net_columns {arrangement xs nodes strap} {
     return $result
 }
 
-# Score of an order: its width, its diffusion breaks and the spans of its nets
+# Score of an order: its width, diffusion breaks, net spans, crossings and, in a
+# core cell, rows whose straps stand inside
 proc place::score {units choice counts strap} {
     variable span_weight
     variable crossing_weight
@@ -317,8 +318,9 @@ proc place::score {units choice counts strap} {
         }
         incr breaks [expr {max($ends - 1, 0)}]
     }
+    set columns [net_columns $arrangement $xs $nodes $strap]
     set spans [dict create]
-    foreach column [net_columns $arrangement $xs $nodes $strap] {
+    foreach column $columns {
         lassign $column kind net x
         if {[is_supply $net]} {
             continue
@@ -336,7 +338,7 @@ proc place::score {units choice counts strap} {
     }
     set width [expr {$high - $low}]
     set value [expr {$width + $breaks * [get diff_space] + $span_weight * $span
-        + $crossing_weight * [crossings $arrangement $xs $nodes $strap]}]
+        + $crossing_weight * [crossings $columns]}]
     if {$strap} {
         foreach row {0 1} {
             if {![dict exists $nodes $row]} {
@@ -360,10 +362,10 @@ proc place::score {units choice counts strap} {
 # Pairs of signal nets that must cross: their columns alternate twice along the
 # row, or one lies inside the other's span and joins both rows, so that its
 # wire between the rows walls the other off
-proc place::crossings {arrangement xs nodes strap} {
+proc place::crossings {columns} {
     set positions [dict create]
     set rows [dict create]
-    foreach column [net_columns $arrangement $xs $nodes $strap] {
+    foreach column $columns {
         lassign $column kind net x row
         if {![is_supply $net]} {
             dict lappend positions $net $x
@@ -536,7 +538,6 @@ proc place::greedy {units counts strap triedvar rankedvar} {
             }
         }
     }
-    return $best
 }
 
 proc place::iota {count} {

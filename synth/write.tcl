@@ -163,8 +163,9 @@ proc write::obstruct_upper {path} {
         }
     }
     if {$obs_at < 0} {
-        set end [lsearch -regexp $kept {^END\s+\S+\s*$}]
-        if {$end < 0} {
+        set macro [lindex [regexp -inline -line {^MACRO\s+(\S+)\s*$} [join $kept "\n"]] 1]
+        set end [lsearch -exact [lmap line $kept {string trim $line}] "END $macro"]
+        if {$macro eq "" || $end < 0} {
             error "$path: no END of the macro"
         }
         set kept [linsert $kept $end "  OBS" {*}$added "  END"]

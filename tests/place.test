@@ -148,7 +148,7 @@ test place-crossings-nested {a net that joins both rows inside another's span is
     set apart [place::columns_of $units {{0 0 0} {1 0 0}}]
     lmap arrangement [list $shared $apart] {
         lassign [place::measure $arrangement $counts 0] xs nodes
-        place::crossings $arrangement $xs $nodes 0
+        place::crossings [place::net_columns $arrangement $xs $nodes 0]
     }
 } -result {1 0}
 
