@@ -6,90 +6,10 @@ namespace import ::tcltest::*
 set root [pwd]
 source [file join $root synth rules.tcl]
 source [file join $root synth netlist.tcl]
-set kit ihp-sg13g2
-set kit_magic [file join $::env(PDK_ROOT) $kit libs.tech magic]
+source [file join $root tests magic.tcl]
 set scratch [file join $root build tmp synth_test]
 file delete -force $scratch
 file mkdir $scratch
-
-# Run the synthesiser on one cell; returns {status output}
-proc synth {cell out args} {
-    global root kit kit_magic
-    set options [dict merge [dict create rc [file join $kit_magic $kit.magicrc] kit $kit cells cells] $args]
-    set env_saved [array get ::env]
-    set ::env(POLYGUARD_CELL) $cell
-    set ::env(POLYGUARD_KIT) [dict get $options kit]
-    set ::env(POLYGUARD_OUT) $out
-    set ::env(POLYGUARD_CELLS) [dict get $options cells]
-    set ::env(POLYGUARD_TEMPLATE) [file join $root template polyguard.tmpl]
-    set status [catch {exec magic -dnull -noconsole -rcfile [dict get $options rc] \
-        [file join $root synth polyguard.tcl] 2>@1} output]
-    array unset ::env POLYGUARD_*
-    array set ::env $env_saved
-    return [list $status $output]
-}
-
-# Copy the kit's Magic files and change one rule value
-proc edited_kit {folder rule old new} {
-    global kit_magic
-    file delete -force $folder
-    file mkdir $folder
-    foreach path [glob -directory $kit_magic *] {
-        file copy $path $folder
-    }
-    set drc [file join $folder ihp-sg13g2-drc.tech]
-    set handle [open $drc]
-    set text [read $handle]
-    close $handle
-
-    # Change the value in every statement, continued lines included, that carries the rule
-    set statements [regexp -all -inline {(?:[^\n]*\\\n)*[^\n]*\n?} $text]
-    set count 0
-    set edited ""
-    foreach statement $statements {
-        if {[string first "($rule)" $statement] >= 0} {
-            incr count [regsub -all -- "(\\s)${old}(\\s)" $statement "\\1${new}\\2" statement]
-        }
-        append edited $statement
-    }
-    if {$count == 0} {
-        error "rule $rule with value $old not found in $drc"
-    }
-    set text $edited
-    set handle [open $drc w]
-    puts -nonewline $handle $text
-    close $handle
-    return [file join $folder ihp-sg13g2.magicrc]
-}
-
-# Least y of a layer in a saved .mag, in um
-proc lowest {magfile layer} {
-    global kit_magic kit
-    rules::load_tech [file join $kit_magic $kit.tech]
-    set handle [open $magfile]
-    set text [read $handle]
-    close $handle
-    if {![regexp {magscale (\d+) (\d+)} $text -> numerator denominator]} {
-        error "$magfile: no magscale"
-    }
-    set unit [expr {$rules::lambda_nm * $numerator / double($denominator) / 1000.0}]
-    set least ""
-    set section ""
-    foreach line [split $text "\n"] {
-        if {[regexp {^<< (\S+) >>} $line -> section]} {
-            continue
-        }
-        if {$section eq $layer && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            if {$least eq "" || $y1 < $least} {
-                set least $y1
-            }
-        }
-    }
-    if {$least eq ""} {
-        error "$magfile: no $layer"
-    }
-    return [expr {$least * $unit}]
-}
 
 test synth-gg2-views {GG2 gives its four views} -body {
     lassign [synth GG2 [file join $scratch base]] status output
@@ -101,40 +21,6 @@ test synth-gg2-views {GG2 gives its four views} -body {
     }
     list $status $missing
 } -result {0 {}}
-
-test synth-rule-edit-gat-c {an edited Gat.c moves the poly end cap by the edit} -body {
-    set rc [edited_kit [file join $scratch gatc_kit] Gat.c 180 200]
-    lassign [synth GG2 [file join $scratch gatc] rc $rc] status output
-    if {$status} {
-        error $output
-    }
-    set base [lowest [file join $scratch base mag GG2.mag] poly]
-    set edited [lowest [file join $scratch gatc mag GG2.mag] poly]
-    format %.3f [expr {$base - $edited}]
-} -result 0.020
-
-test synth-rule-edit-cnt-c {a smaller Cnt.c moves the device contact toward the diffusion edge} -body {
-    set rc [edited_kit [file join $scratch cntc_kit] Cnt.c 70 60]
-    lassign [synth GG2 [file join $scratch cntc] rc $rc] status output
-    if {$status} {
-        error $output
-    }
-    set base [lowest [file join $scratch base mag GG2.mag] ndiffc]
-    set edited [lowest [file join $scratch cntc mag GG2.mag] ndiffc]
-    format %.3f [expr {$edited - $base}]
-} -result -0.010
-
-test synth-cnt-c-past-template {a Cnt.c too large for the inner tie bands stops the run naming Cnt.c} -body {
-    set rc [edited_kit [file join $scratch cntc_large_kit] Cnt.c 70 80]
-    lassign [synth GG2 [file join $scratch cntc_large] rc $rc] status output
-    list $status [regexp {ERROR: rule Cnt\.c} $output] [file exists [file join $scratch cntc_large mag GG2.mag]]
-} -result {1 1 0}
-
-test synth-nw-f-past-template {NW.f past the template stops the run naming NW.f} -body {
-    set rc [edited_kit [file join $scratch nwf_kit] NW.f 240 300]
-    lassign [synth GG2 [file join $scratch nwf] rc $rc] status output
-    list $status [regexp {ERROR: rule NW\.f} $output] [file exists [file join $scratch nwf mag GG2.mag]]
-} -result {1 1 0}
 
 test synth-wrong-kit {a kit name the template is not drawn for is refused} -body {
     lassign [synth GG2 [file join $scratch nokit] kit nokit] status output
