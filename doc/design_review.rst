@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the failing cases found by reading the plan before work began (DR-1 to DR-17) and by a second reading of it (DR-18 to DR-21), in which nothing was simulated, and those measured on the first built cells (DR-22 to DR-24). DR-31 to DR-37 come from one reviewer who had no part in the bounded placement and maze router, and who built concrete cells through them. Each row gives the case, its severity, the fix or the reason for none, and the test or sign-off item that shows the fix in the current release (template, rule reader, synthesiser core with its bounded placement and maze router, GG2, INV_X1, INV_X4, BUF_X2 and TAP).
+This table holds the failing cases found by reading the plan before work began (DR-1 to DR-17) and by a second reading of it (DR-18 to DR-21), in which nothing was simulated, and those measured on the first built cells (DR-22 to DR-25). DR-31 to DR-37 come from one reviewer who had no part in the bounded placement and maze router, and who built concrete cells through them. Each row gives the case, its severity, the fix or the reason for none, and the test or sign-off item that shows the fix in the current release (template, rule reader, synthesiser core with its bounded placement and maze router, GG2, INV_X1, INV_X4, BUF_X2 and TAP).
 A part marked not built yet stays on the pending list (``signoff/pending``) until it is built. When later work changes the architecture, you read the change the same way and add its rows here.
 
 .. list-table::
@@ -39,9 +39,9 @@ A part marked not built yet stays on the pending list (``signoff/pending``) unti
      - A budget in CPU-minutes for two cores with every stage in it (35 minutes planned, bar 45), a time-out per stage and one measured run on two cores.
      - ``.ci/run`` prints each stage's wall time and runs each stage under a time-out. The measured two-core run is named in the README.
    * - DR-6
-     - Driven as independent vectors, TILAT's five inputs reach states such as CLK = CLKN or D1 unequal to D2 that match no latch function, so logic and arcs fail.
+     - Driven as independent vectors, TILAT's nine inputs (three clock pairs and three data pins) reach states such as CLK1 = CLKN1, CLK1 unequal to CLK2 or D1 unequal to D2 that match no latch function, so logic and arcs fail.
      - medium
-     - ``legal = "(CLK ^ CLKN) & !(D1 ^ D2) & !(D2 ^ D3)"`` in the cell file and in the sign-off ``[[cell]]`` entry.
+     - ``legal = "(CLK1 ^ CLKN1) & !(CLK1 ^ CLK2) & !(CLK2 ^ CLK3) & !(CLKN1 ^ CLKN2) & !(CLKN2 ^ CLKN3) & !(D1 ^ D2) & !(D2 ^ D3)"`` in the cell file and in the sign-off ``[[cell]]`` entry, so each copy's clock pair is complementary and the three copies see one clock and one data value.
      - Not built yet (TILAT's ``legal`` in its cell file and sign-off ``[[cell]]``, shown by the sign-off logic check of TILAT).
    * - DR-7
      - LU.d has a value field of 0 with its 6.0 um only in the message, and pSD.b is in no loaded tech file, so the parser would read 0 or nothing.
@@ -91,8 +91,8 @@ A part marked not built yet stays on the pending list (``signoff/pending``) unti
    * - DR-16
      - NAND2 gates into a NAND3 spread MAJ3's three delays by about 10 % from the NAND3's stack order alone, and no layout brings that under 3 %.
      - high
-     - A self-dual complex gate of three rotated series pairs and an output inverter (0.0 % spread in a schematic probe).
-     - Not built yet (MAJ3).
+     - A self-dual complex gate of three rotated series pairs and an output inverter. Its symmetry gives each input the same stack positions, so the three delays are expected to agree. No simulation of it was run here, and the spread will be measured by the ``match_maj3`` bench.
+     - Not built yet (MAJ3 and ``match_maj3``).
    * - DR-17
      - The first issues asked for TAP-bounded DRC before TAP existed, for a committed case GDS, and for a test of the sign-off's own rebuilt check.
      - high
@@ -131,8 +131,13 @@ A part marked not built yet stays on the pending list (``signoff/pending``) unti
    * - DR-24
      - ``ng=2`` was accepted and written to the CDL, but one gate was drawn. ``nf=`` was ignored, an ``l`` of 1e30 crashed Magic, and a failed rebuild left the previous views for the sign-off to judge.
      - medium
-     - A device with ``ng`` above 1 is drawn as that many gates on one diffusion, sources and drains alternating, joined by a poly bar along the pad row. The synthesiser removes a cell's old views before it reads the inputs. Unknown parameters and sizes past the template are the subject of the input-checking work.
-     - Partly built. INV_X4 (``ng=4``) passes lvs, and ``tests/synth.test`` counts its eight gates in the ``.mag`` and shows that a run that stops leaves no views. ``nf=`` and the largest length are not refused yet.
+     - A device with ``ng`` above 1 is drawn as that many gates on one diffusion, sources and drains alternating, joined by a poly bar along the pad row. The netlist reader reads ``w``, ``l`` and ``ng`` only and refuses any other parameter with file, line and device. A length past the template's ``max_gate_length``, a finger wider than the cell and a row width past the template stop the run with file, line, device and the largest value. The synthesiser removes a cell's old views before it reads the inputs, and the Makefile deletes a target whose recipe fails.
+     - INV_X4 (``ng=4``) passes lvs, and ``tests/synth.test`` counts its eight gates in the ``.mag``. ``tests/netlist.test`` and ``tests/synth.test`` run each bad netlist and cell description of ``tests/cases/`` (``nf=3``, ``w=1e6u``, ``l=1e30u``, a stray byte in ``pins``, a misspelt direction and others) and show that a run that stops leaves no views.
+   * - DR-25
+     - Raised alone in a copy of the kit's Magic tech files, Gat.d, Cnt.b, pSD.i, pSD.j, Act.b and NW.c moved nothing, and Magic's DRC with the edited deck then found violations. A larger Cnt.a stopped the run naming Cnt.c with 0.2999999999999998 in the message, and a larger Gat.a stopped it without naming Gat.a.
+     - medium
+     - Each rule that bounds a drawn distance is read where the distance is computed. The device rows clear the outer bands by the largest of pSD.j + pSD.c1, pSD.j, Act.b and Gat.c + Gat.d (pSD.i for the PMOS row). The pads clear the diffusion by Gat.d and Cnt.e. Contacts are sized and spaced by Cnt.a, Cnt.b and the kit's cifoutput cut rule for CONT, pads and band contacts included. A core cell's PMOS diffusion stays NW.c inside the NWell at its sides. A rule that no longer fits the template stops the run naming it, with lengths rounded to the grid.
+     - ``tests/rule_edits.test`` edits a copy of the kit's tech files for each rule, builds GG2, INV_X1, INV_X4 or BUF_X2 against it and runs Magic's DRC with the edited deck. It also sets Cnt.c and NW.f exactly at the template's room and one grid step past it.
    * - DR-31
      - The router cannot take a crossing in a real cell. In four inverters placed so that n1 and n2 interleave once, routing n1 and n2 alone fails, and MAJ3 of three rotated series pairs fails in every order at two widths. A net that must climb to Metal2 needs a Via1 landing on a Metal2 track beside its contact, and with contacts 0.39 um from the gates the track falls where the landing comes within M1.b of the next gate's pad.
      - high

@@ -2,7 +2,9 @@
 
 namespace eval netlist {
     variable models {sg13_lv_nmos n sg13_lv_pmos p}
-    variable scales {f 1e-9 p 1e-6 n 1e-3 u 1.0 m 1e3 k 1e9 meg 1e12 g 1e15 t 1e18}
+    variable scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
+    # Instance parameters that are read; any other is refused rather than dropped
+    variable parameters {w l ng}
 }
 
 # Read the file into statements of {line text}, continuations joined
@@ -43,8 +45,8 @@ proc netlist::statements {path} {
     return [list $statements [expr {max($number - 1, 1)}]]
 }
 
-# Size in microns, or "" when the text is not a SPICE number
-proc netlist::size_um {text} {
+# Value of a SPICE number, or "" when the text is not one
+proc netlist::value {text} {
     variable scales
     if {![regexp -nocase {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[+-]?[0-9]+)?)(meg|[fpnumkgt])?$} \
             $text -> number suffix]} {
@@ -52,15 +54,33 @@ proc netlist::size_um {text} {
     }
     scan $number %f value
     set suffix [string tolower $suffix]
-    set scale [expr {$suffix eq "" ? 1e6 : [dict get $scales $suffix]}]
+    set scale [expr {$suffix eq "" ? 1.0 : [dict get $scales $suffix]}]
 
-    # Round to 12 digits so that 130n and 1.3e-7 equal 0.13 exactly
-    return [expr {double([format %.12g [expr {$value * $scale}]])}]
+    # Round to 12 digits so that 130n and 1.3e-7 give exactly the same value
+    set value [expr {double([format %.12g [expr {$value * $scale}]])}]
+    if {[string tolower $value] in {inf -inf}} {
+        return ""
+    }
+    return $value
+}
+
+# Size in microns, or "" when the text is not a SPICE number
+proc netlist::size_um {text} {
+    set value [value $text]
+    if {$value eq ""} {
+        return ""
+    }
+    set size [expr {double([format %.12g [expr {$value * 1e6}]])}]
+    if {[string tolower $size] in {inf -inf}} {
+        return ""
+    }
+    return $size
 }
 
 # Parse one instance statement into a device dict
-proc netlist::device {where words min_length} {
+proc netlist::device {where words min_length max_length cell_height} {
     variable models
+    variable parameters
     set name [lindex $words 0]
 
     # split fields and parameters
@@ -101,6 +121,17 @@ proc netlist::device {where words min_length} {
         error "$where $name has m=[dict get $params m]; m= is not accepted, repeat the instance instead"
     }
 
+    # Refuse parameters that would be dropped from the layout
+    dict for {key text} $params {
+        if {$key eq "nf"} {
+            error "$where $name has nf=$text; the sg13_lv models have no nf, give the fingers with ng instead"
+        }
+        if {$key ni $parameters} {
+            error "$where $name has $key=$text; only [join $parameters {, }] are read, so $key= is not\
+                accepted"
+        }
+    }
+
     # read the sizes
     set sizes {}
     foreach key {w l} {
@@ -120,26 +151,45 @@ proc netlist::device {where words min_length} {
     }
     if {[dict get $sizes l] < $min_length} {
         error "$where $name: l=[dict get $params l] ([dict get $sizes l] um) is below the\
-            minimum gate length of $min_length um"
+            minimum gate length of $min_length um (Gat.a)"
+    }
+    if {$max_length ne "" && [dict get $sizes l] > $max_length + 1e-9} {
+        error "$where $name: l=[dict get $params l] ([dict get $sizes l] um) is longer than the\
+            largest gate length of $max_length um that the template takes"
     }
 
+    # Any SPICE number that is a whole number of fingers
     set ng 1
     if {[dict exists $params ng]} {
-        set ng [dict get $params ng]
-        if {![string is integer -strict $ng] || $ng < 1} {
-            error "$where $name: ng=$ng is not a positive whole number"
+        set text [dict get $params ng]
+        set ng [value $text]
+        if {$ng eq "" || $ng < 1 || $ng != round($ng)} {
+            error "$where $name: ng=$text is not a positive whole number"
         }
-        set ng [expr {int($ng)}]
+        set ng [expr {round($ng)}]
+    }
+
+    # A finger taller than the cell is a typing error, not a transistor
+    set finger [expr {[dict get $sizes w] / $ng}]
+    if {$cell_height ne "" && $finger > $cell_height} {
+        error "$where $name: w=[dict get $params w] gives [format %g $finger] um per finger,\
+            more than the cell height of $cell_height um"
     }
 
     return [dict create name $name model $model type [dict get $models $model] \
         d $d g $g s $s b $b w [dict get $sizes w] l [dict get $sizes l] ng $ng]
 }
 
-# Read one subcircuit of sg13_lv devices
-proc netlist::read {path min_length_um {unused_ports {}}} {
+# Read one subcircuit of sg13_lv devices; the largest length and the cell
+# height, in um, are checked when given
+proc netlist::read {path min_length_um {unused_ports {}} {max_length_um ""} {cell_height_um ""}} {
     if {![string is double -strict $min_length_um] || $min_length_um <= 0} {
         error "netlist::read $path: minimum length '$min_length_um' is not a positive number"
+    }
+    foreach {limit text} [list "largest length" $max_length_um "cell height" $cell_height_um] {
+        if {$text ne "" && (![string is double -strict $text] || $text <= 0)} {
+            error "netlist::read $path: $limit '$text' is not a positive number"
+        }
     }
     lassign [statements $path] statements last
 
@@ -212,13 +262,14 @@ proc netlist::read {path min_length_um {unused_ports {}}} {
                 if {$state ne "inside"} {
                     error "$where device [lindex $words 0] lies outside the subcircuit, after .ends"
                 }
-                set device [device $where $words $min_length_um]
+                set device [device $where $words $min_length_um $max_length_um $cell_height_um]
                 set key [string tolower [dict get $device name]]
                 if {[dict exists $device_lines $key]} {
                     error "$where device [dict get $device name] is given twice (first at\
                         line [dict get $device_lines $key])"
                 }
                 dict set device_lines $key $line
+                dict set device file $path
                 dict set device line $line
                 lappend devices $device
             }
@@ -266,6 +317,6 @@ proc netlist::read {path min_length_um {unused_ports {}}} {
         }
     }
 
-    return [dict create name $name ports $ports devices $devices \
+    return [dict create name $name line $subckt_line ports $ports devices $devices \
         nets [lsort -unique [concat $ports $used]]]
 }

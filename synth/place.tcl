@@ -36,6 +36,26 @@ proc place::snap_up {value} {
     return [expr {ceil($value / $grid - 1e-6) * $grid}]
 }
 
+proc place::snap_down {value} {
+    variable grid
+    return [expr {floor($value / $grid + 1e-6) * $grid}]
+}
+
+# File and line of a device for a message, when the netlist gave them
+proc place::where {device} {
+    if {[dict exists $device file] && [dict exists $device line]} {
+        return "[dict get $device file]:[dict get $device line]: "
+    }
+    return ""
+}
+
+# A length for a message, rounded to the grid
+proc place::um {value} {
+    variable grid
+    set digits [expr {max(0, int(ceil(-log10($grid) - 1e-9)))}]
+    return [format %.${digits}f [expr {round($value / $grid) * $grid}]]
+}
+
 proc place::add {layer x1 y1 x2 y2 {net ""}} {
     variable shapes
     lappend shapes [list $layer [snap $x1] [snap $y1] [snap $x2] [snap $y2] $net]
@@ -57,8 +77,10 @@ proc place::make_frame {lef_path} {
     set height [expr {[number tracks] * $m1pitch}]
     set site [expr {[number site_pitches] * $m2pitch}]
 
-    # Contact, poly pad and strip sizes
-    set contact [rule Cnt.a]
+    # Contacts: as drawn and as the cifoutput cuts them
+    lassign [rules::cut CONT] cut_border cut_size cut_separation
+    set contact [expr {max([rule Cnt.a], $cut_size + 2 * $cut_border)}]
+    set contact_space [expr {max([rule Cnt.b], $cut_separation)}]
     set enclose [rule Cnt.c]
     set pad_enclose [rule Cnd.d]
     set m1_end [rule M1.c1]
@@ -70,40 +92,58 @@ proc place::make_frame {lef_path} {
 
     # Outer tie bands
     set tie_half [number tie_half]
-    if {2 * $tie_half < $band_need} {
-        error "rule Cnt.c: a tie band of [expr {2 * $tie_half}] um cannot hold a contact (Cnt.a + 2 Cnt.c = $band_need um)"
+    if {2 * $tie_half < $band_need - 1e-9} {
+        error "rules Cnt.a and Cnt.c: a tie band of [um [expr {2 * $tie_half}]] um cannot hold a\
+            contact (Cnt.a + 2 Cnt.c = [um $band_need] um)"
     }
     lassign [number inner_ptie] pband0 pband1
     lassign [number inner_ntie] nband0 nband1
     foreach {name low high} [list inner_ptie $pband0 $pband1 inner_ntie $nband0 $nband1] {
         if {$high - $low < $band_need - 1e-9} {
-            error "rule Cnt.c: template $name is [expr {$high - $low}] um, below Cnt.a + 2 Cnt.c = $band_need um"
+            error "rules Cnt.a and Cnt.c: template $name is [um [expr {$high - $low}]] um, below\
+                Cnt.a + 2 Cnt.c = [um $band_need] um"
         }
     }
 
     # NWell edge against the inner bands
     set nwell_y [number nwell_y]
     if {$nwell_y - $pband1 < [rule NW.f] - 1e-9} {
-        error "rule NW.f: [rule NW.f] um from P tie to NWell does not fit the template\
-            (inner p tie ends at $pband1 um, NWell edge at $nwell_y um)"
+        error "rule NW.f: [um [rule NW.f]] um from P tie to NWell does not fit the template\
+            (inner p tie ends at [um $pband1] um, NWell edge at [um $nwell_y] um)"
     }
     if {$nband0 - $nwell_y < [rule NW.e] - 1e-9} {
-        error "rule NW.e: [rule NW.e] um NWell overlap of N tie does not fit the template\
-            (NWell edge at $nwell_y um, inner n tie starts at $nband0 um)"
+        error "rule NW.e: [um [rule NW.e]] um NWell overlap of N tie does not fit the template\
+            (NWell edge at [um $nwell_y] um, inner n tie starts at [um $nband0] um)"
     }
 
-    # Device rows
-    set nmos_bottom [expr {$tie_half + [rule {pSD.j + pSD.c1}]}]
-    set pmos_top [expr {$height - $tie_half - [rule {pSD.i + pSD.d1}]}]
+    # Device rows clear the outer bands by the implant, diffusion and end-cap rules
+    set nmos_clear [expr {max([rule {pSD.j + pSD.c1}], [rule pSD.j], [rule Act.b],
+        [rule Gat.c] + [rule Gat.d])}]
+    set pmos_clear [expr {max([rule {pSD.i + pSD.d1}], [rule pSD.i], [rule Act.b],
+        [rule Gat.c] + [rule Gat.d])}]
+    set nmos_bottom [snap_up [expr {$tie_half + $nmos_clear}]]
+    set pmos_top [snap_down [expr {$height - $tie_half - $pmos_clear}]]
 
-    # Poly pads sit above the NMOS row and below the PMOS row: the pad must clear
-    # the diffusion (Cnt.e) and its Metal1 must clear the contact strips (M1.b)
-    set pad_offset [expr {max([rule Cnt.e], -$enclose + $m1_end + [rule M1.b] + $m1_end)}]
-    set pad_room [expr {$pad_offset + $contact + $pad_enclose + [rule Gat.d]}]
-    set nmos_max [expr {$pband0 - $pad_room - $nmos_bottom}]
-    set pmos_max [expr {$pmos_top - $pad_room - $nband1}]
+    # Poly pads sit above the NMOS row and below the PMOS row: the pad clears the
+    # diffusion (Cnt.e, Gat.d), its Metal1 clears the contact strips (M1.b), and
+    # the inner band clears the pad and the devices
+    set pad_offset [snap_up [expr {max([rule Cnt.e], [rule Gat.d] + $pad_enclose,
+        -$enclose + $m1_end + [rule M1.b] + $m1_end)}]]
+    set pad_top [expr {$pad_offset + $contact + max($pad_enclose + [rule Gat.d], [rule Cnt.e])}]
+    set nmos_room [expr {max($pad_top, $nmos_clear)}]
+    set pmos_room [expr {max($pad_top, $pmos_clear)}]
+    set nmos_max [snap_down [expr {$pband0 - $nmos_room - $nmos_bottom}]]
+    set pmos_max [snap_down [expr {$pmos_top - $pmos_room - $nband1}]]
     if {$nwell_y - ($nmos_bottom + $nmos_max) < [rule NW.d] - 1e-9} {
-        set nmos_max [expr {$nwell_y - [rule NW.d] - $nmos_bottom}]
+        set nmos_max [snap_down [expr {$nwell_y - [rule NW.d] - $nmos_bottom}]]
+    }
+    if {($pmos_top - $pmos_max) - $nwell_y < [rule NW.c] - 1e-9} {
+        set pmos_max [snap_down [expr {$pmos_top - $nwell_y - [rule NW.c]}]]
+    }
+    foreach {name value} [list NMOS $nmos_max PMOS $pmos_max] {
+        if {$value <= 0} {
+            error "rules: the template leaves no room for a $name row"
+        }
     }
 
     # Side clearances: p+ ties stay far enough in that abutted implants keep pSD.b
@@ -112,20 +152,20 @@ proc place::make_frame {lef_path} {
     set stripe_offset [snap_up [expr {[number psd_space] / 2.0 + $tie_grow}]]
     set stripe_width $band_need
     set to_stripe [expr {max([rule Act.b], [number psd_to_nactive] + $tie_grow)}]
-    set core_margin [expr {max([rule Act.b] / 2.0, $pdiff_grow)}]
+    set core_margin [snap_up [expr {max([rule Act.b] / 2.0, $pdiff_grow, [rule NW.c] - [rule NW.e])}]]
 
     set frame [dict create \
         height $height site $site m1pitch $m1pitch m2pitch $m2pitch \
         rail [expr {[number rail_width] / 2.0}] tie_half $tie_half \
         nwell_y $nwell_y pband [list $pband0 $pband1] nband [list $nband0 $nband1] \
         nmos_bottom $nmos_bottom pmos_top $pmos_top nmos_max $nmos_max pmos_max $pmos_max \
-        pad_offset $pad_offset contact $contact enclose $enclose pad $pad \
+        pad_offset $pad_offset contact $contact contact_space $contact_space enclose $enclose pad $pad \
         pad_enclose $pad_enclose m1_end $m1_end strip $strip m1_space [rule M1.b] \
         gate_to_contact [rule Cnt.f] poly_space [rule Gat.b] poly_end [rule Gat.c] \
         diff_space [rule Act.b] nwell_enclose [rule NW.e] \
         stripe_offset $stripe_offset stripe_width $stripe_width to_stripe $to_stripe \
         core_margin $core_margin pdiff_grow $pdiff_grow psd_space [number psd_space] \
-        band_contact_space [rule Cnt.b] grid $grid \
+        grid $grid \
         cut $cut landing $landing m2_landing $m2_landing m2_wire [rule M2.a] m1_width [rule M1.a] \
         m2_space [rule M2.b] cut_space [rule {V1.b - 2 * M2.c}] \
         m1_area [rule M1.d] m2_area [rule M2.d] tracks [number tracks] \
@@ -140,8 +180,13 @@ proc place::fingers {device flip} {
     }
     set count [dict get $device ng]
     set width [expr {[dict get $device w] / $count}]
+    set need [expr {[get contact] + 2 * [get enclose]}]
+    if {$count > 1 && $width < $need - 1e-9} {
+        error "[where $device]device [dict get $device name]: w/ng = [format %g $width] um cannot\
+            hold a contact (Cnt.a + 2 Cnt.c = [um $need] um)"
+    }
     if {abs($width / [get grid] - round($width / [get grid])) > 1e-6} {
-        error "device [dict get $device name]: w/ng = [format %g $width] um is off the\
+        error "[where $device]device [dict get $device name]: w/ng = [format %g $width] um is off the\
             [get grid] um grid"
     }
     set finger [dict replace $device w [snap $width] ng 1]
@@ -551,9 +596,10 @@ proc place::iota {count} {
 # Gate centres and node kinds for one arrangement
 proc place::measure {arrangement counts strap} {
     set contact [get contact]
-    set to_contact [get gate_to_contact]
     set escape [expr {[get strip] + [get m1_space]}]
-    set pad_pitch [expr {max([get pad] + [get poly_space], [get strip] + [get m1_space])}]
+    set pad_pitch [expr {max([get pad] + [get poly_space], [get strip] + [get m1_space],
+        $contact + [get contact_space])}]
+    set break_space [expr {max([get diff_space], [get contact_space] - 2 * [get enclose])}]
 
     set count [llength $arrangement]
     set xs {}
@@ -585,8 +631,7 @@ proc place::measure {arrangement counts strap} {
                 dict set nodes $row $k left $node
             } elseif {$shared} {
                 set escapes [escapes $left $strap]
-                set half [expr {$to_contact + $contact / 2.0}]
-                set need [expr {$other_length / 2.0 + 2 * $half + $length / 2.0}]
+                set need [expr {[contact_offset $other_length 0] + [contact_offset $length 0]}]
                 if {$escapes} {
                     set need [expr {max($need, 2 * $escape)}]
                 }
@@ -597,11 +642,15 @@ proc place::measure {arrangement counts strap} {
                 set escape_right [escapes $other_right $strap]
                 set escape_left [escapes $left $strap]
                 set need [expr {[end_reach $other_length $escape_right] \
-                    + [get diff_space] + [end_reach $length $escape_left]}]
+                    + $break_space + [end_reach $length $escape_left]}]
                 dict set nodes $row $before right [list end $other_right $escape_right]
                 dict set nodes $row $k left [list end $left $escape_left]
             }
-            set x [expr {max($x, [lindex $xs $before] + $need)}]
+
+            # Long gates keep Gat.b to the next pad and gate between the row and its pads
+            set poly_need [expr {(max([get pad], $other_length) + max([get pad], $length)) / 2.0
+                + [get poly_space]}]
+            set x [expr {max($x, [lindex $xs $before] + max($need, $poly_need))}]
         }
         lappend xs $x
     }
@@ -617,7 +666,8 @@ proc place::measure {arrangement counts strap} {
 
 # Distance from a gate centre to its end contact's centre, and to the diffusion end
 proc place::contact_offset {length escapes} {
-    set centre [expr {$length / 2.0 + [get gate_to_contact] + [get contact] / 2.0}]
+    set centre [expr {max($length / 2.0 + [get gate_to_contact] + [get contact] / 2.0,
+        ([get contact_space] + [get contact]) / 2.0)}]
     if {$escapes} {
         set centre [expr {max($centre, [get strip] + [get m1_space])}]
     }
@@ -656,7 +706,7 @@ proc place::extent {arrangement xs nodes} {
 # Cell width in sites and the left edge of the devices
 proc place::margins {policy} {
     if {$policy eq "hardened"} {
-        return [expr {[get stripe_offset] + [get stripe_width] + [get to_stripe]}]
+        return [expr {max([get stripe_offset] + [get stripe_width] + [get to_stripe], [get core_margin])}]
     }
     return [get core_margin]
 }
@@ -678,14 +728,19 @@ proc place::draw_frame {width policy} {
     add m1 0 [expr {-[get rail]}] $width [get rail] VSS
     add m1 0 [expr {$height - [get rail]}] $width [expr {$height + [get rail]}] VDD
 
-    # Contact the outer bands under the rails, one contact a site
-    for {set x [expr {[get site] / 2.0}]} {$x < $width} {set x [expr {$x + [get site]}]} {
+    # Contact the outer bands under the rails
+    foreach x [band_contacts $width] {
         add psc [expr {$x - $contact / 2}] [expr {-$contact / 2}] [expr {$x + $contact / 2}] [expr {$contact / 2}] VSS
         add nsc [expr {$x - $contact / 2}] [expr {$height - $contact / 2}] [expr {$x + $contact / 2}] [expr {$height + $contact / 2}] VDD
     }
 
     # Close the rings at both sides of a hardened cell
     if {$policy eq "hardened"} {
+        set reach [ring_reach $width]
+        if {$reach > [rule LU.d] + 1e-9} {
+            error "rule LU.d: a hardened cell [um $width] um wide leaves the middle of its inner\
+                bands [um $reach] um from a tie contact, past LU.d = [um [rule LU.d]] um"
+        }
         set offset [get stripe_offset]
         set stripe [get stripe_width]
         foreach x0 [list $offset [expr {$width - $offset - $stripe}]] {
@@ -693,6 +748,50 @@ proc place::draw_frame {width policy} {
             add nsd $x0 $nband0 [expr {$x0 + $stripe}] $height VDD
         }
     }
+}
+
+# Band contact centres: one a site, or where Cnt.b does not allow that, as many
+# as fit at least half a contact pitch from each side, so that abutted cells keep it
+proc place::band_contacts {width} {
+    set site [get site]
+    set pitch [snap_up [expr {[get contact] + [get contact_space]}]]
+    set result {}
+    if {$site >= $pitch - 1e-9} {
+        for {set x [expr {$site / 2.0}]} {$x < $width} {set x [expr {$x + $site}]} {
+            lappend result [snap $x]
+        }
+        return $result
+    }
+    set edge [snap_up [expr {$pitch / 2.0}]]
+    if {$width < 2 * $edge - 1e-9} {
+        return {}
+    }
+    set count [expr {int(floor(($width - 2 * $edge) / $pitch + 1e-6)) + 1}]
+    set slack [expr {$width - 2 * $edge - ($count - 1) * $pitch}]
+    set first [expr {$edge + [snap_down [expr {$slack / 2.0}]]}]
+    for {set i 0} {$i < $count} {incr i} {
+        lappend result [snap [expr {$first + $i * $pitch}]]
+    }
+    return $result
+}
+
+# Longest way through the tie diffusion of a hardened cell from a band contact
+# under a rail, up a side stripe and along an inner band to its middle. It is
+# taken as a Manhattan path, which is never shorter than the distance that the
+# kit's LU.d check grows inside the diffusion.
+proc place::ring_reach {width} {
+    set contact [get contact]
+    set offset [get stripe_offset]
+    set inner_edge [expr {$offset + [get stripe_width]}]
+    set xs [band_contacts $width]
+    if {[llength $xs] == 0} {
+        error "rules Cnt.a and Cnt.b: a cell of [um $width] um holds no band contact"
+    }
+    set across [expr {max(0.0, [lindex $xs 0] - $contact / 2.0 - $inner_edge)}]
+    set along [expr {$width / 2.0 - $inner_edge}]
+    set up [expr {[lindex [get pband] 1] - $contact / 2.0}]
+    set down [expr {[get height] - $contact / 2.0 - [lindex [get nband] 0]}]
+    return [expr {$across + max($up, $down) + $along}]
 }
 
 # Contact the inner bands and strap them to the rails (TAP)
@@ -704,7 +803,12 @@ proc place::draw_tap_straps {width} {
     lassign [get nband] nband0 nband1
     set pmid [expr {($pband0 + $pband1) / 2.0}]
     set nmid [expr {($nband0 + $nband1) / 2.0}]
-    for {set x [expr {[get site] / 2.0}]} {$x < $width} {set x [expr {$x + [get site]}]} {
+    set xs [band_contacts $width]
+    if {[llength $xs] == 0} {
+        error "rules Cnt.a and Cnt.b: a tap cell of [um $width] um holds no band contact\
+            (Cnt.a + Cnt.b = [um [expr {$contact + [get contact_space]}]] um)"
+    }
+    foreach x $xs {
         add psc [expr {$x - $contact / 2}] [expr {$pmid - $contact / 2}] [expr {$x + $contact / 2}] [expr {$pmid + $contact / 2}] VSS
         add nsc [expr {$x - $contact / 2}] [expr {$nmid - $contact / 2}] [expr {$x + $contact / 2}] [expr {$nmid + $contact / 2}] VDD
         add m1 [expr {$x - $half}] 0 [expr {$x + $half}] [expr {$pmid + $contact / 2 + $end}] VSS
@@ -721,6 +825,7 @@ proc place::draw_devices {arrangement xs nodes offset} {
 
     # Row extents and pad positions from the widest device of each row
     set widest {0 0.0 1 0.0}
+    set widest_device {0 {} 1 {}}
     foreach column $arrangement {
         foreach row {0 1} {
             set item [lindex $column $row]
@@ -728,13 +833,16 @@ proc place::draw_devices {arrangement xs nodes offset} {
                 set w [dict get [lindex $item 0] w]
                 if {$w > [dict get $widest $row]} {
                     dict set widest $row $w
+                    dict set widest_device $row [lindex $item 0]
                 }
             }
         }
     }
     foreach {row limit label} {0 nmos_max NMOS 1 pmos_max PMOS} {
         if {[dict get $widest $row] > [get $limit] + 1e-9} {
-            error "$label width [dict get $widest $row] um exceeds the [get $limit] um that the template\
+            set device [dict get $widest_device $row]
+            error "[where $device]device [dict get $device name]: $label width\
+                [um [dict get $widest $row]] um exceeds the [um [get $limit]] um that the template\
                 leaves under Cnt.e, Cnd.d, Gat.d and M1.b"
         }
     }
@@ -794,7 +902,8 @@ proc place::draw_devices {arrangement xs nodes offset} {
                 set poly1 [expr {$y1 + [get poly_end]}]
             }
             if {$w - 2 * $enclose < $contact - 1e-9} {
-                error "device [dict get $device name]: w = $w um cannot hold a contact (Cnt.a + 2 Cnt.c)"
+                error "[where $device]device [dict get $device name]: w = [um $w] um cannot hold a\
+                    contact (Cnt.a + 2 Cnt.c = [um [expr {$contact + 2 * $enclose}]] um)"
             }
 
             # Gate, its comb and its pad

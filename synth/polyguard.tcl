@@ -39,12 +39,15 @@ proc synthesise {} {
     place::make_frame $lef
 
     # Inputs
-    set description [template::parse [file join $cell_dir $cell $cell.cell]]
+    set cell_file [file join $cell_dir $cell $cell.cell]
+    set netlist_file [file join $cell_dir $cell $cell.sp]
+    set description [template::parse $cell_file cell_lines]
+    template::check_policy $cell_file $description $cell_lines
     set policy [dict get $description policy]
-    set netlist [netlist::read [file join $cell_dir $cell $cell.sp] [rules::get Gat.a] \
-        [expr {$policy eq "tap" ? {VDD VSS} : {}}]]
+    set netlist [netlist::read $netlist_file [rules::get Gat.a] \
+        [expr {$policy eq "tap" ? {VDD VSS} : {}}] [template::get max_gate_length] [place::get height]]
     if {[dict get $netlist name] ne $cell} {
-        error "[file join $cell_dir $cell $cell.sp]: subcircuit [dict get $netlist name], expected $cell"
+        error "$netlist_file:[dict get $netlist line]: subcircuit [dict get $netlist name], expected $cell"
     }
     set groups [groups::read_optional [file join $cell_dir $cell $cell.groups] $netlist]
 
@@ -54,19 +57,12 @@ proc synthesise {} {
         error "[file join $cell_dir $cell $cell.groups]: a slice per copy is not built yet,\
             so a cell with sensitive groups is not drawn"
     }
-    set directions {}
-    foreach {pin direction} [dict get $description pins] {
-        dict set directions $pin $direction
-    }
-    foreach port [dict get $netlist ports] {
-        if {![dict exists $directions $port]} {
-            error "[file join $cell_dir $cell $cell.cell]: no direction for port $port"
-        }
-    }
+    set directions [template::pins $cell_file $description $cell_lines [dict get $netlist ports]]
     foreach device [dict get $netlist devices] {
         set body [expr {[dict get $device type] eq "n" ? "VSS" : "VDD"}]
         if {[dict get $device b] ne $body} {
-            error "device [dict get $device name]: body [dict get $device b], the template ties it to $body"
+            error "$netlist_file:[dict get $device line]: device [dict get $device name]: body\
+                [dict get $device b], the template ties it to $body"
         }
     }
     set group_nets {}

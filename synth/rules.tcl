@@ -3,6 +3,7 @@
 namespace eval rules {
     variable entries {}
     variable bloats {}
+    variable squares {}
     variable lefdata {}
     variable vias {}
     variable files {}
@@ -164,12 +165,14 @@ proc rules::parse_drc {words} {
 proc rules::load_tech {path} {
     variable entries
     variable bloats
+    variable squares
     variable files
     variable lambda_nm
     variable drc_scale
     variable cif_unit_nm
     set entries {}
     set bloats {}
+    set squares {}
     set files {}
     set lambda_nm 0
     set drc_scale 0
@@ -220,6 +223,13 @@ proc rules::load_tech {path} {
                     foreach type [split $types ","] {
                         lappend bloats [list $ciflayer $type $distance $file $number]
                     }
+                } elseif {$style eq "gdsii" && $first in {squares squares-grid} && $ciflayer ne ""} {
+                    # squares[-grid] BORDER SIZE SEPARATION ...: the cuts of a contact area
+                    set values [lmap word [lrange $words 1 3] {lindex $word 1}]
+                    if {[llength $values] != 3 || [lsearch -not -regexp $values {^[0-9]+$}] >= 0} {
+                        error "tech file $file line $number: $first not read: $line"
+                    }
+                    lappend squares [list $ciflayer {*}$values $file $number]
                 }
             }
             drc {
@@ -355,6 +365,35 @@ proc rules::bloat {ciflayer type} {
         error "cifoutput grow of $ciflayer around $type: two values ([join $values { and }])"
     }
     return [expr {[lindex $values 0] * $cif_unit_nm / 1000.0}]
+}
+
+# Cuts of a CIF output layer: {border size separation} in microns. Every cut
+# rule of the layer must agree on border and size. The largest separation is
+# kept, so that single cuts drawn apart also meet the rule for contact arrays.
+proc rules::cut {ciflayer} {
+    variable squares
+    variable cif_unit_nm
+    set found {}
+    foreach item $squares {
+        lassign $item layer border size separation file number
+        if {$layer eq $ciflayer} {
+            lappend found [list $border $size $separation "$file:$number"]
+        }
+    }
+    if {[llength $found] == 0} {
+        error "cifoutput cuts of $ciflayer: no squares rule found"
+    }
+    foreach index {0 1} what {border size} {
+        set values [lsort -unique -integer [lmap item $found {lindex $item $index}]]
+        if {[llength $values] > 1} {
+            error "cifoutput cuts of $ciflayer: two ${what}s ([join $values { and }])\
+                at [join [lmap item $found {lindex $item 3}] {, }]"
+        }
+    }
+    set separation [tcl::mathfunc::max {*}[lmap item $found {lindex $item 2}]]
+    set scale [expr {$cif_unit_nm / 1000.0}]
+    lassign [lindex $found 0] border size
+    return [list [expr {$border * $scale}] [expr {$size * $scale}] [expr {$separation * $scale}]]
 }
 
 # Technology LEF: layer properties such as PITCH, WIDTH and OFFSET, and the

@@ -3,15 +3,22 @@
 namespace eval template {
     variable data {}
     variable path ""
+    variable directions {input output inout power ground}
 }
 
-# Key and value lines with # comments, as in the template and .cell files
-proc template::parse {file} {
+# Key and value lines with # comments, as in the template and .cell files; the
+# line of each key goes to the dict named by lines_var when one is given
+proc template::parse {file {lines_var ""}} {
+    if {$lines_var ne ""} {
+        upvar 1 $lines_var lines
+    }
+    set lines {}
     if {![file readable $file]} {
         error "$file: not found or not readable"
     }
     set result {}
     set handle [open $file]
+    fconfigure $handle -encoding utf-8
     set number 0
     while {[gets $handle line] >= 0} {
         incr number
@@ -33,8 +40,88 @@ proc template::parse {file} {
             set value [lindex $value 0]
         }
         dict set result $key $value
+        dict set lines $key $number
     }
     close $handle
+    return $result
+}
+
+# Policy of a cell description, and the sites a tap cell needs
+proc template::check_policy {file description lines} {
+    set policies {hardened core tap}
+    if {![dict exists $description policy]} {
+        error "$file:1: no policy line ([join $policies {, }])"
+    }
+    set policy [dict get $description policy]
+    if {$policy ni $policies} {
+        error "$file:[dict get $lines policy]: policy '$policy' is not one of [join $policies {, }]"
+    }
+    if {$policy eq "tap"} {
+        if {![dict exists $description sites]} {
+            error "$file:1: a tap cell needs a sites line"
+        }
+        set sites [dict get $description sites]
+        if {![string is integer -strict $sites] || $sites < 1} {
+            error "$file:[dict get $lines sites]: sites '$sites' is not a whole number of sites"
+        }
+    }
+    return $policy
+}
+
+# Direction of every port from the pins line of a cell description
+proc template::pins {file description lines ports} {
+    variable directions
+    if {![dict exists $description pins]} {
+        error "$file:1: no pins line; every port of the netlist needs a direction"
+    }
+    set where "$file:[dict get $lines pins]:"
+    set words [dict get $description pins]
+
+    # Stop on nested lists and on bytes that Tcl does not take as spaces, such as a no-break space
+    foreach word $words {
+        if {[regexp {[ \t\n\r\v\f]} $word]} {
+            error "$where pins word '$word' is a list of its own; pins lists name and direction pairs"
+        }
+        if {[regexp {[^!-~]} $word]} {
+            set shown ""
+            foreach char [split $word ""] {
+                if {[regexp {[!-~]} $char]} {
+                    append shown $char
+                } else {
+                    append shown [format <U+%04X> [scan $char %c]]
+                }
+            }
+            error "$where pins word '$shown' holds a stray character; pins lists name and direction pairs"
+        }
+    }
+
+    # Check each pair
+    set result [dict create]
+    foreach {pin direction} $words {
+        if {$pin in $directions && $pin ni $ports} {
+            error "$where direction '$pin' stands where a pin name belongs; pins lists name and\
+                direction pairs"
+        }
+        if {$direction eq ""} {
+            error "$where pin $pin has no direction"
+        }
+        if {$direction ni $directions} {
+            error "$where pin $pin: '$direction' is not a direction ([join $directions {, }])"
+        }
+        if {[dict exists $result $pin]} {
+            error "$where pin $pin is given twice"
+        }
+        if {$pin ni $ports} {
+            error "$where pin $pin is not a port of the netlist ([join $ports { }])"
+        }
+        dict set result $pin $direction
+    }
+
+    foreach port $ports {
+        if {![dict exists $result $port]} {
+            error "$where port $port has no direction"
+        }
+    }
     return $result
 }
 

@@ -43,7 +43,19 @@ foreach file $files {
     set status [catch {exec [info nameofexecutable] $file -verbose pbe 2>@1} output]
     puts $output
     set seconds [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]]
-    if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total pass skip fail]} {
+
+    # Take the last totals line, and only when its counts add up
+    set totals [regexp -all -inline -line \
+        {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)$} $output]
+    lassign [lrange $totals end-3 end] total pass skip fail
+    if {[llength $totals] && $total != $pass + $skip + $fail} {
+        incr failed
+        puts "== $name: totals line gives $total tests but $pass passed, $skip skipped and $fail failed,\
+            counted as one failure"
+    } elseif {[llength $totals] && $status} {
+        incr failed
+        puts "== $name: exit status nonzero after its totals line, counted as one failure"
+    } elseif {[llength $totals]} {
         foreach {- test} [regexp -all -inline -line {^\+\+\+\+ (\S+) PASSED$} $output] {
             lappend seen $test
         }

@@ -25,7 +25,7 @@ proc synth {cell out args} {
 # Copy the kit's Magic files and change rule values: RULE OLD NEW, repeated
 proc edited_kit {folder args} {
     global kit_magic
-    if {[llength $args] == 0 || [llength $args] % 3} {
+    if {[llength $args] % 3} {
         error "edited_kit: give RULE OLD NEW triples"
     }
     file delete -force $folder
@@ -96,6 +96,40 @@ proc rects {magfile layer} {
         }
     }
     return $result
+}
+
+# Bounding box of a layer in a saved .mag, in um
+proc extent {magfile layer} {
+    set boxes [rects $magfile $layer]
+    if {[llength $boxes] == 0} {
+        error "$magfile: no $layer"
+    }
+    set result {}
+    foreach index {0 1 2 3} pick {min min max max} {
+        lappend result [tcl::mathfunc::$pick {*}[lmap box $boxes {lindex $box $index}]]
+    }
+    return $result
+}
+
+# Least space between two of the boxes, Euclidean at corners
+proc least_space {boxes} {
+    set least ""
+    for {set i 0} {$i < [llength $boxes]} {incr i} {
+        lassign [lindex $boxes $i] ax1 ay1 ax2 ay2
+        for {set j [expr {$i + 1}]} {$j < [llength $boxes]} {incr j} {
+            lassign [lindex $boxes $j] bx1 by1 bx2 by2
+            set dx [expr {max(0.0, max($bx1 - $ax2, $ax1 - $bx2))}]
+            set dy [expr {max(0.0, max($by1 - $ay2, $ay1 - $by2))}]
+            set space [expr {hypot($dx, $dy)}]
+            if {$least eq "" || $space < $least} {
+                set least $space
+            }
+        }
+    }
+    if {$least eq ""} {
+        error "least_space: fewer than two boxes"
+    }
+    return $least
 }
 
 # Least y of a layer in a saved .mag, in um

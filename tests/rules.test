@@ -252,6 +252,35 @@ test case-grow-missing {a grow that is not in the file fails} -body {
     rules::bloat NSD allpactivetap
 } -returnCodes error -result {cifoutput grow of NSD around allpactivetap: not found}
 
+test case-cut {contact cuts from the gdsii style only, with the larger separation} -body {
+    load_case basic.tech
+    rules::cut CONT
+} -result {0.0 0.16 0.2}
+
+test case-cut-order {the larger separation is kept whichever rule comes first} -body {
+    rules::load_tech [edited_case basic.tech "squares-grid 0 160 180" "squares-grid 0 160 220"]
+    rules::cut CONT
+} -cleanup drop_scratch -result {0.0 0.16 0.22}
+
+test case-cut-sizes {two cut sizes on one layer fail} -body {
+    rules::load_tech [edited_case basic.tech "squares-grid 0 160 200" "squares-grid 0 170 200"]
+    rules::cut CONT
+} -cleanup drop_scratch -returnCodes error -match glob -result {cifoutput cuts of CONT: two sizes (160 and 170)*}
+
+test case-cut-garbled {a squares rule without its three numbers fails} -body {
+    rules::load_tech [edited_case basic.tech "squares-grid 0 160 180" "squares-grid 0 160"]
+} -cleanup drop_scratch -returnCodes error -match glob -result {*basic.tech line * squares-grid not read*}
+
+test case-cut-missing {a layer without a squares rule fails} -body {
+    load_case basic.tech
+    rules::cut VIA1
+} -returnCodes error -result {cifoutput cuts of VIA1: no squares rule found}
+
+test kit-cut {the kit's contact cuts} -body {
+    rules::load_tech $kit_tech
+    rules::cut CONT
+} -result {0.0 0.16 0.2}
+
 # Technology LEF
 test lef-width-after-table {WIDTH after a spacing table is the layer width} -body {
     rules::load_lef [file join $cases tech.lef]

@@ -59,6 +59,24 @@ test runner-crash {a test file that stops before its totals counts as failed} -b
     lrange [suite crash [dict create a.test $passing c.test "${header}error stop"] ""] 0 1
 } -result {1 {1 passed, 1 failed}}
 
+test runner-exit {a test file whose interpreter exits before its totals counts as failed} -body {
+    set dying "${header}test case-first {passes} -body {expr 1} -result 1\nexit 3\n"
+    append dying "test case-second {never runs} -body {expr 1} -result 1\ncleanupTests"
+    lassign [suite exit [dict create a.test $passing d.test $dying] ""] status last output
+    list $status $last [regexp {d.test: no totals line \(exit status 1\)} $output]
+} -result {1 {1 passed, 1 failed} 1}
+
+test runner-exit-after-totals {a test file that exits nonzero after its totals counts as failed} -body {
+    lassign [suite late_exit [dict create a.test $passing d.test "$passing\nexit 3"] ""] status last output
+    list $status $last [regexp {d.test: exit status nonzero} $output]
+} -result {1 {1 passed, 1 failed} 1}
+
+test runner-garbled-totals {a totals line whose counts do not add up counts as failed} -body {
+    set garbled "puts \"g.test:\\tTotal\\t3\\tPassed\\t1\\tSkipped\\t0\\tFailed\\t0\""
+    lassign [suite garbled [dict create a.test $passing g.test $garbled] ""] status last output
+    list $status $last [regexp {g.test: totals line gives 3 tests} $output]
+} -result {1 {1 passed, 1 failed} 1}
+
 test runner-no-pending {a missing pending list fails the run} -body {
     suite nolist [dict create a.test $passing] ""
     file delete [file join $scratch nolist pending]

@@ -4,12 +4,30 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [pwd]
-source [file join $root synth rules.tcl]
-source [file join $root synth netlist.tcl]
+foreach part {rules template netlist place} {
+    source [file join $root synth $part.tcl]
+}
 source [file join $root tests magic.tcl]
 set scratch [file join $root build tmp synth_test]
 file delete -force $scratch
 file mkdir $scratch
+
+# Make the kit's frame, which gives the limits that the cases sit at
+rules::load_tech [file join $kit_magic $kit.tech]
+template::load [file join $root template polyguard.tmpl]
+place::make_frame [file join $env(PDK_ROOT) $kit [template::get tech_lef]]
+
+# Copy the template with a largest gate length of 4.0 um, so that the length
+# cases do not depend on the value in the project's template
+set template [file join $scratch polyguard.tmpl]
+set handle [open [file join $root template polyguard.tmpl]]
+set text [read $handle]
+close $handle
+regsub -all -line {^max_gate_length\s.*\n?} $text "" text
+set handle [open $template w]
+puts -nonewline $handle $text
+puts $handle "max_gate_length 4.0"
+close $handle
 
 test synth-gg2-views {GG2 gives its four views} -body {
     lassign [synth GG2 [file join $scratch base]] status output
@@ -35,11 +53,31 @@ test synth-wrong-kit-make {make with a kit that has no Magic rc file stops befor
 
 test synth-wide-nmos {an NMOS wider than the template allows stops the run} -body {
     lassign [synth WIDE [file join $scratch wide] cells [file join $root tests cases synth]] status output
-    list $status [regexp {NMOS width 1\.5 um exceeds} $output] [glob -nocomplain -directory [file join $scratch wide] *]
+    list $status [regexp {WIDE\.sp:\d+: device \S+: NMOS width 1\.500 um exceeds} $output] [glob -nocomplain -directory [file join $scratch wide] *]
+} -result {1 1 {}}
+
+test synth-many-fingers {fingers too narrow for a contact stop the run before placement} -body {
+    lassign [synth MANY [file join $scratch many] cells [file join $root tests cases synth]] status output
+    list $status [regexp {MANY\.sp:3: device XMN: w/ng = \S+ um cannot hold a contact} $output] \
+        [glob -nocomplain -directory [file join $scratch many] *]
+} -result {1 1 {}}
+
+test synth-long-gate {a long gate beside short ones keeps Gat.b to their pads} -body {
+    lassign [synth LONG [file join $scratch long] cells [file join $root tests cases synth]] status output
+    if {$status} {
+        error $output
+    }
+    magic_drc [file join $scratch long mag LONG.mag]
+} -result {}
+
+test synth-ring-reach {a hardened cell too wide for its tie rings stops naming LU.d} -body {
+    lassign [synth RING [file join $scratch ring] cells [file join $root tests cases synth]] status output
+    list $status [regexp {rule LU\.d: a hardened cell 9\.600 um wide leaves the middle of its inner bands} $output] \
+        [glob -nocomplain -directory [file join $scratch ring] *]
 } -result {1 1 {}}
 
 # Put one netlist or groups case into a cells folder of its own
-proc case_cell {folder cell netlist {groups ""}} {
+proc case_cell {folder cell netlist {groups ""} {pins ""}} {
     set dir [file join $folder $cell]
     file delete -force $dir
     file mkdir $dir
@@ -49,7 +87,48 @@ proc case_cell {folder cell netlist {groups ""}} {
     }
     set handle [open [file join $dir $cell.cell] w]
     puts $handle "policy hardened"
+    if {$pins ne ""} {
+        puts $handle [list pins $pins]
+    }
     close $handle
+}
+
+# Write a copy of GG2 with edits to its netlist text, OLD NEW repeated; returns the cells folder
+proc gg2_case {name edits} {
+    global root scratch
+    set cells [file join $scratch gg2_cells $name]
+    file delete -force $cells
+    file mkdir [file join $cells GG2]
+    file copy [file join $root cells GG2 GG2.cell] [file join $cells GG2]
+    set handle [open [file join $root cells GG2 GG2.sp]]
+    set text [read $handle]
+    close $handle
+    foreach {old new} $edits {
+        if {[string first $old $text] < 0} {
+            error "gg2_case $name: '$old' not found in GG2.sp"
+        }
+        set text [string map [list $old $new] $text]
+    }
+    set handle [open [file join $cells GG2 GG2.sp] w]
+    puts -nonewline $handle $text
+    close $handle
+    return $cells
+}
+
+# Last error line of a synthesiser run
+proc failure {output} {
+    set lines [regexp -all -inline -line {^polyguard: ERROR: .*$} $output]
+    if {[llength $lines] == 0} {
+        return [lindex [split [string trim $output] "\n"] end]
+    }
+    return [lindex $lines end]
+}
+
+# Build a GG2 case with the tests' template; returns {status output}
+proc gg2_run {name edits} {
+    global scratch template
+    set cells [gg2_case $name $edits]
+    return [synth GG2 [file join $scratch gg2_out $name] cells $cells template $template]
 }
 
 # Every bad netlist case stops the synthesiser at its line with nothing written
@@ -62,9 +141,48 @@ foreach path [lsort [glob -directory [file join $root tests cases netlist] bad_*
     test synth-netlist-$cell "$cell stops the run at line $line" -body {
         case_cell [file join $scratch netlist_cells] $cell $path
         set out [file join $scratch netlist_out $cell]
-        lassign [synth $cell $out cells [file join $scratch netlist_cells]] status output
+        lassign [synth $cell $out cells [file join $scratch netlist_cells] template $template] status output
         list $status [regexp "$cell\\.sp:$line: " $output] [glob -nocomplain -directory $out *]
     } -result {1 1 {}}
+}
+
+# Every bad .cell case stops the synthesiser at its line, with GG2's netlist
+foreach path [lsort [glob -directory [file join $root tests cases cell] bad_*.cell]] {
+    set handle [open $path]
+    fconfigure $handle -encoding utf-8
+    gets $handle first
+    close $handle
+    regexp {^# expect (\d+) (.+)$} $first -> line text
+    set name [file rootname [file tail $path]]
+    test synth-cell-$name "$name stops the run at line $line" -body {
+        set cells [file join $scratch cell_cells $name]
+        file delete -force $cells
+        file mkdir [file join $cells GG2]
+        file copy [file join $root cells GG2 GG2.sp] [file join $cells GG2]
+        file copy $path [file join $cells GG2 GG2.cell]
+        set out [file join $scratch cell_out $name]
+        lassign [synth GG2 $out cells $cells template $template] status output
+        list $status [regexp "GG2\\.cell:$line: " $output] [expr {[string first $text $output] >= 0}] \
+            [glob -nocomplain -directory $out *]
+    } -result {1 1 1 {}}
+}
+
+# Good netlist cases build clean
+foreach {name pins} {
+    ng_number {A input Y output VDD power VSS ground}
+    three_devices {A input B input Y output VDD power VSS ground}
+} {
+    set cell [string toupper $name]
+    test synth-netlist-$name "$cell builds with no DRC error" -body {
+        set netlist [file join $root tests cases netlist $name.sp]
+        case_cell [file join $scratch netlist_cells] $cell $netlist "" $pins
+        set out [file join $scratch netlist_out $cell]
+        lassign [synth $cell $out cells [file join $scratch netlist_cells] template $template] status output
+        if {$status} {
+            error [failure $output]
+        }
+        magic_drc [file join $out mag $cell.mag]
+    } -result {}
 }
 
 # Bad groups files stop the synthesiser at their line with nothing written
@@ -79,6 +197,121 @@ foreach {name line} {bad_joined 2 bad_missing 3} {
             [glob -nocomplain -directory $out *]
     } -result {1 1 1 {}}
 }
+
+# Cases at the kit's limits are GG2 copies written under build/tmp as the tests
+# run, because their widths come from the kit's rules and change with them
+set grid [place::get grid]
+set nmos_wide [format %.3f [place::get nmos_max]]
+set pmos_wide [format %.3f [place::get pmos_max]]
+set nmos_past [format %.3f [expr {[place::get nmos_max] + $grid}]]
+set pmos_past [format %.3f [expr {[place::get pmos_max] + $grid}]]
+set least [format %.3f [expr {[place::get contact] + 2 * [place::get enclose]}]]
+set below [format %.3f [expr {[place::get contact] + 2 * [place::get enclose] - $grid}]]
+set xmn1 "XMN1 n1 A VSS VSS sg13_lv_nmos w=0.74u"
+set xmn2 "XMN2 Y B n1 VSS sg13_lv_nmos w=0.74u"
+set xmp2 "XMP2 Y B p1 VDD sg13_lv_pmos w=1.12u"
+
+# One edit of a GG2 device line: the line up to its width, and the line with a new width in um
+proc resized {text width} {
+    regsub {w=\S+$} $text "w=${width}u" new
+    return [list $text $new]
+}
+
+# Heights of the NMOS gates and the x of the tallest, and the NMOS pads' bottoms
+proc nmos_row {magfile} {
+    set gates [lsort -real -index 0 [rects $magfile nmos]]
+    set heights [lmap gate $gates {format %.3f [expr {[lindex $gate 3] - [lindex $gate 1]}]}]
+    set tallest [lindex $gates [lsearch -exact $heights [lindex [lsort -real $heights] end]]]
+    set pads {}
+    foreach pad [rects $magfile polycont] {
+        if {[lindex $pad 1] < [place::get nwell_y]} {
+            lappend pads [format %.3f [lindex $pad 1]]
+        }
+    }
+    return [list $heights [lindex $tallest 0] [lindex $tallest 3] [lsort -unique $pads]]
+}
+
+test synth-widest-both-orders {the NMOS pads clear the wider device whichever column it takes} -body {
+    set result {}
+    set columns {}
+    foreach {name narrow} [list xmn2_narrow $xmn2 xmn1_narrow $xmn1] {
+        lassign [gg2_run $name [resized $narrow 0.5]] status output
+        if {$status} {
+            error [failure $output]
+        }
+        lassign [nmos_row [file join $scratch gg2_out $name mag GG2.mag]] heights x top pads
+        lappend columns $x
+        lappend result [lsort -real $heights] \
+            [expr {$pads eq [list [format %.3f [expr {$top + [place::get pad_offset]}]]]}]
+    }
+    lappend result [expr {[lindex $columns 0] != [lindex $columns 1]}]
+} -result {{0.500 0.740} 1 {0.500 0.740} 1 1}
+
+test synth-width-at-largest {an inverter at the largest NMOS and PMOS widths builds with no DRC error} -body {
+    set cells [file join $scratch largest_cells]
+    file delete -force $cells
+    file mkdir [file join $cells INV_X1]
+    file copy [file join $root cells INV_X1 INV_X1.cell] [file join $cells INV_X1]
+    set handle [open [file join $root cells INV_X1 INV_X1.sp]]
+    set text [read $handle]
+    close $handle
+    set handle [open [file join $cells INV_X1 INV_X1.sp] w]
+    puts -nonewline $handle [string map [list w=0.74u w=${nmos_wide}u w=1.12u w=${pmos_wide}u] $text]
+    close $handle
+    set out [file join $scratch largest_out]
+    lassign [synth INV_X1 $out cells $cells template $template] status output
+    if {$status} {
+        error [failure $output]
+    }
+    set mag [file join $out mag INV_X1.mag]
+    set gates [concat [rects $mag nmos] [rects $mag pmos]]
+    list [lsort -real [lmap gate $gates {format %.3f [expr {[lindex $gate 3] - [lindex $gate 1]}]}]] \
+        [magic_drc $mag]
+} -result [list [list $nmos_wide $pmos_wide] {}]
+
+test synth-gg2-width-at-largest {GG2 at the largest NMOS and PMOS widths builds with no DRC error} -body {
+    set xmp1 "XMP1 p1 A VDD VDD sg13_lv_pmos w=1.12u"
+    set edits [concat [resized $xmn1 $nmos_wide] [resized $xmn2 $nmos_wide] \
+        [resized $xmp1 $pmos_wide] [resized $xmp2 $pmos_wide]]
+    lassign [gg2_run gg2_largest $edits] status output
+    if {$status} {
+        error [failure $output]
+    }
+    magic_drc [file join $scratch gg2_out gg2_largest mag GG2.mag]
+} -result {}
+
+test synth-nmos-width-past {an NMOS one grid step past the largest width stops at its line} -body {
+    lassign [gg2_run nmos_past [resized $xmn1 $nmos_past]] status output
+    list $status [regexp {NMOS width} $output] [regexp {GG2\.sp:6:.*XMN1} $output]
+} -result {1 1 1}
+
+test synth-pmos-width-past {a PMOS one grid step past the largest width stops at its line} -body {
+    lassign [gg2_run pmos_past [resized $xmp2 $pmos_past]] status output
+    list $status [regexp {PMOS width} $output] [regexp {GG2\.sp:4:.*XMP2} $output]
+} -result {1 1 1}
+
+test synth-contact-at-least {an NMOS just wide enough for a contact builds with no DRC error} -body {
+    lassign [gg2_run contact_least [resized $xmn1 $least]] status output
+    if {$status} {
+        error [failure $output]
+    }
+    magic_drc [file join $scratch gg2_out contact_least mag GG2.mag]
+} -result {}
+
+test synth-contact-below {an NMOS one grid step too narrow for a contact stops the run} -body {
+    lassign [gg2_run contact_below [resized $xmn1 $below]] status output
+    list $status [regexp "device XMN1: w = $below um cannot hold a contact" $output]
+} -result {1 1}
+
+test synth-body-tie {an NMOS body on VDD stops the run at its line} -body {
+    lassign [gg2_run body [list "XMN1 n1 A VSS VSS" "XMN1 n1 A VSS VDD"]] status output
+    list $status [regexp {GG2\.sp:6: device XMN1: body VDD, the template ties it to VSS} $output]
+} -result {1 1}
+
+test synth-subckt-name {a subcircuit named other than its cell stops the run at the .subckt line} -body {
+    lassign [gg2_run subckt_name {".subckt GG2" ".subckt GG3" ".ends GG2" ".ends GG3"}] status output
+    list $status [regexp {GG2\.sp:2: subcircuit GG3, expected GG2} $output]
+} -result {1 1}
 
 # Rectangles of one layer in a saved .mag
 proc count_rects {magfile layer} {

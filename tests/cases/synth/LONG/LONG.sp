@@ -1,0 +1,7 @@
+* LONG: a guard-gate whose A NMOS has a long gate beside a short one
+.subckt LONG A B Y VDD VSS
+XMP1 p1 A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+XMP2 Y B p1 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+XMN2 Y B n1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+XMN1 n1 A VSS VSS sg13_lv_nmos w=0.74u l=0.5u ng=1
+.ends LONG

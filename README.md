@@ -54,9 +54,18 @@ make build/mag/GG2.mag      # also build/gds/GG2.gds, build/lef/GG2.lef, build/c
 The inputs of a cell are in `cells/CELL/`: `CELL.sp` (one `.subckt` of `sg13_lv_nmos` and
 `sg13_lv_pmos` instances with `w`, `l` and `ng`), `CELL.cell` (policy, pin directions,
 function) and, for a cell with redundant copies, `CELL.groups`. A bad input stops the run
-with its file and line, and nothing is written. Set `KIT` to build for another kit folder
-under `$PDK_ROOT`; the template is drawn for `ihp-sg13g2` only, so any other name stops
-with an error.
+with its file and line, and nothing is written.
+
+Only `w`, `l` and `ng` of an instance are read, and any other parameter is refused rather
+than dropped from the layout. You give fingers with `ng` (the kit's models have no `nf`)
+and repeat an instance instead of writing `m`. The gate length must lie between Gat.a and
+the template's `max_gate_length`, and `ng` can be any SPICE number equal to a whole number,
+such as `1e0`. The `pins` line of the cell description lists name and direction pairs
+(`{A input Y output VDD power VSS ground}`), with every port of the netlist exactly once
+and each direction one of `input`, `output`, `inout`, `power` and `ground`.
+
+Set `KIT` to build for another kit folder under `$PDK_ROOT`. The template is drawn for
+`ihp-sg13g2` only, so any other name stops with an error.
 
 The template and its numbers are described in `doc/template.md`. A run prints how many
 column orders its placement scored (at most the `order_limit` of `synth/place.tcl`) and

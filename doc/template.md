@@ -53,30 +53,36 @@ them from the named rules, so an edited rule moves the geometry.
 
 | item | value (um) | rules |
 |---|---|---|
-| NMOS row bottom | 0.51 | band edge 0.18 + `pSD.j + pSD.c1` (0.33) |
-| PMOS row top | 4.95 | band edge 5.28 - `pSD.i + pSD.d1` (0.33) |
-| poly pad contact from its row | 0.21 | the larger of Cnt.e (0.14) and the Metal1 clearance to the contact strips (M1.b 0.18 - Cnt.c 0.07 + 2 M1.c1 0.05) |
-| poly pad | 0.30 square | Cnt.a + 2 Cnd.d |
-| largest NMOS width | 0.96 | inner p+ band - Gat.d - Cnd.d - Cnt.a - pad offset - row bottom |
-| largest PMOS width | 1.38 | row top - pad offset - Cnt.a - Cnd.d - Gat.d - inner n+ band |
+| NMOS row bottom | 0.51 | band edge 0.18 + the largest of `pSD.j + pSD.c1` (0.33), pSD.j, Act.b and Gat.c + Gat.d |
+| PMOS row top | 4.95 | band edge 5.28 - the largest of `pSD.i + pSD.d1` (0.33), pSD.i, Act.b and Gat.c + Gat.d |
+| contact | 0.16 square | the larger of Cnt.a and the cut of the kit's cifoutput layer CONT (`squares-grid`, 0.16) |
+| contact spacing | 0.20 | the larger of Cnt.b (0.18) and the largest cut separation of CONT (0.20, the rule for large arrays) |
+| poly pad contact from its row | 0.21 | the largest of Cnt.e (0.14), Gat.d + Cnd.d (0.14) and the Metal1 clearance to the contact strips (M1.b 0.18 - Cnt.c 0.07 + 2 M1.c1 0.05) |
+| poly pad | 0.30 square | contact + 2 Cnd.d |
+| largest NMOS width | 0.96 | inner p+ band - the larger of Gat.d + Cnd.d and Cnt.e - contact - pad offset - row bottom, and NW.d below the NWell edge |
+| largest PMOS width | 1.38 | row top - pad offset - contact - the larger of Cnd.d + Gat.d and Cnt.e - inner n+ band, and NW.c above the NWell edge |
 | gate end cap | 0.18 | Gat.c |
-| gate to contact | 0.11 | Cnt.f |
-| uncontacted gate pitch | 0.48 | poly pads 0.30 + Gat.b 0.18 |
+| gate to contact | 0.11 | Cnt.f, and at least half of the contact spacing minus the gate length, so that the contacts on both sides of a gate keep it |
+| uncontacted gate pitch | 0.48 | the largest of poly pad 0.30 + Gat.b 0.18, strip + M1.b and contact + contact spacing |
+| diffusion break | 0.21 | the larger of Act.b and the contact spacing - 2 Cnt.c |
 | contact to the next gate when its Metal1 passes the pad row | 0.39 | strip 0.21 + M1.b 0.18 |
 | Metal1 wire and strip width | 0.21 | the narrow side of the technology LEF's smallest Via1 landing (0.21 by 0.29), at least `V1.a + 2 * M2.c` and M1.a |
 | side stripe offset | 0.185 | pSD.b / 2 + the tie implant grow of 0.03 (cifoutput PSD) |
 | side stripe width | 0.30 | Cnt.a + 2 Cnt.c |
 | device to side stripe | 0.21 | the larger of Act.b and pSD.d + the tie implant grow |
-| core cell side margin | 0.18 | the PMOS implant grow (cifoutput PSD, pSD.c), at least Act.b / 2 |
+| core cell side margin | 0.18 | the largest of the PMOS implant grow (cifoutput PSD, pSD.c), Act.b / 2 and NW.c - NW.e, so the PMOS diffusion stays NW.c inside the NWell |
 
 If an edited rule no longer fits between the fixed heights, the synthesiser stops and names
-the rule. For example, NW.f above 0.24 um leaves no room between the inner p+ band and the
-NWell edge.
+the rule, with lengths rounded to the grid. For example, NW.f above 0.24 um leaves no room
+between the inner p+ band and the NWell edge. `tests/rule_edits.test` raises each of these
+rules in a copy of the kit's tech files and runs Magic's DRC with the edited deck on the
+cells it builds.
 
 ## Ties
 
 Every cell contains the four bands. The outer bands are contacted once a site under the
-rails. The inner bands differ by cell kind:
+rails. Where the contact and its spacing no longer fit a site, the contacts are spaced by
+that sum instead and kept half of it from each side, so abutted cells keep the spacing. The inner bands differ by cell kind:
 
 | kind | cells | inner bands |
 |---|---|---|
