@@ -140,9 +140,10 @@ proc place::make_frame {lef_path} {
     if {($pmos_top - $pmos_max) - $nwell_y < [rule NW.c] - 1e-9} {
         set pmos_max [snap_down [expr {$pmos_top - $nwell_y - [rule NW.c]}]]
     }
-    foreach {name value} [list NMOS $nmos_max PMOS $pmos_max] {
-        if {$value <= 0} {
-            error "rules: the template leaves no room for a $name row"
+    foreach {name value implant} [list NMOS $nmos_max pSD.j PMOS $pmos_max pSD.i] {
+        if {$value < $band_need - 1e-9} {
+            error "rules $implant, Act.b, Gat.c, Gat.d, Cnt.e and NW.c/NW.d: the template leaves\
+                [um $value] um for the $name row, below Cnt.a + 2 Cnt.c = [um $band_need] um"
         }
     }
 
@@ -1121,9 +1122,10 @@ proc place::rows {} {
 }
 
 # Router settings of a drawn cell
-proc place::route_settings {width fixed routed ports columns} {
+proc place::route_settings {width fixed routed ports columns {pad_nodes {}}} {
     return [dict create width $width height [get height] columns $columns \
-        tracks [tracks $width] rows [rows] wire [get strip] m2_wire [get m2_wire] cut [get cut] \
+        tracks [tracks $width] rows [rows] pad_nodes $pad_nodes \
+        wire [get strip] m2_wire [get m2_wire] cut [get cut] \
         space_m1 [get m1_space] space_m2 [get m2_space] space_v1 [get cut_space] \
         width_m1 [get m1_width] width_m2 [get m2_wire] width_v1 [get cut] \
         keep_m1 [expr {[get m1_space] / 2.0}] keep_m2 [expr {[get m2_space] / 2.0}] \

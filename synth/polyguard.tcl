@@ -112,7 +112,14 @@ proc synthesise {} {
                 place::draw_islands $islands $width $policy $margin
                 lassign [place::metal $terminals $width $strap] fixed routed
                 set columns [lsort -real -unique [lmap terminal $terminals {lindex $terminal 3}]]
-                if {![catch {route::run [place::route_settings $width $fixed $routed $ports $columns]} result options]} {
+
+                # Pad centres, so that a pad off the Metal1 tracks is reached
+                set pad_nodes [lmap terminal $terminals {
+                    lassign $terminal kind net row x low high
+                    expr {$kind eq "gate" ? [list $x [place::snap [expr {($low + $high) / 2.0}]]] : [continue]}
+                }]
+                if {![catch {route::run [place::route_settings $width $fixed $routed $ports $columns $pad_nodes]} \
+                        result options]} {
                     set routed_ok 1
                     break
                 }

@@ -17,8 +17,9 @@ namespace eval route {
     variable config {}
     variable columns {}
     variable rows {}
+    variable track_rows {}
     variable tracks {}
-    variable state {items draw near owner fixed blocked adjacent banned tree pins history}
+    variable state {items draw near owner fixed blocked adjacent banned tree pins history pin_span up_of down_of}
     foreach name $state {
         variable $name
     }
@@ -147,6 +148,7 @@ proc route::prepare {settings} {
     variable config
     variable columns
     variable rows
+    variable track_rows
     variable tracks
     variable state
     foreach name $state {
@@ -167,7 +169,19 @@ proc route::prepare {settings} {
     dict set config m2_landing [list [nm [lindex $upper 0]] [nm [lindex $upper 1]]]
     set tracks [lsort -integer -unique [lmap x [dict get $settings tracks] {nm $x}]]
     set columns [lsort -integer -unique [concat $tracks [lmap x [dict get $settings columns] {nm $x}]]]
-    set rows [lsort -integer -unique [lmap y [dict get $settings rows] {nm $y}]]
+    set track_rows [lsort -integer -unique [lmap y [dict get $settings rows] {nm $y}]]
+
+    # A pad off the Metal1 tracks gets a node of its own at its centre, joined
+    # only up and down its column
+    set pad_nodes [dict create]
+    if {[dict exists $settings pad_nodes]} {
+        foreach point [dict get $settings pad_nodes] {
+            lassign $point x y
+            dict set pad_nodes [nm $x],[nm $y] 1
+        }
+    }
+    set rows [lsort -integer -unique [concat $track_rows \
+        [lmap key [dict keys $pad_nodes] {lindex [split $key ,] 1}]]]
     set width [setting width]
     set height [setting height]
     set half [expr {[setting wire] / 2}]
@@ -179,29 +193,43 @@ proc route::prepare {settings} {
     # Metal1 nodes and wires
     set column_count [llength $columns]
     set row_count [llength $rows]
+    set present [dict create]
+    for {set c 0} {$c < $column_count} {incr c} {
+        set x [lindex $columns $c]
+        for {set r 0} {$r < $row_count} {incr r} {
+            set y [lindex $rows $r]
+            if {$y in $track_rows || [dict exists $pad_nodes $x,$y]} {
+                dict lappend present $c $r
+            }
+        }
+    }
     for {set c 0} {$c < $column_count} {incr c} {
         set x [lindex $columns $c]
         set on_track [expr {$x in $tracks}]
-        for {set r 0} {$r < $row_count} {incr r} {
+        set column_rows [dict get $present $c]
+        foreach r $column_rows r_above [lrange $column_rows 1 end] {
             set y [lindex $rows $r]
             add_item n,$c,$r [list [list m1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]]
-            if {$c + 1 < $column_count} {
+            set on_row [expr {$y in $track_rows}]
+            if {$on_row && $c + 1 < $column_count} {
                 set next [lindex $columns [expr {$c + 1}]]
                 add_item h,$c,$r [list [list m1 [expr {$x - $half}] [expr {$y - $half}] [expr {$next + $half}] [expr {$y + $half}]]]
                 lappend adjacent(n,$c,$r) [list n,[expr {$c + 1}],$r [expr {$next - $x}] h,$c,$r]
                 lappend adjacent(n,[expr {$c + 1}],$r) [list n,$c,$r [expr {$next - $x}] h,$c,$r]
             }
-            if {$r + 1 < $row_count} {
-                set above [lindex $rows [expr {$r + 1}]]
+            if {$r_above ne ""} {
+                set above [lindex $rows $r_above]
                 add_item v,$c,$r [list [list m1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$above + $half}]]]
-                lappend adjacent(n,$c,$r) [list n,$c,[expr {$r + 1}] [expr {$above - $y}] v,$c,$r]
-                lappend adjacent(n,$c,[expr {$r + 1}]) [list n,$c,$r [expr {$above - $y}] v,$c,$r]
+                lappend adjacent(n,$c,$r) [list n,$c,$r_above [expr {$above - $y}] v,$c,$r]
+                lappend adjacent(n,$c,$r_above) [list n,$c,$r [expr {$above - $y}] v,$c,$r]
+                set up_of($c,$r) $r_above
+                set down_of($c,$r_above) $r
             }
-            if {!$on_track} {
+            if {!$on_track || !$on_row} {
                 continue
             }
 
-            # Vias, Metal2 and pins only on the Metal2 tracks
+            # Vias, Metal2 and pins only where a Metal2 track crosses a Metal1 track
             set m2_low [expr {$y - $m2_landing_height / 2}]
             set m2_high [expr {$y + $m2_landing_height / 2}]
             if {$m2_low < [setting keep_m2] || $m2_high > $height - [setting keep_m2]} {
@@ -216,24 +244,34 @@ proc route::prepare {settings} {
                 $m2_landing]
             lappend adjacent(n,$c,$r) [list N,$c,$r $::route::via_cost x,$c,$r]
             lappend adjacent(N,$c,$r) [list n,$c,$r $::route::via_cost x,$c,$r]
-            if {$r + 1 < $row_count} {
-                set above [lindex $rows [expr {$r + 1}]]
+            set track [lsearch -exact -integer $track_rows $y]
+            set up -1
+            set down -1
+            if {$track + 1 < [llength $track_rows]} {
+                set up [lsearch -exact -integer $rows [lindex $track_rows [expr {$track + 1}]]]
+            }
+            if {$track > 0} {
+                set down [lsearch -exact -integer $rows [lindex $track_rows [expr {$track - 1}]]]
+            }
+            if {$up >= 0} {
+                set above [lindex $rows $up]
                 if {$above + $m2_landing_height / 2 <= $height - [setting keep_m2]} {
                     set cost [expr {($above - $y) * $::route::metal2_weight}]
                     add_item V,$c,$r [list [list m2 [expr {$x - $m2_half}] $m2_low [expr {$x + $m2_half}] \
                         [expr {$above + $m2_landing_height / 2}]]]
-                    lappend adjacent(N,$c,$r) [list N,$c,[expr {$r + 1}] $cost V,$c,$r]
-                    lappend adjacent(N,$c,[expr {$r + 1}]) [list N,$c,$r $cost V,$c,$r]
+                    lappend adjacent(N,$c,$r) [list N,$c,$up $cost V,$c,$r]
+                    lappend adjacent(N,$c,$up) [list N,$c,$r $cost V,$c,$r]
                 }
             }
 
-            # A pin spans three rows, so the landing at its middle row lies inside it;
-            # the Metal2 landing above that row is kept free for the block's via
-            if {$r > 0 && $r + 1 < $row_count} {
-                set below [lindex $rows [expr {$r - 1}]]
-                set above [lindex $rows [expr {$r + 1}]]
+            # A pin spans three Metal1 tracks, so the landing at its middle track lies
+            # inside it; the Metal2 landing above that track is kept free for the block's via
+            if {$track > 0 && $up >= 0} {
+                set below [lindex $rows $down]
+                set above [lindex $rows $up]
                 set bar [list m1 [expr {$x - $half}] [expr {$below - $half}] [expr {$x + $half}] [expr {$above + $half}]]
                 add_item p,$c,$r [list $bar $m2_landing] [list $bar]
+                set pin_span(p,$c,$r) [list $down $up]
             }
         }
     }
@@ -662,6 +700,9 @@ proc route::access_nodes {rect} {
     set nodes {}
     for {set c 0} {$c < [llength $columns]} {incr c} {
         for {set r 0} {$r < [llength $rows]} {incr r} {
+            if {![info exists items(n,$c,$r)]} {
+                continue
+            }
             set square [lrange [lindex $items(n,$c,$r) 0] 1 4]
             if {[relation $square $rect [space m1] [least m1]] eq "touch"} {
                 lappend nodes n,$c,$r
@@ -774,14 +815,24 @@ proc route::run {settings} {
 proc route::extend_pin {net} {
     variable pins
     variable items
+    variable pin_span
+    variable up_of
+    variable down_of
     lassign [split $pins($net) ,] kind c r
-    set low [expr {$r - 1}]
-    set high [expr {$r + 1}]
+    lassign $pin_span($pins($net)) low high
     set grown 1
     while {$grown} {
         set grown 0
-        foreach {edge node side} [list v,$c,$high n,$c,[expr {$high + 1}] up v,$c,[expr {$low - 1}] n,$c,[expr {$low - 1}] down] {
-            if {![info exists items($edge)] || [usable $edge $net] eq "-1" || [usable $node $net] eq "-1"} {
+        set steps {}
+        if {[info exists up_of($c,$high)]} {
+            lappend steps v,$c,$high $up_of($c,$high) up
+        }
+        if {[info exists down_of($c,$low)]} {
+            lappend steps v,$c,$down_of($c,$low) $down_of($c,$low) down
+        }
+        foreach {edge row side} $steps {
+            set node n,$c,$row
+            if {[usable $edge $net] eq "-1" || [usable $node $net] eq "-1"} {
                 continue
             }
             if {[violation $net [list $edge $node]] ne ""} {
@@ -789,9 +840,9 @@ proc route::extend_pin {net} {
             }
             claim $net [list $edge $node]
             if {$side eq "up"} {
-                incr high
+                set high $row
             } else {
-                incr low -1
+                set low $row
             }
             set grown 1
         }

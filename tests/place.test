@@ -121,6 +121,21 @@ test place-search-both-orders {the better of two unequal orders is kept in both 
     list [expr {$given eq $reversed}] [lindex $given 2]
 } -result {1 1}
 
+test place-no-devices {a slice with nothing to place is an error} -body {
+    place::arrange {} {} 0
+} -returnCodes error -result {no devices to place}
+
+test place-offset-narrow {devices wider than the cell between its margins are an error} -body {
+    set devices $first
+    set counts [place::terminal_counts $devices {A X VDD VSS}]
+    set order [lindex [dict get [place::arrange [place::units $devices] $counts 0] orders] 0]
+    set arrangement [dict get $order arrangement]
+    set xs [dict get $order xs]
+    set nodes [dict get $order nodes]
+    lassign [place::extent $arrangement $xs $nodes] low high
+    place::offset $arrangement $xs $nodes 0 $low $high [place::get core_margin] [place::get site] {A X}
+} -returnCodes error -match glob -result {devices * um wide do not fit a cell of 0.48 um}
+
 test place-pick-first-lower {pick takes the lower score given first} -body {
     place::pick {{1.0 low} {2.0 high}}
 } -result {1.0 low}

@@ -149,6 +149,48 @@ test route-port-without-terminal {a port with nothing to route is an error} -bod
     route::run [cell {} [list [pad A [track 1] [row 3]] [pad A [track 1] [row 9]]] {A Q}]
 } -returnCodes error -result {net Q: port with no terminal to route}
 
+# A terminal between the tracks and rows, on no device column
+test route-terminal-off-grid {a terminal that touches no routing node stops the run} -body {
+    set x [expr {[track 0] + [place::get m2pitch] / 2.0}]
+    set y [expr {[row 6] + [place::get m1pitch] / 2.0}]
+    route::run [cell {} [list [pad T $x $y] [pad T [track 2] [row 6]]]]
+} -returnCodes error -match glob -result {net T: terminal at (*) reaches no routing node}
+
+# A short pad midway between two rows touches neither row's node; a node at
+# its centre, joined up and down its column, reaches it
+proc short_pad {net x y} {
+    set half [expr {$::wire / 2.0}]
+    set low [expr {$y - [place::get contact] / 2.0}]
+    set high [expr {$y + [place::get contact] / 2.0}]
+    return [list m1 [expr {$x - $half}] $low [expr {$x + $half}] $high $net]
+}
+set midway [expr {[row 6] + [place::get m1pitch] / 2.0}]
+
+test route-pad-between-rows {a pad between the rows reaches no node without its own} -body {
+    route::run [cell {} [list [short_pad G [track 1] $midway] [pad G [track 1] [row 10]]]]
+} -returnCodes error -match glob -result {net G: terminal at (*) reaches no routing node}
+
+test route-pad-node {a node at the pad's centre lets the router reach it} -body {
+    set settings [cell {} [list [short_pad G [track 1] $midway] [pad G [track 1] [row 10]]]]
+    dict set settings pad_nodes [list [list [track 1] $midway]]
+    lassign [route::run $settings] shapes
+    layers $shapes
+} -result {G m1}
+
+# A pad under M1.d, walled in at M1.b by metal of another net on all four sides
+test route-area-walled {a piece under its minimum area with no room to grow stops the run} -body {
+    set half [expr {$wire / 2.0}]
+    set right [expr {3 * [place::get site]}]
+    set y [row 6]
+    set x [track 1]
+    set walls [list \
+        [list m1 0.0 [expr {$y + $half + $space}] $right [expr {$y + $half + $space + $wire}] W] \
+        [list m1 0.0 [expr {$y - $half - $space - $wire}] $right [expr {$y - $half - $space}] W] \
+        [list m1 0.0 [expr {$y - $half}] [expr {$x - $half - $space}] [expr {$y + $half}] W] \
+        [list m1 [expr {$x + $half + $space}] [expr {$y - $half}] $right [expr {$y + $half}] W]]
+    route::run [cell $walls [list [pad P $x $y] [pad P $x $y]]]
+} -returnCodes error -match glob -result {net P: M1 piece at (*) is under its minimum area and has no free wire to grow}
+
 # Relations of two rectangles, in nm, just past each limit and exactly at it
 set s [route::nm $space]
 set w [route::nm [place::get m1_width]]

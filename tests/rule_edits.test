@@ -194,6 +194,18 @@ test edit-cnt-c-past-template {Cnt.c one grid step past the inner bands stops na
     list $status [regexp {rules Cnt\.a and Cnt\.c} $message] $views
 } -result {1 1 {}}
 
+test edit-nw-e-past-template {NW.e one grid step past its room stops naming NW.e} -body {
+    set room [nm [expr {[lindex [template::get inner_ntie] 0] - [template::get nwell_y]}]]
+    lassign [stopped nwe GG2 [edited_kit [file join $scratch nwe_kit] NW.e [nm [rules::get NW.e]] \
+        [expr {$room + $grid_nm}]]] status message views
+    list $status [regexp {rule NW\.e} $message] $views
+} -result {1 1 {}}
+
+test edit-psd-j-no-row {a pSD.j that leaves no NMOS row stops naming pSD.j} -body {
+    lassign [stopped psdj_row GG2 [edited_kit [file join $scratch psdj_row_kit] pSD.j 300 1500]] status message views
+    list $status [regexp {rules pSD\.j, Act\.b.*the template leaves -?[0-9.]+ um for the NMOS row} $message] $views
+} -result {1 1 {}}
+
 test edit-nw-f-at-template {NW.f that exactly fills the room below the NWell builds} -body {
     set rc [edited_kit [file join $scratch nwf_fit_kit] NW.f [nm [rules::get NW.f]] $nwell_room]
     magic_drc [build nwf_fit GG2 $rc] $rc

@@ -104,7 +104,10 @@ the bar crosses a Metal1 track. The pin width is read from the VIA definitions o
 technology LEF, never typed.
 
 Inside a cell, wires run on a grid of the Metal1 tracks, the Metal2 tracks and the device
-columns. Metal1 runs both ways. Metal2 runs only vertically on Metal2 tracks, and the LEF
+columns. A poly pad seldom lies on a Metal1 track, so each pad also gets a routing node at
+its centre, joined only up and down its column. Without it, a pad next to the end of a
+contact strip (a device at the largest width) could be reached only from a track node
+that comes within M1.b of the strip. Metal1 runs both ways. Metal2 runs only vertically on Metal2 tracks, and the LEF
 lists all of it under OBS, pins included, so the block's router treats it as blockage and
 reaches each pin on Metal1. Every piece of Metal1 and Metal2 meets its minimum area (M1.d,
 M2.d).
