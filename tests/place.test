@@ -136,6 +136,39 @@ test place-offset-narrow {devices wider than the cell between its margins are an
     place::offset $arrangement $xs $nodes 0 $low $high [place::get core_margin] [place::get site] {A X}
 } -returnCodes error -match glob -result {devices * um wide do not fit a cell of 0.48 um}
 
+# Ring reach of a 2.88 um hardened cell, worked by hand from the kit's frame:
+# stripes end 0.185 + 0.30 = 0.485 um in, the first band contact at 0.24 um lies
+# outside them, the band middle is 1.44 - 0.485 = 0.955 um along, and the way
+# up to the p band is 2.28 - 0.08 = 2.20 um, down to the n band 5.46 - 0.08 - 2.76 = 2.62 um
+test place-ring-reach {the ring reach takes the longer way, down to the n band} -body {
+    format %.3f [place::ring_reach 2.88]
+} -result 3.575
+
+test place-ring-reach-up {with the n band raised above the p band's way, the way up counts} -setup {
+    set saved $place::frame
+    dict set place::frame nband {3.30 3.60}
+} -body {
+    format %.3f [place::ring_reach 2.88]
+} -cleanup {
+    set place::frame $saved
+} -result 3.155
+
+test place-band-contacts-site {band contacts one a site with the kit's Cnt.b} -body {
+    place::band_contacts 0.96
+} -result {0.24 0.72}
+
+# With a contact spacing of 0.33 um the pitch is 0.49 um, past the 0.48 um site
+foreach {width expected} {2.88 {0.46 0.95 1.44 1.93 2.42} 0.96 0.48 0.48 {}} {
+    test place-band-contacts-$width "band contacts of a $width um cell spread by a wider Cnt.b" -setup {
+        set saved $place::frame
+        dict set place::frame contact_space 0.33
+    } -body {
+        lmap x [place::band_contacts $width] {format %.2f $x}
+    } -cleanup {
+        set place::frame $saved
+    } -result $expected
+}
+
 test place-pick-first-lower {pick takes the lower score given first} -body {
     place::pick {{1.0 low} {2.0 high}}
 } -result {1.0 low}

@@ -72,6 +72,15 @@ column orders its placement scored (at most the `order_limit` of `synth/place.tc
 how many nets its router ripped up (at most the `ripup_limit` of `synth/route.tcl`). A
 net that cannot be routed stops the run with its name.
 
+## Rule edits
+
+Every distance the synthesiser draws comes from a rule of the kit's Magic technology files
+or from the template. `tests/rule_edits.test` raises such rules one at a time in a copy of
+those files (Gat.c, Gat.d, Cnt.a, Cnt.b, Cnt.c, the cifoutput contact cut, pSD.i, pSD.j,
+Act.b, NW.c, NW.e, NW.f, Gat.a and LU.d), builds cells against the copy, and runs Magic's
+DRC with the edited deck. Each edit must either move the drawing and leave no DRC error or
+stop the run with an error that names the rule.
+
 ## Pin access
 
 `tests/pin_access.test` places every built row cell, in both orientations with TAP cells
