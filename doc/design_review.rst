@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the failing cases found by reading the plan before work began (DR-1 to DR-17) and by a second reading of it (DR-18 to DR-21), in which nothing was simulated, and those measured on the first built cells (DR-22 to DR-25). DR-31 to DR-37 come from one reviewer who had no part in the bounded placement and maze router, and who built concrete cells through them. Each row gives the case, its severity, the fix or the reason for none, and the test or sign-off item that shows the fix in the current release (template, rule reader, synthesiser core with its bounded placement and maze router, GG2, INV_X1, INV_X4, BUF_X2 and TAP).
+This table holds the failing cases found by reading the plan before work began (DR-1 to DR-17) and by a second reading of it (DR-18 to DR-21), in which nothing was simulated, and those measured on the first built cells (DR-22 to DR-25). DR-31 to DR-37 come from one reviewer who had no part in the bounded placement and maze router, and who built concrete cells through them. DR-38 to DR-46 come from a further reviewer who had no part in the rule reading and input checks of the input-checking work, and who probed them with edited decks and case cells. Each row gives the case, its severity, the fix or the reason for none, and the test or sign-off item that shows the fix in the current release (template, rule reader, synthesiser core with its bounded placement and maze router, GG2, INV_X1, INV_X4, BUF_X2 and TAP).
 A part marked not built yet stays on the pending list (``signoff/pending``) until it is built. When later work changes the architecture, you read the change the same way and add its rows here.
 
 .. list-table::
@@ -173,3 +173,48 @@ A part marked not built yet stays on the pending list (``signoff/pending``) unti
      - medium
      - Devices on the same two diffusion nets pair first, then devices on one gate. Pairing only within a copy comes with the slices.
      - ``tests/place.test`` case of a transmission gate with an earlier gate match.
+   * - DR-38
+     - A NAND2 with 0.6 um gates beside 0.13 um gates (and a NOR2 with 2.0 um beside 0.13 um) built, and the kit's deck found 3 and 7 Cnt.f errors. The shared output contact sat midway between the gate centres, 0.39 um from the long gate, which needs 0.49 um.
+     - high
+     - The distance between two gates on one diffusion is the sum of each gate's own contact offset, and the shared contact sits midway between the nearest places each gate allows.
+     - ``tests/synth.test`` case MIXED builds clean in Magic's DRC.
+   * - DR-39
+     - A core transmission gate (no NMOS on VSS, no PMOS on VDD) built, and the kit's deck found 2 LU.d errors, because a core cell contacts its inner bands only through a supply strap, and there was none. An NMOS whose source is on no other terminal gave the same.
+     - high
+     - A core cell with no supply contact in a row is drawn with the side stripes of a hardened cell, which join its inner bands to the contacted outer bands. The run says so.
+     - ``tests/synth.test`` case TGATE builds clean in Magic's DRC.
+   * - DR-40
+     - Act.c was never read. Raised from 0.23 to 0.35 um, GG2 built and the edited deck found 6 Act.c errors at the supply ends, where the diffusion past the gate is only Cnt.f + Cnt.a + Cnt.c.
+     - medium
+     - The diffusion past a gate at a row end is at least half the gate length plus Act.c.
+     - ``tests/rule_edits.test`` case edit-act-c, with the end length worked by hand.
+   * - DR-41
+     - Routing fails in cells beyond INV and GG2 at the largest widths, and in longer chains. A NAND3 with NMOS 0.96 um stops with a rip-up cycle among A, B, C and Y (0.82 um routes), a four-finger inverter with 0.94 um NMOS fingers with a cycle among A and Y, and seven inverters in a core cell with a cycle among all their nets.
+     - medium
+     - Open. It belongs with the router work of DR-31 and DR-33.
+     - ``tests/synth.test`` cases NAND3_WIDE, INV4_WIDE and CHAIN7, listed misses on the pending list.
+   * - DR-42
+     - Supply directions were not checked. ``pins {A input Y output VDD ground VSS power}`` built a LEF with ``PIN VDD ... USE GROUND``, and ``A power`` gave ``PIN A ... USE POWER``.
+     - medium
+     - VDD must be ``power`` and VSS ``ground``, and no other port may be either. The run stops with file and line.
+     - ``tests/cases/cell`` cases bad_supply_swapped, bad_supply_vss and bad_supply_signal, in ``tests/cell.test`` and ``tests/synth.test``.
+   * - DR-43
+     - An off-grid gate length (``l=0.1312u``) was drawn at 0.13 um while the CDL kept 0.1312 um, and LVS still matched.
+     - low
+     - The netlist reader refuses a ``w`` or ``l`` off the manufacturing grid of the technology LEF, with file, line and device.
+     - ``tests/cases/netlist`` cases bad_off_grid_l and bad_off_grid_w.
+   * - DR-44
+     - Stop messages named rules that did not set the limit. With NW.d raised, a device past the row width was said to exceed what the template leaves "under Cnt.e, Cnd.d, Gat.d and M1.b". With a larger cut border in the cifoutput, the message gave "Cnt.a + 2 Cnt.c = 0.310 um" with Cnt.a at 0.16 um.
+     - low
+     - The frame records which rules set each row's largest width (the pad rules, the row clearances, NW.d or NW.c), and which of Cnt.a and the CONT cut sets the contact size, and the messages name them. The value of w/ng in the off-grid message is printed unrounded, because rounding it would hide the fault.
+     - ``tests/rule_edits.test`` cases edit-nw-d-width and edit-cnt-a-cut.
+   * - DR-45
+     - LU.d was read only from its message. With the deck's own check shortened (``repeat 28`` to ``repeat 10`` in the grow of ``tap_contact_halo``), GG2 built and the edited deck found 4 LU.d errors.
+     - low
+     - The tie reach is the smaller of LU.d's number and the total grow of the cifoutput layer ``tap_contact_halo`` of the drc style, repeats counted. The message names whichever is smaller.
+     - ``tests/rule_edits.test`` cases edit-lu-d-halo (16 steps stop GG2, whose rings reach 3.575 um) and edit-lu-d-halo-fit (17 steps build clean in the edited deck), and ``tests/rules.test`` cases of the grow reader.
+   * - DR-46
+     - Unknown keys in a cell description were ignored. A misspelt ``pinz`` was reported as "no pins line", and ``sites 0`` on a core cell was ignored.
+     - low
+     - The cell description takes policy, pins, function, three_state, nearest, sites and legal, and ``sites`` only for a tap cell. Any other key stops the run at its line.
+     - ``tests/cases/cell`` cases bad_key, bad_key_policy and bad_sites_core.

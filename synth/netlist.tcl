@@ -78,7 +78,7 @@ proc netlist::size_um {text} {
 }
 
 # Parse one instance statement into a device dict
-proc netlist::device {where words min_length max_length cell_height} {
+proc netlist::device {where words min_length max_length cell_height grid} {
     variable models
     variable parameters
     set name [lindex $words 0]
@@ -176,17 +176,29 @@ proc netlist::device {where words min_length max_length cell_height} {
             more than the cell height of $cell_height um"
     }
 
+    # Refuse sizes off the grid, because the layout would round them and differ from the CDL
+    if {$grid ne ""} {
+        foreach key {l w} {
+            set steps [expr {[dict get $sizes $key] / $grid}]
+            if {abs($steps - round($steps)) > 1e-6} {
+                error "$where $name: $key=[dict get $params $key] ([dict get $sizes $key] um) is off the\
+                    [format %g $grid] um manufacturing grid"
+            }
+        }
+    }
+
     return [dict create name $name model $model type [dict get $models $model] \
         d $d g $g s $s b $b w [dict get $sizes w] l [dict get $sizes l] ng $ng]
 }
 
-# Read one subcircuit of sg13_lv devices; the largest length and the cell
-# height, in um, are checked when given
-proc netlist::read {path min_length_um {unused_ports {}} {max_length_um ""} {cell_height_um ""}} {
+# Read one subcircuit of sg13_lv devices; the largest length, the cell height
+# and the manufacturing grid, in um, are checked when given
+proc netlist::read {path min_length_um {unused_ports {}} {max_length_um ""} {cell_height_um ""} {grid_um ""}} {
     if {![string is double -strict $min_length_um] || $min_length_um <= 0} {
         error "netlist::read $path: minimum length '$min_length_um' is not a positive number"
     }
-    foreach {limit text} [list "largest length" $max_length_um "cell height" $cell_height_um] {
+    foreach {limit text} [list "largest length" $max_length_um "cell height" $cell_height_um \
+            grid $grid_um] {
         if {$text ne "" && (![string is double -strict $text] || $text <= 0)} {
             error "netlist::read $path: $limit '$text' is not a positive number"
         }
@@ -262,7 +274,8 @@ proc netlist::read {path min_length_um {unused_ports {}} {max_length_um ""} {cel
                 if {$state ne "inside"} {
                     error "$where device [lindex $words 0] lies outside the subcircuit, after .ends"
                 }
-                set device [device $where $words $min_length_um $max_length_um $cell_height_um]
+                set device [device $where $words $min_length_um $max_length_um $cell_height_um \
+                    $grid_um]
                 set key [string tolower [dict get $device name]]
                 if {[dict exists $device_lines $key]} {
                     error "$where device [dict get $device name] is given twice (first at\

@@ -80,6 +80,7 @@ proc place::make_frame {lef_path} {
     # Contacts: as drawn and as the cifoutput cuts them
     lassign [rules::cut CONT] cut_border cut_size cut_separation
     set contact [expr {max([rule Cnt.a], $cut_size + 2 * $cut_border)}]
+    set contact_name [expr {$cut_size + 2 * $cut_border > [rule Cnt.a] + 1e-9 ? "the CONT cut" : "Cnt.a"}]
     set contact_space [expr {max([rule Cnt.b], $cut_separation)}]
     set enclose [rule Cnt.c]
     set pad_enclose [rule Cnd.d]
@@ -93,15 +94,15 @@ proc place::make_frame {lef_path} {
     # Outer tie bands
     set tie_half [number tie_half]
     if {2 * $tie_half < $band_need - 1e-9} {
-        error "rules Cnt.a and Cnt.c: a tie band of [um [expr {2 * $tie_half}]] um cannot hold a\
-            contact (Cnt.a + 2 Cnt.c = [um $band_need] um)"
+        error "rules $contact_name and Cnt.c: a tie band of [um [expr {2 * $tie_half}]] um cannot hold a\
+            contact ($contact_name + 2 Cnt.c = [um $band_need] um)"
     }
     lassign [number inner_ptie] pband0 pband1
     lassign [number inner_ntie] nband0 nband1
     foreach {name low high} [list inner_ptie $pband0 $pband1 inner_ntie $nband0 $nband1] {
         if {$high - $low < $band_need - 1e-9} {
-            error "rules Cnt.a and Cnt.c: template $name is [um [expr {$high - $low}]] um, below\
-                Cnt.a + 2 Cnt.c = [um $band_need] um"
+            error "rules $contact_name and Cnt.c: template $name is [um [expr {$high - $low}]] um, below\
+                $contact_name + 2 Cnt.c = [um $band_need] um"
         }
     }
 
@@ -134,11 +135,18 @@ proc place::make_frame {lef_path} {
     set pmos_room [expr {max($pad_top, $pmos_clear)}]
     set nmos_max [snap_down [expr {$pband0 - $nmos_room - $nmos_bottom}]]
     set pmos_max [snap_down [expr {$pmos_top - $pmos_room - $nband1}]]
+
+    # Rules that set each row's largest width, for the message of a device past it
+    set pad_rules "the pad rules Cnt.e, Cnd.d, Gat.d and M1.b"
+    set nmos_limit [expr {$pad_top >= $nmos_clear ? $pad_rules : "pSD.j, Act.b, Gat.c and Gat.d"}]
+    set pmos_limit [expr {$pad_top >= $pmos_clear ? $pad_rules : "pSD.i, Act.b, Gat.c and Gat.d"}]
     if {$nwell_y - ($nmos_bottom + $nmos_max) < [rule NW.d] - 1e-9} {
         set nmos_max [snap_down [expr {$nwell_y - [rule NW.d] - $nmos_bottom}]]
+        set nmos_limit NW.d
     }
     if {($pmos_top - $pmos_max) - $nwell_y < [rule NW.c] - 1e-9} {
         set pmos_max [snap_down [expr {$pmos_top - $nwell_y - [rule NW.c]}]]
+        set pmos_limit NW.c
     }
     foreach {name value implant} [list NMOS $nmos_max pSD.j PMOS $pmos_max pSD.i] {
         if {$value < $band_need - 1e-9} {
@@ -155,14 +163,25 @@ proc place::make_frame {lef_path} {
     set to_stripe [expr {max([rule Act.b], [number psd_to_nactive] + $tie_grow)}]
     set core_margin [snap_up [expr {max([rule Act.b] / 2.0, $pdiff_grow, [rule NW.c] - [rule NW.e])}]]
 
+    # Tie reach: LU.d's number, or the grow of the deck's own check where it is shorter
+    set tie_reach [rule LU.d]
+    set tie_reach_source LU.d
+    set halo [rules::grown drc tap_contact_halo]
+    if {$halo < $tie_reach - 1e-9} {
+        set tie_reach $halo
+        set tie_reach_source "the cifoutput grow of tap_contact_halo"
+    }
+
     set frame [dict create \
         height $height site $site m1pitch $m1pitch m2pitch $m2pitch \
         rail [expr {[number rail_width] / 2.0}] tie_half $tie_half \
         nwell_y $nwell_y pband [list $pband0 $pband1] nband [list $nband0 $nband1] \
         nmos_bottom $nmos_bottom pmos_top $pmos_top nmos_max $nmos_max pmos_max $pmos_max \
+        nmos_limit $nmos_limit pmos_limit $pmos_limit contact_name $contact_name \
         pad_offset $pad_offset contact $contact contact_space $contact_space enclose $enclose pad $pad \
         pad_enclose $pad_enclose m1_end $m1_end strip $strip m1_space [rule M1.b] \
-        gate_to_contact [rule Cnt.f] poly_space [rule Gat.b] poly_end [rule Gat.c] \
+        tie_reach $tie_reach tie_reach_source $tie_reach_source \
+        gate_to_contact [rule Cnt.f] poly_space [rule Gat.b] poly_end [rule Gat.c] gate_overhang [rule Act.c] \
         diff_space [rule Act.b] nwell_enclose [rule NW.e] \
         stripe_offset $stripe_offset stripe_width $stripe_width to_stripe $to_stripe \
         core_margin $core_margin pdiff_grow $pdiff_grow psd_space [number psd_space] \
@@ -335,7 +354,8 @@ proc place::net_columns {arrangement xs nodes strap} {
                 lappend result [list diff $net [expr {$x + [contact_offset $length $escapes]}] $row]
             } elseif {$kind eq "shared"} {
                 set next [lindex $xs [expr {$k + 1}]]
-                lappend result [list diff $net [snap [expr {($x + $next) / 2.0}]] $row]
+                set next_length [dict get [lindex $arrangement [expr {$k + 1}] $row 0] l]
+                lappend result [list diff $net [shared_centre $x $next $length $next_length $escapes] $row]
             }
         }
     }
@@ -632,10 +652,7 @@ proc place::measure {arrangement counts strap} {
                 dict set nodes $row $k left $node
             } elseif {$shared} {
                 set escapes [escapes $left $strap]
-                set need [expr {[contact_offset $other_length 0] + [contact_offset $length 0]}]
-                if {$escapes} {
-                    set need [expr {max($need, 2 * $escape)}]
-                }
+                set need [expr {[contact_offset $other_length $escapes] + [contact_offset $length $escapes]}]
                 set node [list shared $left $escapes]
                 dict set nodes $row $before right $node
                 dict set nodes $row $k left $node
@@ -675,8 +692,18 @@ proc place::contact_offset {length escapes} {
     return $centre
 }
 
+# Diffusion past the gate at a row end: the contact and its enclosure, and Act.c
 proc place::end_reach {length escapes} {
-    return [expr {[contact_offset $length $escapes] + [get contact] / 2.0 + [get enclose]}]
+    return [expr {max([contact_offset $length $escapes] + [get contact] / 2.0 + [get enclose],
+        $length / 2.0 + [get gate_overhang])}]
+}
+
+# Contact between two gates on one diffusion: midway between the nearest places
+# each gate allows, so that gates of unequal length both keep their distance
+proc place::shared_centre {x next length next_length escapes} {
+    set low [expr {$x + [contact_offset $length $escapes]}]
+    set high [expr {$next - [contact_offset $next_length $escapes]}]
+    return [snap [expr {($low + $high) / 2.0}]]
 }
 
 # Extent of the devices: least left and greatest right diffusion edge
@@ -738,9 +765,9 @@ proc place::draw_frame {width policy} {
     # Close the rings at both sides of a hardened cell
     if {$policy eq "hardened"} {
         set reach [ring_reach $width]
-        if {$reach > [rule LU.d] + 1e-9} {
+        if {$reach > [get tie_reach] + 1e-9} {
             error "rule LU.d: a hardened cell [um $width] um wide leaves the middle of its inner\
-                bands [um $reach] um from a tie contact, past LU.d = [um [rule LU.d]] um"
+                bands [um $reach] um from a tie contact, past [get tie_reach_source] = [um [get tie_reach]] um"
         }
         set offset [get stripe_offset]
         set stripe [get stripe_width]
@@ -839,12 +866,12 @@ proc place::draw_devices {arrangement xs nodes offset} {
             }
         }
     }
-    foreach {row limit label} {0 nmos_max NMOS 1 pmos_max PMOS} {
-        if {[dict get $widest $row] > [get $limit] + 1e-9} {
+    foreach {row limit label} {0 nmos NMOS 1 pmos PMOS} {
+        if {[dict get $widest $row] > [get ${limit}_max] + 1e-9} {
             set device [dict get $widest_device $row]
             error "[where $device]device [dict get $device name]: $label width\
-                [um [dict get $widest $row]] um exceeds the [um [get $limit]] um that the template\
-                leaves under Cnt.e, Cnd.d, Gat.d and M1.b"
+                [um [dict get $widest $row]] um exceeds the [um [get ${limit}_max]] um that the template\
+                leaves under [get ${limit}_limit]"
         }
     }
     set ntop [expr {[get nmos_bottom] + [dict get $widest 0]}]
@@ -939,7 +966,8 @@ proc place::draw_devices {arrangement xs nodes offset} {
                 lappend islands($row) [list [lindex $island 0] $end $y0 $y1]
             } elseif {$kind eq "shared"} {
                 set next [expr {$offset + [lindex $xs [expr {$k + 1}]]}]
-                set centre [snap [expr {($x + $next) / 2.0}]]
+                set next_length [dict get [lindex $arrangement [expr {$k + 1}] $row 0] l]
+                set centre [shared_centre $x $next $length $next_length $escapes]
                 add $cut [expr {$centre - $contact / 2}] [expr {$y0 + $enclose}] [expr {$centre + $contact / 2}] [expr {$y1 - $enclose}] $net
                 lappend terminals [list diff $net $row $centre [expr {$y0 + $enclose}] [expr {$y1 - $enclose}]]
             }
@@ -1008,12 +1036,12 @@ proc place::metal {terminals width strap} {
             dict lappend straps $net $chosen
             foreach x $xs {
                 set nearest [tcl::mathfunc::min {*}[lmap y [dict get $straps $net] {expr {abs($y - $x)}}]]
-                if {$nearest > [rule LU.d]} {
+                if {$nearest > [get tie_reach]} {
                     dict lappend straps $net $x
                 }
             }
             set reach [tcl::mathfunc::max {*}[lmap y [dict get $straps $net] {expr {max($y, $width - $y)}}]]
-            if {[llength [dict get $straps $net]] == 1 && $reach > [rule LU.d]} {
+            if {[llength [dict get $straps $net]] == 1 && $reach > [get tie_reach]} {
                 dict lappend straps $net [expr {$chosen == $first ? $last : $first}]
             }
         }

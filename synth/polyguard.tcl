@@ -45,7 +45,8 @@ proc synthesise {} {
     template::check_policy $cell_file $description $cell_lines
     set policy [dict get $description policy]
     set netlist [netlist::read $netlist_file [rules::get Gat.a] \
-        [expr {$policy eq "tap" ? {VDD VSS} : {}}] [template::get max_gate_length] [place::get height]]
+        [expr {$policy eq "tap" ? {VDD VSS} : {}}] [template::get max_gate_length] [place::get height] \
+        [place::get grid]]
     if {[dict get $netlist name] ne $cell} {
         error "$netlist_file:[dict get $netlist line]: subcircuit [dict get $netlist name], expected $cell"
     }
@@ -83,6 +84,25 @@ proc synthesise {} {
     } else {
         set strap [expr {$policy eq "core"}]
         set devices [dict get $netlist devices]
+
+        # A core cell straps its inner bands from a supply contact of each row; a
+        # row with none gets the side stripes of a hardened cell instead
+        set frame $policy
+        if {$policy eq "core"} {
+            foreach {type supply} {n VSS p VDD} {
+                set tied 0
+                foreach device $devices {
+                    if {[dict get $device type] eq $type && $supply in [list [dict get $device s] [dict get $device d]]} {
+                        set tied 1
+                    }
+                }
+                if {!$tied} {
+                    set frame hardened
+                    puts "polyguard: $cell has no $supply contact in its [string toupper $type]MOS row,\
+                        so its inner bands are joined to the rails by side stripes"
+                }
+            }
+        }
         set counts [place::terminal_counts $devices [dict get $netlist ports]]
         set ports {}
         foreach port [dict get $netlist ports] {
@@ -93,7 +113,7 @@ proc synthesise {} {
         set placement [place::arrange [place::units $devices] $counts $strap]
         puts "polyguard: $cell placement scored [dict get $placement tried] orders\
             (limit [dict get $placement limit])"
-        set margin [place::margins $policy]
+        set margin [place::margins $frame]
 
         # Route the best orders in turn at the least width, then with one more site
         set routed_ok 0
@@ -107,9 +127,9 @@ proc synthesise {} {
                 set width [expr {(ceil($content / $site - 1e-6) + $extra) * $site}]
                 set place::shapes {}
                 set offset [place::offset $arrangement $xs $nodes $strap $low $high $margin $width $ports]
-                place::draw_frame $width $policy
+                place::draw_frame $width $frame
                 lassign [place::draw_devices $arrangement $xs $nodes $offset] terminals islands
-                place::draw_islands $islands $width $policy $margin
+                place::draw_islands $islands $width $frame $margin
                 lassign [place::metal $terminals $width $strap] fixed routed
                 set columns [lsort -real -unique [lmap terminal $terminals {lindex $terminal 3}]]
 

@@ -4,6 +4,8 @@ namespace eval rules {
     variable entries {}
     variable bloats {}
     variable squares {}
+    variable grows {}
+    variable style_units {}
     variable lefdata {}
     variable vias {}
     variable files {}
@@ -166,6 +168,8 @@ proc rules::load_tech {path} {
     variable entries
     variable bloats
     variable squares
+    variable grows
+    variable style_units
     variable files
     variable lambda_nm
     variable drc_scale
@@ -173,6 +177,8 @@ proc rules::load_tech {path} {
     set entries {}
     set bloats {}
     set squares {}
+    set grows {}
+    set style_units {}
     set files {}
     set lambda_nm 0
     set drc_scale 0
@@ -201,6 +207,35 @@ proc rules::load_tech {path} {
                 if {$first eq "style"} {
                     set style [lindex $words 1 1]
                     set ciflayer ""
+                    set style_layer ""
+                    set repeat 1
+                } elseif {$first in {layer templayer}} {
+                    set style_layer [lindex $words 1 1]
+                    set repeat 1
+                }
+
+                # Total grow of each layer of every style, repeats counted
+                if {$style_layer ne "" && $first eq "repeat"} {
+                    set repeat [lindex $words 1 1]
+                    if {![string is integer -strict $repeat] || $repeat < 1} {
+                        error "tech file $file line $number: repeat count not read: $line"
+                    }
+                } elseif {$style_layer ne "" && $first eq "endrepeat"} {
+                    set repeat 1
+                } elseif {$style_layer ne "" && $first eq "grow"} {
+                    set distance [lindex $words 1 1]
+                    if {![string is integer -strict $distance]} {
+                        error "tech file $file line $number: grow distance not read: $line"
+                    }
+                    dict incr grows "$style $style_layer" [expr {$distance * $repeat}]
+                }
+
+                if {$first eq "scalefactor" && $style ne ""} {
+                    set units [lmap word [lrange $words 2 end] {lindex $word 1}]
+                    dict set style_units $style [expr {"nanometers" in $units ? 1 : 10}]
+                }
+
+                if {$first eq "style"} {
                 } elseif {$style eq "gdsii" && $first eq "scalefactor"} {
                     # Stop on a reducer or any unit other than nanometers, to avoid
                     # reading the lengths a factor of ten off
@@ -365,6 +400,19 @@ proc rules::bloat {ciflayer type} {
         error "cifoutput grow of $ciflayer around $type: two values ([join $values { and }])"
     }
     return [expr {[lindex $values 0] * $cif_unit_nm / 1000.0}]
+}
+
+# Total grow of a CIF layer of one style, in microns
+proc rules::grown {style ciflayer} {
+    variable grows
+    variable style_units
+    if {![dict exists $grows "$style $ciflayer"]} {
+        error "cifoutput style $style: no grow of $ciflayer found"
+    }
+    if {![dict exists $style_units $style]} {
+        error "cifoutput style $style: no scalefactor"
+    }
+    return [expr {[dict get $grows "$style $ciflayer"] * [dict get $style_units $style] / 1000.0}]
 }
 
 # Cuts of a CIF output layer: {border size separation} in microns. Every cut

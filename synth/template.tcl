@@ -4,6 +4,8 @@ namespace eval template {
     variable data {}
     variable path ""
     variable directions {input output inout power ground}
+    variable supplies {VDD power VSS ground}
+    variable cell_keys {policy pins function three_state nearest sites legal}
 }
 
 # Key and value lines with # comments, as in the template and .cell files; the
@@ -46,8 +48,19 @@ proc template::parse {file {lines_var ""}} {
     return $result
 }
 
-# Policy of a cell description, and the sites a tap cell needs
+# Stop on a key that no reader of a cell description takes
+proc template::check_keys {file lines} {
+    variable cell_keys
+    foreach {key line} [lsort -integer -stride 2 -index 1 $lines] {
+        if {$key ni $cell_keys} {
+            error "$file:$line: unknown key '$key'; a cell description takes [join $cell_keys {, }]"
+        }
+    }
+}
+
+# Keys and policy of a cell description, and the sites a tap cell needs
 proc template::check_policy {file description lines} {
+    check_keys $file $lines
     set policies {hardened core tap}
     if {![dict exists $description policy]} {
         error "$file:1: no policy line ([join $policies {, }])"
@@ -64,6 +77,9 @@ proc template::check_policy {file description lines} {
         if {![string is integer -strict $sites] || $sites < 1} {
             error "$file:[dict get $lines sites]: sites '$sites' is not a whole number of sites"
         }
+    } elseif {[dict exists $description sites]} {
+        error "$file:[dict get $lines sites]: sites is given for a $policy cell; only a tap cell\
+            takes a sites line, the others get their width from placement"
     }
     return $policy
 }
@@ -71,6 +87,7 @@ proc template::check_policy {file description lines} {
 # Direction of every port from the pins line of a cell description
 proc template::pins {file description lines ports} {
     variable directions
+    variable supplies
     if {![dict exists $description pins]} {
         error "$file:1: no pins line; every port of the netlist needs a direction"
     }
@@ -113,6 +130,15 @@ proc template::pins {file description lines ports} {
         }
         if {$pin ni $ports} {
             error "$where pin $pin is not a port of the netlist ([join $ports { }])"
+        }
+
+        # Hold power to VDD and ground to VSS, because the LEF takes each pin's USE from its direction
+        if {[dict exists $supplies $pin] && $direction ne [dict get $supplies $pin]} {
+            error "$where pin $pin is $direction, but the supply $pin must be [dict get $supplies $pin]"
+        }
+        if {![dict exists $supplies $pin] && $direction in [dict values $supplies]} {
+            error "$where pin $pin is $direction, but only\
+                [join [lmap {net use} $supplies {list $net is $use}] { and only }]"
         }
         dict set result $pin $direction
     }

@@ -26,6 +26,24 @@ test cell-key-lines {each key of a .cell file keeps its line} -body {
     set lines
 } -result {policy 3 pins 4 function 5 three_state 6 nearest 7}
 
+test cell-project-keys {every cell description of the project passes the key and policy check} -body {
+    set refused {}
+    foreach path [lsort [concat [glob [file join $root cells * *.cell]] \
+            [glob [file join $root tests cases synth * *.cell]]]] {
+        set description [template::parse $path lines]
+        if {[catch {template::check_policy $path $description $lines} message]} {
+            lappend refused $message
+        }
+    }
+    set refused
+} -result {}
+
+test cell-tap-sites {a tap cell keeps its sites line} -body {
+    set path [file join $root cells TAP TAP.cell]
+    set description [template::parse $path lines]
+    list [template::check_policy $path $description $lines] [dict get $description sites]
+} -result {tap 2}
+
 # Each bad case names its line and its fault; the first line is # expect LINE TEXT
 foreach path [lsort [glob -directory $cases bad_*.cell]] {
     set handle [open $path]

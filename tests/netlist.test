@@ -9,6 +9,7 @@ foreach part {rules template netlist place} {
 }
 set cases [file join $root tests cases netlist]
 set min_length 0.13
+set grid 0.005
 
 # Largest length of the tests' template copy, and the kit's cell height
 set max_length 4.0
@@ -112,12 +113,21 @@ test netlist-bad-largest {a largest length that is not a number fails} -body {
     netlist::read [file join $cases good.sp] $min_length {} max_gate_length
 } -returnCodes error -match glob -result "*largest length 'max_gate_length' is not a positive number"
 
+test netlist-good-grid {sizes in any notation that sit on the grid pass} -body {
+    set netlist [netlist::read [file join $cases good.sp] $min_length {} {} {} $grid]
+    lmap device [dict get $netlist devices] {list [dict get $device w] [dict get $device l]}
+} -result {{1.12 0.13} {1.12 0.13} {0.74 0.13} {0.74 0.13}}
+
+test netlist-bad-grid {a grid that is not a number fails} -body {
+    netlist::read [file join $cases good.sp] $min_length {} {} {} grid
+} -returnCodes error -match glob -result "*grid 'grid' is not a positive number"
+
 # Each bad case names its line and its fault
 foreach path [lsort [glob -directory $cases bad_*.sp]] {
     lassign [expectation $path] line text
     set name [file rootname [file tail $path]]
     test netlist-$name "$name fails at line $line" -body {
-        catch {netlist::read $path $min_length {} $max_length $cell_height} message
+        catch {netlist::read $path $min_length {} $max_length $cell_height $grid} message
         list [string match "$path:$line: *" $message] [string match "*$text*" $message] $message
     } -match glob -result [list 1 1 *]
 }

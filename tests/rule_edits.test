@@ -105,13 +105,13 @@ test edit-cnt-a {a Cnt.a too large for the inner bands stops naming Cnt.a with g
         $message] $views
 } -result {1 1 {}}
 
-test edit-cnt-a-cut {a larger cut size in the cifoutput stops the run naming Cnt.a} -body {
+test edit-cnt-a-cut {a larger cut size in the cifoutput stops the run naming the cut} -body {
     set folder [file join $scratch cut_size_kit]
     set rc [edited_kit $folder]
     edit_kit_file $folder ihp-sg13g2-cifout.tech "squares-grid 0 160 180" "squares-grid 0 170 180"
     edit_kit_file $folder ihp-sg13g2-cifout.tech "squares-grid 0 160 200" "squares-grid 0 170 200"
     lassign [stopped cut_size GG2 $rc] status message views
-    list $status [regexp {rules Cnt\.a and Cnt\.c} $message] $views
+    list $status [regexp {rules the CONT cut and Cnt\.c: .* the CONT cut \+ 2 Cnt\.c = 0\.310 um} $message] $views
 } -result {1 1 {}}
 
 test edit-cut-sizes-differ {cut rules of two sizes in the cifoutput stop the run} -body {
@@ -148,6 +148,15 @@ test edit-act-b {a larger Act.b moves the rows off the outer bands and widens th
         [magic_drc $buffer $rc]
 } -result {{} 0.020 {}}
 
+# GG2's NMOS row by hand: the Y end reaches 0.39 + 0.08 + 0.07 = 0.54 um past its gate
+# (its strip clears the pad row), the gates are one pad pitch (0.48 um) apart, and
+# the VSS end reaches 0.065 + 0.35 = 0.415 um under the edit instead of 0.405 um
+test edit-act-c {a larger Act.c lengthens the diffusion past the gates at the row ends} -body {
+    set rc [edited_kit [file join $scratch actc_kit] Act.c 230 350]
+    set mag [build actc GG2 $rc]
+    list [magic_drc $mag $rc] [format %.3f [expr {[lindex [extent $mag ndiff] 2] - [lindex [extent $mag ndiff] 0]}]]
+} -result {{} 1.435}
+
 # NW.c: the PMOS diffusion of a core cell stays NW.c inside the NWell at the sides
 test edit-nw-c {a larger NW.c moves the PMOS diffusion in from the NWell edge} -body {
     set rc [edited_kit [file join $scratch nwc_kit] NW.c 310 450]
@@ -171,8 +180,36 @@ test edit-lu-d-at {an LU.d exactly at GG2's ring reach builds} -body {
     set folder [file join $scratch lud_at_kit]
     set rc [edited_kit $folder]
     edit_kit_file $folder ihp-sg13g2-drc.tech "tie contact < 6.0um (LU.d" "tie contact < 3.575um (LU.d"
-    file exists [build lud_at GG2 $rc]
-} -result 1
+    magic_drc [build lud_at GG2 $rc] $rc
+} -result {}
+
+# The deck checks LU.d by growing the tie contacts inside the tie diffusion,
+# 28 steps of 0.21 um and one of 0.12 um; fewer steps shorten the reach
+proc halo_kit {name steps} {
+    global scratch
+    set folder [file join $scratch $name]
+    set rc [edited_kit $folder]
+    edit_kit_file $folder ihp-sg13g2-cifout.tech "repeat 28\n\tgrow 210\n\tand (allnactivetap" \
+        "repeat $steps\n\tgrow 210\n\tand (allnactivetap"
+    return $rc
+}
+
+test edit-lu-d-halo {a shorter grow in the deck's LU.d check stops GG2, whose rings reach 3.575 um} -body {
+    lassign [stopped halo GG2 [halo_kit halo_kit 16]] status message views
+    list $status [regexp {past the cifoutput grow of tap_contact_halo = 3\.480 um} $message] $views
+} -result {1 1 {}}
+
+test edit-lu-d-halo-fit {a grow just past GG2's ring reach builds clean in the edited deck} -body {
+    set rc [halo_kit halo_fit_kit 17]
+    magic_drc [build halo_fit GG2 $rc] $rc
+} -result {}
+
+# A device at the largest NMOS width, past a raised NW.d, names NW.d
+test edit-nw-d-width {an NMOS past the width that NW.d leaves stops naming NW.d} -body {
+    set rc [edited_kit [file join $scratch nwd_kit] NW.d 310 1400]
+    lassign [stopped nwd GG2 $rc] status message views
+    list $status [regexp {GG2\.sp:\d+: device XMN\d: NMOS width 0\.740 um exceeds the 0\.610 um that the template leaves under NW\.d} $message] $views
+} -result {1 1 {}}
 
 # Limits of the template, one grid step each way
 set contact_nm [nm [rules::get Cnt.a]]

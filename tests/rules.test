@@ -281,6 +281,25 @@ test kit-cut {the kit's contact cuts} -body {
     rules::cut CONT
 } -result {0.0 0.16 0.2}
 
+test case-grown {a layer's grow counts each repeat} -body {
+    load_case basic.tech
+    rules::grown drc halo
+} -result 0.07
+
+test case-grown-missing {a layer with no grow fails} -body {
+    load_case basic.tech
+    rules::grown drc nothing
+} -returnCodes error -result {cifoutput style drc: no grow of nothing found}
+
+test case-grown-garbled {a repeat without a count fails} -body {
+    rules::load_tech [edited_case basic.tech "repeat 3" "repeat three"]
+} -cleanup drop_scratch -returnCodes error -match glob -result {*basic.tech line * repeat count not read*}
+
+test kit-halo {the kit's LU.d check grows tie contacts by 6 um} -body {
+    rules::load_tech $kit_tech
+    rules::grown drc tap_contact_halo
+} -result 6.0
+
 # Technology LEF
 test lef-width-after-table {WIDTH after a spacing table is the layer width} -body {
     rules::load_lef [file join $cases tech.lef]

@@ -70,6 +70,22 @@ test synth-long-gate {a long gate beside short ones keeps Gat.b to their pads} -
     magic_drc [file join $scratch long mag LONG.mag]
 } -result {}
 
+test synth-mixed-lengths {a shared contact between a long and a short gate keeps Cnt.f to both} -body {
+    lassign [synth MIXED [file join $scratch mixed] cells [file join $root tests cases synth]] status output
+    if {$status} {
+        error $output
+    }
+    magic_drc [file join $scratch mixed mag MIXED.mag]
+} -result {}
+
+test synth-core-no-supply {a core cell with no supply contact in a row gets side stripes and no LU.d error} -body {
+    lassign [synth TGATE [file join $scratch tgate] cells [file join $root tests cases synth]] status output
+    if {$status} {
+        error $output
+    }
+    list [regexp {TGATE has no VSS contact in its NMOS row} $output] [magic_drc [file join $scratch tgate mag TGATE.mag]]
+} -result {1 {}}
+
 test synth-ring-reach {a hardened cell too wide for its tie rings stops naming LU.d} -body {
     lassign [synth RING [file join $scratch ring] cells [file join $root tests cases synth]] status output
     list $status [regexp {rule LU\.d: a hardened cell 9\.600 um wide leaves the middle of its inner bands} $output] \
@@ -360,7 +376,7 @@ test synth-failed-rerun {a run that stops removes the views of the run before it
 
 # Case cells: nets that must cross, unequal finger counts, copies and a majority gate
 set case_cells [file join $root tests cases synth]
-foreach {cell expected} {CHAIN 0 CHAIN_NG 0 MAJ3 0} {
+foreach {cell expected} {CHAIN 0 CHAIN_NG 0 MAJ3 0 NAND3_WIDE 0 INV4_WIDE 0 CHAIN7 0} {
     test synth-case-$cell "$cell places and routes" -body {
         lassign [synth $cell [file join $scratch cases] cells $case_cells] status output
         if {$status} {

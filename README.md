@@ -62,7 +62,10 @@ and repeat an instance instead of writing `m`. The gate length must lie between 
 the template's `max_gate_length`, and `ng` can be any SPICE number equal to a whole number,
 such as `1e0`. The `pins` line of the cell description lists name and direction pairs
 (`{A input Y output VDD power VSS ground}`), with every port of the netlist exactly once
-and each direction one of `input`, `output`, `inout`, `power` and `ground`.
+and each direction one of `input`, `output`, `inout`, `power` and `ground`. VDD must be
+`power` and VSS `ground`, and no other port may be either. Sizes must lie on the
+manufacturing grid. A cell description takes only the keys `policy`, `pins`, `function`,
+`three_state`, `nearest`, `sites` (tap cells only) and `legal`.
 
 Set `KIT` to build for another kit folder under `$PDK_ROOT`. The template is drawn for
 `ihp-sg13g2` only, so any other name stops with an error.
@@ -77,7 +80,7 @@ net that cannot be routed stops the run with its name.
 Every distance the synthesiser draws comes from a rule of the kit's Magic technology files
 or from the template. `tests/rule_edits.test` raises such rules one at a time in a copy of
 those files (Gat.c, Gat.d, Cnt.a, Cnt.b, Cnt.c, the cifoutput contact cut, pSD.i, pSD.j,
-Act.b, NW.c, NW.e, NW.f, Gat.a and LU.d), builds cells against the copy, and runs Magic's
+Act.b, Act.c, NW.c, NW.d, NW.e, NW.f, Gat.a, LU.d and the grow of the deck's own LU.d check), builds cells against the copy, and runs Magic's
 DRC with the edited deck. Each edit must either move the drawing and leave no DRC error or
 stop the run with an error that names the rule.
 

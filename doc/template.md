@@ -65,6 +65,8 @@ them from the named rules, so an edited rule moves the geometry.
 | gate to contact | 0.11 | Cnt.f, and at least half of the contact spacing minus the gate length, so that the contacts on both sides of a gate keep it |
 | uncontacted gate pitch | 0.48 | the largest of poly pad 0.30 + Gat.b 0.18, strip + M1.b and contact + contact spacing |
 | diffusion break | 0.21 | the larger of Act.b and the contact spacing - 2 Cnt.c |
+| diffusion past a gate at a row end | 0.405, or 0.54 where the contact's Metal1 passes the pad row | the contact offset + Cnt.a / 2 + Cnt.c, at least half the gate length + Act.c |
+| tie reach | 6.0 | the smaller of LU.d's number and the grow of the kit's own LU.d check (cifoutput layer `tap_contact_halo`) |
 | contact to the next gate when its Metal1 passes the pad row | 0.39 | strip 0.21 + M1.b 0.18 |
 | Metal1 wire and strip width | 0.21 | the narrow side of the technology LEF's smallest Via1 landing (0.21 by 0.29), at least `V1.a + 2 * M2.c` and M1.a |
 | side stripe offset | 0.185 | pSD.b / 2 + the tie implant grow of 0.03 (cifoutput PSD) |
@@ -87,13 +89,20 @@ that sum instead and kept half of it from each side, so abutted cells keep the s
 | kind | cells | inner bands |
 |---|---|---|
 | hardened | GG2, TILAT, TIDFF, MAJ3_X1, MAJ3_X2, DGFILT | joined to the outer bands by vertical tie stripes at both sides and between copies, so each copy's NMOS sits in a closed p+ ring and its PMOS in a closed n+ ring |
-| core | INV_X1, INV_X4, BUF_X2, TIEHI, TIELO | contacted and strapped to the rail by the supply strip nearest a cell side, and by another only where the band would run more than LU.d (6 um) from a strap |
+| core | INV_X1, INV_X4, BUF_X2, TIEHI, TIELO | contacted and strapped to the rail by the supply strip nearest a cell side, and by another only where the band would run more than the tie reach from a strap |
 | tap | TAP | contacted once a site and strapped to the rails |
 
 In a core cell the PMOS implant reaches both sides exactly, because the pdiff stops 0.18 um
 from the side. Two abutted core cells therefore share one implant, and a core cell beside
 a hardened one keeps its implant more than 0.31 um from the neighbour's. The sign-off
 places every row cell between TAP cells (`tap = "TAP"`).
+
+A core cell with no supply contact in one of its rows, such as a transmission gate, has
+no strap for that row's inner band, so it is drawn with the side stripes of a hardened
+cell. The inner bands of a hardened cell are reached from the contacts under the rails
+through its stripes. The synthesiser counts that way as a Manhattan path to the middle of
+the bands and stops, naming LU.d, when it is longer than the tie reach. With the kit's
+rules this limits a hardened cell without stripes between copies to about 7.7 um (16 sites).
 
 ## Pins and wiring
 
