@@ -106,15 +106,16 @@ violation left after detailed routing fails it.
 
 ## Run times
 
-These times were measured on 2026-12-22 on a clean clone of commit 4537e8a, with the runs
+These times were measured on 2026-12-22 on a clean clone of commit cb06bf3, with the runs
 held to two cores (`taskset -c 0,1`) and an empty HOME.
 
 | run | wall time |
 |---|---|
-| one Magic synthesiser run, GG2 / INV_X1 / TAP / INV_X4 / BUF_X2, on one core | 0.46 / 0.36 / 0.31 / 0.45 / 0.53 s |
-| `.ci/run` in all | 44 s |
-| its stages: library, tests, sign-off | 2 s, 26 s, 16 s |
+| one Magic synthesiser run, GG2 / INV_X1 / TAP / INV_X4 / BUF_X2, on one core | 0.83 / 0.68 / 0.51 / 0.76 / 0.52 s |
+| `.ci/run` in all | 100 s |
+| its stages: library, tests, sign-off | 2 s, 81 s, 17 s |
 
 The sign-off is short because most of its checks stop at files that are not built yet.
-Most of the test time is the synthesiser tests, which run Magic about thirty times, and
-the pin-access test, which runs OpenROAD four times.
+Most of the test time is the synthesiser tests (50 s), which run Magic about seventy times,
+the rule edits (22 s), which build cells against edited decks and run Magic's DRC on them,
+and the pin-access test, which runs OpenROAD four times.
