@@ -151,7 +151,7 @@ proc place::make_frame {lef_path} {
     foreach {name value implant} [list NMOS $nmos_max pSD.j PMOS $pmos_max pSD.i] {
         if {$value < $band_need - 1e-9} {
             error "rules $implant, Act.b, Gat.c, Gat.d, Cnt.e and NW.c/NW.d: the template leaves\
-                [um $value] um for the $name row, below Cnt.a + 2 Cnt.c = [um $band_need] um"
+                [um $value] um for the $name row, below $contact_name + 2 Cnt.c = [um $band_need] um"
         }
     }
 
@@ -203,7 +203,7 @@ proc place::fingers {device flip} {
     set need [expr {[get contact] + 2 * [get enclose]}]
     if {$count > 1 && $width < $need - 1e-9} {
         error "[where $device]device [dict get $device name]: w/ng = [format %g $width] um cannot\
-            hold a contact (Cnt.a + 2 Cnt.c = [um $need] um)"
+            hold a contact ([get contact_name] + 2 Cnt.c = [um $need] um)"
     }
     if {abs($width / [get grid] - round($width / [get grid])) > 1e-6} {
         error "[where $device]device [dict get $device name]: w/ng = [format %g $width] um is off the\
@@ -617,7 +617,6 @@ proc place::iota {count} {
 # Gate centres and node kinds for one arrangement
 proc place::measure {arrangement counts strap} {
     set contact [get contact]
-    set escape [expr {[get strip] + [get m1_space]}]
     set pad_pitch [expr {max([get pad] + [get poly_space], [get strip] + [get m1_space],
         $contact + [get contact_space])}]
     set break_space [expr {max([get diff_space], [get contact_space] - 2 * [get enclose])}]
@@ -813,7 +812,7 @@ proc place::ring_reach {width} {
     set inner_edge [expr {$offset + [get stripe_width]}]
     set xs [band_contacts $width]
     if {[llength $xs] == 0} {
-        error "rules Cnt.a and Cnt.b: a cell of [um $width] um holds no band contact"
+        error "rules [get contact_name] and Cnt.b: a cell of [um $width] um holds no band contact"
     }
     set across [expr {max(0.0, [lindex $xs 0] - $contact / 2.0 - $inner_edge)}]
     set along [expr {$width / 2.0 - $inner_edge}]
@@ -833,8 +832,8 @@ proc place::draw_tap_straps {width} {
     set nmid [expr {($nband0 + $nband1) / 2.0}]
     set xs [band_contacts $width]
     if {[llength $xs] == 0} {
-        error "rules Cnt.a and Cnt.b: a tap cell of [um $width] um holds no band contact\
-            (Cnt.a + Cnt.b = [um [expr {$contact + [get contact_space]}]] um)"
+        error "rules [get contact_name] and Cnt.b: a tap cell of [um $width] um holds no band contact\
+            ([get contact_name] + Cnt.b = [um [expr {$contact + [get contact_space]}]] um)"
     }
     foreach x $xs {
         add psc [expr {$x - $contact / 2}] [expr {$pmid - $contact / 2}] [expr {$x + $contact / 2}] [expr {$pmid + $contact / 2}] VSS
@@ -931,7 +930,7 @@ proc place::draw_devices {arrangement xs nodes offset} {
             }
             if {$w - 2 * $enclose < $contact - 1e-9} {
                 error "[where $device]device [dict get $device name]: w = [um $w] um cannot hold a\
-                    contact (Cnt.a + 2 Cnt.c = [um [expr {$contact + 2 * $enclose}]] um)"
+                    contact ([get contact_name] + 2 Cnt.c = [um [expr {$contact + 2 * $enclose}]] um)"
             }
 
             # Gate, its comb and its pad
