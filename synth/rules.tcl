@@ -207,36 +207,11 @@ proc rules::load_tech {path} {
                 if {$first eq "style"} {
                     set style [lindex $words 1 1]
                     set ciflayer ""
-                    set style_layer ""
                     set repeat 1
                 } elseif {$first in {layer templayer}} {
-                    set style_layer [lindex $words 1 1]
+                    set ciflayer [lindex $words 1 1]
                     set repeat 1
-                }
-
-                # Total grow of each layer of every style, repeats counted
-                if {$style_layer ne "" && $first eq "repeat"} {
-                    set repeat [lindex $words 1 1]
-                    if {![string is integer -strict $repeat] || $repeat < 1} {
-                        error "tech file $file line $number: repeat count not read: $line"
-                    }
-                } elseif {$style_layer ne "" && $first eq "endrepeat"} {
-                    set repeat 1
-                } elseif {$style_layer ne "" && $first eq "grow"} {
-                    set distance [lindex $words 1 1]
-                    if {![string is integer -strict $distance]} {
-                        error "tech file $file line $number: grow distance not read: $line"
-                    }
-                    dict incr grows "$style $style_layer" [expr {$distance * $repeat}]
-                }
-
-                if {$first eq "scalefactor" && $style ne ""} {
-                    set units [lmap word [lrange $words 2 end] {lindex $word 1}]
-                    dict set style_units $style [expr {"nanometers" in $units ? 1 : 10}]
-                }
-
-                if {$first eq "style"} {
-                } elseif {$style eq "gdsii" && $first eq "scalefactor"} {
+                } elseif {$first eq "scalefactor"} {
                     # Stop on a reducer or any unit other than nanometers, to avoid
                     # reading the lengths a factor of ten off
                     set scale [lindex $words 1 1]
@@ -244,10 +219,25 @@ proc rules::load_tech {path} {
                     if {![is_number $scale] || $units ni {{} nanometers}} {
                         error "tech file $file line $number: cifoutput scalefactor not read: $line"
                     }
-                    set cif_unit_nm [expr {$units eq "nanometers" ? 1 : 10}]
-                    set lambda_nm [expr {$scale * $cif_unit_nm}]
-                } elseif {$style eq "gdsii" && $first in {layer templayer}} {
-                    set ciflayer [lindex $words 1 1]
+                    dict set style_units $style [expr {$units eq "nanometers" ? 1 : 10}]
+                    if {$style eq "gdsii"} {
+                        set cif_unit_nm [dict get $style_units $style]
+                        set lambda_nm [expr {$scale * $cif_unit_nm}]
+                    }
+                } elseif {$ciflayer ne "" && $first eq "repeat"} {
+                    # Grows are totalled per layer of every style, repeats counted
+                    set repeat [lindex $words 1 1]
+                    if {![string is integer -strict $repeat] || $repeat < 1} {
+                        error "tech file $file line $number: repeat count not read: $line"
+                    }
+                } elseif {$ciflayer ne "" && $first eq "endrepeat"} {
+                    set repeat 1
+                } elseif {$ciflayer ne "" && $first eq "grow"} {
+                    set distance [lindex $words 1 1]
+                    if {![string is integer -strict $distance]} {
+                        error "tech file $file line $number: grow distance not read: $line"
+                    }
+                    dict incr grows "$style $ciflayer" [expr {$distance * $repeat}]
                 } elseif {$style eq "gdsii" && $first eq "bloat-or" && $ciflayer ne ""} {
                     # bloat-or TYPES * DIST [TYPES DIST]...
                     set types [lindex $words 1 1]

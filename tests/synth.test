@@ -329,24 +329,6 @@ test synth-subckt-name {a subcircuit named other than its cell stops the run at 
     list $status [regexp {GG2\.sp:2: subcircuit GG3, expected GG2} $output]
 } -result {1 1}
 
-# Rectangles of one layer in a saved .mag
-proc count_rects {magfile layer} {
-    set handle [open $magfile]
-    set text [read $handle]
-    close $handle
-    set count 0
-    set section ""
-    foreach line [split $text "\n"] {
-        if {[regexp {^<< (\S+) >>} $line -> section]} {
-            continue
-        }
-        if {$section eq $layer && [string match "rect *" $line]} {
-            incr count
-        }
-    }
-    return $count
-}
-
 test synth-fingers {INV_X4 draws as many gates as its netlist's ng adds up to} -body {
     lassign [synth INV_X4 [file join $scratch fingers]] status output
     if {$status} {
@@ -358,7 +340,7 @@ test synth-fingers {INV_X4 draws as many gates as its netlist's ng adds up to} -
         incr fingers [dict get $device ng]
     }
     set mag [file join $scratch fingers mag INV_X4.mag]
-    list $fingers [expr {[count_rects $mag nmos] + [count_rects $mag pmos]}]
+    list $fingers [expr {[llength [rects $mag nmos]] + [llength [rects $mag pmos]]}]
 } -result {8 8}
 
 test synth-failed-rerun {a run that stops removes the views of the run before it} -body {
