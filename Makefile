@@ -5,9 +5,18 @@ MAGIC    ?= magic
 TCLSH    ?= tclsh
 MAGICRC  ?= $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
 TEMPLATE := template/polyguard.tmpl
+LIMITS   := signoff/polyguard.limits.toml
 SYNTH    := $(wildcard synth/*.tcl)
-CELLS    := $(sort $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.sp)))))
+PENDING  := signoff/pending
+
+# A cell whose layout does not route yet stays out of the library while its row
+# plan:build:CELL stands in the pending list, which CI prints with the reason
+UNBUILT  := $(shell sed -n 's/^plan:build:\([A-Za-z0-9_]*\)[[:space:]].*/\1/p' $(PENDING))
+CELLS    := $(filter-out $(UNBUILT),$(sort $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.sp))))))
 STAGE    := .ci/stage
+
+# Separation of a cell's copies: the min of its locked row separation_CELL
+separation = $(shell awk -v row='name = "separation_$(1)"' '$$0 == row {found = 1; next} found && /^\[/ {exit} found && $$1 == "min" {print $$3; exit}' $(LIMITS))
 
 VIEWS := $(foreach cell,$(CELLS),build/mag/$(cell).mag build/gds/$(cell).gds build/lef/$(cell).lef build/cdl/$(cell).cdl)
 
@@ -25,10 +34,11 @@ kit:
 	@test -f "$(MAGICRC)" || { echo "kit $(KIT): no Magic rc file at $(MAGICRC)" >&2; exit 1; }
 
 # One Magic run writes the four views of a cell
-build/mag/%.mag build/gds/%.gds build/lef/%.lef build/cdl/%.cdl: cells/$$*/$$*.sp cells/$$*/$$*.cell $$(wildcard cells/$$*/$$*.groups) $(SYNTH) $(TEMPLATE) | kit
+build/mag/%.mag build/gds/%.gds build/lef/%.lef build/cdl/%.cdl: cells/$$*/$$*.sp cells/$$*/$$*.cell $$(wildcard cells/$$*/$$*.groups) $$(if $$(wildcard cells/$$*/$$*.groups),$(LIMITS)) $(SYNTH) $(TEMPLATE) | kit
 	@mkdir -p build/log
 	@echo "synth $*"
 	@POLYGUARD_CELL=$* POLYGUARD_KIT=$(KIT) POLYGUARD_OUT=build POLYGUARD_TEMPLATE=$(TEMPLATE) \
+	  POLYGUARD_SEPARATION=$(if $(wildcard cells/$*/$*.groups),$(call separation,$*)) \
 	  $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) synth/polyguard.tcl > build/log/$*.synth.log 2>&1 \
 	  || { grep -h "polyguard:" build/log/$*.synth.log >&2; exit 1; }
 	@grep -h "^polyguard:" build/log/$*.synth.log

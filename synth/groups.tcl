@@ -97,3 +97,189 @@ proc groups::touched {group device} {
     }
     return $touched
 }
+
+# Copies: members of different groups that share a device are one copy. Each
+# device goes to the copy whose member nets its source or drain touches, then to
+# the copy of a device it shares a signal diffusion with, then to the copy of its gate.
+proc groups::copies {groups netlist path} {
+    set devices [dict get $netlist devices]
+    if {[llength $groups] == 0} {
+        return {}
+    }
+
+    # Join members through the devices they share
+    set owner [dict create]
+    set group_index 0
+    foreach group $groups {
+        set member_index 0
+        foreach member [dict get $group members] {
+            dict set owner $group_index,$member_index $group_index,$member_index
+            incr member_index
+        }
+        incr group_index
+    }
+    foreach device $devices {
+        set keys [member_keys $groups $device {d s}]
+        foreach key [lrange $keys 1 end] {
+            set a [root $owner [lindex $keys 0]]
+            set b [root $owner $key]
+            if {$a ne $b} {
+                dict set owner $b $a
+            }
+        }
+    }
+
+    # A copy holds at most one member of each group
+    set copies [dict create]
+    foreach key [lsort -dictionary [dict keys $owner]] {
+        dict lappend copies [root $owner $key] $key
+    }
+    dict for {copy keys} $copies {
+        set seen [dict create]
+        foreach key $keys {
+            lassign [split $key ,] group_index member_index
+            if {[dict exists $seen $group_index]} {
+                set group [lindex $groups $group_index]
+                set first [lindex [dict get $group members] [dict get $seen $group_index]]
+                set second [lindex [dict get $group members] $member_index]
+                error "$path:[dict get $group line]: members {$first} and {$second} of group\
+                    [dict get $group name] fall in one copy, since devices join them through\
+                    members of other groups ([join [lmap k $keys {member_text $groups $k}] ", "])"
+            }
+            dict set seen $group_index $member_index
+        }
+    }
+
+    # Devices: by diffusion, then through shared signal diffusion, then by gate
+    set assigned [dict create]
+    foreach device $devices {
+        set keys [member_keys $groups $device {d s}]
+        if {[llength $keys]} {
+            dict set assigned [dict get $device name] [root $owner [lindex $keys 0]]
+        }
+    }
+    spread $devices $groups $copies assigned
+    foreach device $devices {
+        set key [gate_key $groups $owner [dict get $device g]]
+        if {$key ne "" && ![dict exists $assigned [dict get $device name]]} {
+            dict set assigned [dict get $device name] $key
+        }
+    }
+    spread $devices $groups $copies assigned
+
+    # Copies in the order of their first member, devices in netlist order
+    set result {}
+    dict for {copy keys} $copies {
+        set names {}
+        foreach device $devices {
+            set name [dict get $device name]
+            if {[dict exists $assigned $name] && [dict get $assigned $name] eq $copy} {
+                lappend names $name
+            }
+        }
+        set nets {}
+        foreach key $keys {
+            lassign [split $key ,] group_index index
+            lappend nets {*}[lindex [dict get [lindex $groups $group_index] members] $index]
+        }
+        lappend result [dict create nets $nets devices $names]
+    }
+    foreach device $devices {
+        set name [dict get $device name]
+        if {![dict exists $assigned $name]} {
+            error "[dict get $device file]:[dict get $device line]: device $name belongs to no copy:\
+                no group net reaches its diffusion or its gate"
+        }
+    }
+    return $result
+}
+
+# Give each device left the copy of the devices it shares a signal diffusion with
+proc groups::spread {devices groups copies assignedvar} {
+    upvar 1 $assignedvar assigned
+    set changed 1
+    while {$changed} {
+        set changed 0
+        foreach device $devices {
+            set name [dict get $device name]
+            if {[dict exists $assigned $name]} {
+                continue
+            }
+            set found {}
+            foreach other $devices {
+                set other_name [dict get $other name]
+                if {![dict exists $assigned $other_name]} {
+                    continue
+                }
+                foreach terminal {d s} {
+                    set net [dict get $device $terminal]
+                    if {$net ni {VDD VSS} && $net in [list [dict get $other d] [dict get $other s]]} {
+                        lappend found [dict get $assigned $other_name]
+                    }
+                }
+            }
+            set found [lsort -unique $found]
+            if {[llength $found] > 1} {
+                error "[dict get $device file]:[dict get $device line]: device $name joins copies\
+                    [join [lmap key $found {copy_text $groups $copies $key}] " and "]"
+            }
+            if {[llength $found] == 1} {
+                dict set assigned $name [lindex $found 0]
+                set changed 1
+            }
+        }
+    }
+}
+
+proc groups::root {owner key} {
+    while {[dict get $owner $key] ne $key} {
+        set key [dict get $owner $key]
+    }
+    return $key
+}
+
+# group,member keys of the members that the given terminals of a device touch
+proc groups::member_keys {groups device terminals} {
+    set keys {}
+    set group_index 0
+    foreach group $groups {
+        set member_index 0
+        foreach member [dict get $group members] {
+            foreach terminal $terminals {
+                if {[dict get $device $terminal] in $member && "$group_index,$member_index" ni $keys} {
+                    lappend keys $group_index,$member_index
+                }
+            }
+            incr member_index
+        }
+        incr group_index
+    }
+    return $keys
+}
+
+# Copy of a group net, or "" for any other net
+proc groups::gate_key {groups owner net} {
+    set group_index 0
+    foreach group $groups {
+        set member_index 0
+        foreach member [dict get $group members] {
+            if {$net in $member} {
+                return [root $owner $group_index,$member_index]
+            }
+            incr member_index
+        }
+        incr group_index
+    }
+    return ""
+}
+
+proc groups::member_text {groups key} {
+    lassign [split $key ,] group_index member_index
+    set group [lindex $groups $group_index]
+    return "[dict get $group name] {[lindex [dict get $group members] $member_index]}"
+}
+
+proc groups::copy_text {groups copies key} {
+    return "{[join [lmap k [dict get $copies $key] {member_text $groups $k}] ", "]}"
+}
+

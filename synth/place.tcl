@@ -13,6 +13,9 @@ namespace eval place {
     # Score added for each pair of nets that must cross, about the width of a
     # diffusion break, because a crossing takes Metal2 and often does not route
     variable crossing_weight 2.0
+    # Score added for each row end of a copy's slice that holds a signal: a supply
+    # net at the slice boundary puts no drain next to the other copies
+    variable slice_end_penalty 1.0
     variable frame {}
     variable shapes {}
     variable grid 0
@@ -362,10 +365,11 @@ proc place::net_columns {arrangement xs nodes strap} {
     return $result
 }
 
-# Score of an order: its width, diffusion breaks, net spans, crossings and, in a
-# core cell, rows whose straps stand inside
-proc place::score {units choice counts strap} {
+# Score of an order: its width, diffusion breaks, net spans, crossings, in a
+# core cell rows whose straps stand inside, and in a copy's slice signal row ends
+proc place::score {units choice counts strap {facing 0}} {
     variable span_weight
+    variable slice_end_penalty
     variable crossing_weight
     variable strap_penalty
     set arrangement [columns_of $units $choice]
@@ -405,6 +409,21 @@ proc place::score {units choice counts strap} {
     set width [expr {$high - $low}]
     set value [expr {$width + $breaks * [get diff_space] + $span_weight * $span
         + $crossing_weight * [crossings $columns]}]
+    if {$facing} {
+        foreach row {0 1} {
+            if {![dict exists $nodes $row]} {
+                continue
+            }
+            set ks [dict keys [dict get $nodes $row]]
+            set first [tcl::mathfunc::min {*}$ks]
+            set last [tcl::mathfunc::max {*}$ks]
+            foreach net [list [lindex [dict get $nodes $row $first left] 1] [lindex [dict get $nodes $row $last right] 1]] {
+                if {![is_supply $net]} {
+                    set value [expr {$value + $slice_end_penalty}]
+                }
+            }
+        }
+    }
     if {$strap} {
         foreach row {0 1} {
             if {![dict exists $nodes $row]} {
@@ -488,7 +507,7 @@ proc place::options {unit} {
 
 # Order the units of a slice: every order while there are few, else a greedy
 # order improved by swaps, never more than order_limit scored orders
-proc place::arrange {units counts strap} {
+proc place::arrange {units counts strap {facing 0}} {
     variable order_limit
     variable route_tries
     set count [llength $units]
@@ -505,9 +524,9 @@ proc place::arrange {units counts strap} {
     set tried 0
     set ranked {}
     if {$size <= $order_limit} {
-        exhaustive $units $counts $strap {} [iota $count] tried ranked
+        exhaustive $units $counts $strap $facing {} [iota $count] tried ranked
     } else {
-        greedy $units $counts $strap tried ranked
+        greedy $units $counts $strap $facing tried ranked
     }
 
     # The best orders of distinct score, for the router to take in turn
@@ -531,23 +550,23 @@ proc place::arrange {units counts strap} {
     return [dict create tried $tried limit $order_limit orders $result]
 }
 
-proc place::exhaustive {units counts strap prefix rest triedvar rankedvar} {
+proc place::exhaustive {units counts strap facing prefix rest triedvar rankedvar} {
     upvar 1 $triedvar tried $rankedvar ranked
     if {[llength $rest] == 0} {
         incr tried
-        lappend ranked [concat [score $units $prefix $counts $strap] [list $prefix]]
+        lappend ranked [concat [score $units $prefix $counts $strap $facing] [list $prefix]]
         return
     }
     foreach index $rest {
         set others [lsearch -all -inline -not -exact $rest $index]
         foreach option [options [lindex $units $index]] {
-            exhaustive $units $counts $strap [linsert $prefix end [list $index {*}$option]] \
+            exhaustive $units $counts $strap $facing [linsert $prefix end [list $index {*}$option]] \
                 $others tried ranked
         }
     }
 }
 
-proc place::greedy {units counts strap triedvar rankedvar} {
+proc place::greedy {units counts strap facing triedvar rankedvar} {
     variable order_limit
     upvar 1 $triedvar tried $rankedvar ranked
 
@@ -562,13 +581,13 @@ proc place::greedy {units counts strap triedvar rankedvar} {
                 if {[incr tried] > $order_limit} {
                     error "placement: [llength $units] units need more than $order_limit scored orders"
                 }
-                lappend candidates [concat [score $units $trial $counts $strap] [list $trial]]
+                lappend candidates [concat [score $units $trial $counts $strap $facing] [list $trial]]
             }
         }
         set choice [lindex [pick $candidates] end]
         set rest [lsearch -all -inline -not -exact $rest [lindex $choice end 0]]
     }
-    set best [concat [score $units $choice $counts $strap] [list $choice]]
+    set best [concat [score $units $choice $counts $strap $facing] [list $choice]]
     lappend ranked $best
 
     # Swap pairs and turn units while that lowers the score and the count allows
@@ -594,7 +613,7 @@ proc place::greedy {units counts strap triedvar rankedvar} {
                     break
                 }
                 incr tried
-                set candidate [concat [score $units $trial $counts $strap] [list $trial]]
+                set candidate [concat [score $units $trial $counts $strap $facing] [list $trial]]
                 lappend ranked $candidate
                 if {[lindex $candidate 0] < [lindex $best 0] - 1e-9} {
                     set best $candidate
@@ -738,8 +757,81 @@ proc place::margins {policy} {
     return [get core_margin]
 }
 
+# Slices of the copies side by side. Each keeps its own islands, the islands of
+# neighbouring slices stay the separation apart, and a tie stripe stands midway
+# between them. Each slice shifts by less than a track pitch to put the most
+# port columns on Metal2 tracks. Returns the joined order, the stripes and the width.
+proc place::compose {orders margin separation ports extra} {
+    set stripe [get stripe_width]
+    set to_stripe [get to_stripe]
+    set gap [snap_up [expr {max($separation, 2 * $to_stripe + $stripe)}]]
+    set arrangement {}
+    set xs {}
+    set nodes {}
+    set stripes {}
+    set right {}
+    foreach order $orders {
+        set slice [dict get $order arrangement]
+        set slice_xs [dict get $order xs]
+        set slice_nodes [dict get $order nodes]
+        lassign [extent $slice $slice_xs $slice_nodes] low high
+        set base [snap_up [expr {$right eq {} ? $margin - $low : $right + $gap - $low}]]
+        set shift [align $slice $slice_xs $slice_nodes $base $ports]
+
+        # Tie stripe midway, Act.b and the implant rules clear on both sides
+        if {$right ne {}} {
+            set left [expr {$shift + $low}]
+            set x0 [snap_down [expr {($right + $left - $stripe) / 2.0}]]
+            if {$x0 < $right + $to_stripe - 1e-9 || $x0 + $stripe > $left - $to_stripe + 1e-9} {
+                error "slices [um $right] and [um $left] um leave no room for a tie stripe"
+            }
+            lappend stripes $x0
+        }
+
+        set count [llength $arrangement]
+        lappend arrangement {*}$slice
+        lappend xs {*}[lmap x $slice_xs {expr {$x + $shift}}]
+        dict for {row entries} $slice_nodes {
+            dict for {k sides} $entries {
+                dict set nodes $row [expr {$k + $count}] $sides
+            }
+        }
+        set right [expr {$shift + $high}]
+    }
+    set site [get site]
+    set width [expr {(ceil(($right + $margin) / $site - 1e-6) + $extra) * $site}]
+    return [dict create arrangement $arrangement xs $xs nodes $nodes stripes $stripes width $width]
+}
+
+# Least shift from base, under one track pitch, that puts the most port columns on Metal2 tracks
+proc place::align {arrangement xs nodes base ports} {
+    set pitch [get m2pitch]
+    set track0 [get metal2_offset]
+    set columns {}
+    foreach column [net_columns $arrangement $xs $nodes 0] {
+        lassign $column kind net x
+        if {$net in $ports && ![is_supply $net]} {
+            lappend columns $x
+        }
+    }
+    set best {}
+    for {set shift $base} {$shift < $base + $pitch - 1e-9} {set shift [snap [expr {$shift + [get grid]}]]} {
+        set aligned 0
+        foreach x $columns {
+            set steps [expr {($x + $shift - $track0) / $pitch}]
+            if {abs($steps - round($steps)) < 1e-6} {
+                incr aligned
+            }
+        }
+        if {$best eq {} || $aligned > [lindex $best 0]} {
+            set best [list $aligned $shift]
+        }
+    }
+    return [lindex $best 1]
+}
+
 # Bands, NWell, rails, band contacts and side stripes
-proc place::draw_frame {width policy} {
+proc place::draw_frame {width policy {inner {}}} {
     set height [get height]
     set tie [get tie_half]
     set contact [get contact]
@@ -761,16 +853,18 @@ proc place::draw_frame {width policy} {
         add nsc [expr {$x - $contact / 2}] [expr {$height - $contact / 2}] [expr {$x + $contact / 2}] [expr {$height + $contact / 2}] VDD
     }
 
-    # Close the rings at both sides of a hardened cell
+    # Close the rings at both sides of a hardened cell and between its slices
     if {$policy eq "hardened"} {
-        set reach [ring_reach $width]
-        if {$reach > [get tie_reach] + 1e-9} {
-            error "rule LU.d: a hardened cell [um $width] um wide leaves the middle of its inner\
-                bands [um $reach] um from a tie contact, past [get tie_reach_source] = [um [get tie_reach]] um"
-        }
         set offset [get stripe_offset]
         set stripe [get stripe_width]
-        foreach x0 [list $offset [expr {$width - $offset - $stripe}]] {
+        set stripes [concat [list $offset] $inner [list [expr {$width - $offset - $stripe}]]]
+        lassign [ring_reach $width $stripes] reach from to
+        if {$reach > [get tie_reach] + 1e-9} {
+            error "rule LU.d: a hardened cell [um $width] um wide leaves the middle of its inner\
+                bands between [um $from] and [um $to] um [um $reach] um from a tie contact, past\
+                [get tie_reach_source] = [um [get tie_reach]] um"
+        }
+        foreach x0 $stripes {
             add psd $x0 0 [expr {$x0 + $stripe}] $pband1 VSS
             add nsd $x0 $nband0 [expr {$x0 + $stripe}] $height VDD
         }
@@ -803,22 +897,41 @@ proc place::band_contacts {width} {
 }
 
 # Longest way through the tie diffusion of a hardened cell from a band contact
-# under a rail, up a side stripe and along an inner band to its middle. It is
-# taken as a Manhattan path, which is never shorter than the distance that the
-# kit's LU.d check grows inside the diffusion.
-proc place::ring_reach {width} {
+# under a rail, up a stripe and along an inner band to the point between two
+# stripes that is farthest from both. It is taken as a Manhattan path, which is
+# never shorter than the distance that the kit's LU.d check grows inside the
+# diffusion. Returns the length and the span of band where it lies.
+proc place::ring_reach {width stripes} {
     set contact [get contact]
-    set offset [get stripe_offset]
-    set inner_edge [expr {$offset + [get stripe_width]}]
+    set stripe [get stripe_width]
     set xs [band_contacts $width]
     if {[llength $xs] == 0} {
         error "rules [get contact_name] and Cnt.b: a cell of [um $width] um holds no band contact"
     }
-    set across [expr {max(0.0, [lindex $xs 0] - $contact / 2.0 - $inner_edge)}]
-    set along [expr {$width / 2.0 - $inner_edge}]
     set up [expr {[lindex [get pband] 1] - $contact / 2.0}]
     set down [expr {[get height] - $contact / 2.0 - [lindex [get nband] 0]}]
-    return [expr {$across + max($up, $down) + $along}]
+
+    # Way along the outer band from the nearest contact to each stripe
+    set across {}
+    foreach x0 $stripes {
+        set nearest 1e9
+        foreach x $xs {
+            set gap [expr {max(0.0, max($x0 - $x, $x - $x0 - $stripe) - $contact / 2.0)}]
+            set nearest [expr {min($nearest, $gap)}]
+        }
+        lappend across $nearest
+    }
+    set worst {0.0 0.0 0.0}
+    for {set i 0} {$i < [llength $stripes] - 1} {incr i} {
+        set from [expr {[lindex $stripes $i] + $stripe}]
+        set to [lindex $stripes [expr {$i + 1}]]
+        set reach [expr {max($up, $down) + ([lindex $across $i] + [lindex $across [expr {$i + 1}]]
+            + $to - $from) / 2.0}]
+        if {$reach > [lindex $worst 0]} {
+            set worst [list $reach $from $to]
+        }
+    }
+    return $worst
 }
 
 # Contact the inner bands and strap them to the rails (TAP)
@@ -1130,6 +1243,57 @@ proc place::offset {arrangement xs nodes strap low high margin width ports} {
     return [lindex $best 2]
 }
 
+# Metal2 straps of the nets that join slices, each on its own Metal1 track row
+# between the device rows with a free row between two straps, so that their vias
+# never face each other, and reaching from the first to the last terminal
+proc place::straps {terminals nets width} {
+    if {[llength $nets] == 0} {
+        return {}
+    }
+    set top -1e9
+    set bottom 1e9
+    foreach terminal $terminals {
+        lassign $terminal kind net row x low high
+        if {$kind ne "diff"} {
+            continue
+        }
+        if {$row == 0} {
+            set top [expr {max($top, $high)}]
+        } else {
+            set bottom [expr {min($bottom, $low)}]
+        }
+    }
+    set inside [lmap y [rows] {expr {$y > $top && $y < $bottom ? $y : [continue]}}]
+    set need [expr {2 * [llength $nets] - 1}]
+    if {[llength $inside] < $need} {
+        error "[llength $nets] nets between slices need $need Metal1 rows between the device rows,\
+            the rows leave [llength $inside]"
+    }
+    set first [expr {([llength $inside] - $need) / 2}]
+    set tracks [tracks $width]
+    set result {}
+    foreach net $nets {
+        set xs [lmap terminal $terminals {expr {[lindex $terminal 1] eq $net ? [lindex $terminal 3] : [continue]}}]
+        set low [tcl::mathfunc::min {*}$xs]
+        set high [tcl::mathfunc::max {*}$xs]
+        set x1 [lindex $tracks 0]
+        set x2 [lindex $tracks end]
+        foreach x $tracks {
+            if {$x <= $low + 1e-9} {
+                set x1 $x
+            }
+        }
+        foreach x [lreverse $tracks] {
+            if {$x >= $high - 1e-9} {
+                set x2 $x
+            }
+        }
+        lappend result [list $net [lindex $inside $first] $x1 $x2]
+        incr first 2
+    }
+    return $result
+}
+
 # Metal2 track positions inside a cell
 proc place::tracks {width} {
     set result {}
@@ -1149,8 +1313,8 @@ proc place::rows {} {
 }
 
 # Router settings of a drawn cell
-proc place::route_settings {width fixed routed ports columns {pad_nodes {}}} {
-    return [dict create width $width height [get height] columns $columns \
+proc place::route_settings {width fixed routed ports columns {pad_nodes {}} {straps {}}} {
+    return [dict create width $width height [get height] columns $columns straps $straps \
         tracks [tracks $width] rows [rows] pad_nodes $pad_nodes \
         wire [get strip] m2_wire [get m2_wire] cut [get cut] \
         space_m1 [get m1_space] space_m2 [get m2_space] space_v1 [get cut_space] \

@@ -50,13 +50,45 @@ proc synthesise {} {
     if {[dict get $netlist name] ne $cell} {
         error "$netlist_file:[dict get $netlist line]: subcircuit [dict get $netlist name], expected $cell"
     }
-    set groups [groups::read_optional [file join $cell_dir $cell $cell.groups] $netlist]
+    set groups_file [file join $cell_dir $cell $cell.groups]
+    set groups [groups::read_optional $groups_file $netlist]
+    set copies [groups::copies $groups $netlist $groups_file]
 
-    # Copies of a group need slices of their own, which are not built yet; a cell
-    # drawn without them would put copies on one diffusion
+    # Copies get slices of their own, held the locked separation apart
+    set separation 0.0
+    set across {}
     if {[llength $groups]} {
-        error "[file join $cell_dir $cell $cell.groups]: a slice per copy is not built yet,\
-            so a cell with sensitive groups is not drawn"
+        if {$policy ne "hardened"} {
+            error "$cell_file: $cell has sensitive groups, so its policy must be hardened"
+        }
+        set separation [setting POLYGUARD_SEPARATION]
+        if {![string is double -strict $separation] || $separation <= 0} {
+            error "POLYGUARD_SEPARATION = $separation: not a length in um"
+        }
+        # Nets that reach more than one copy run between the slices in Metal2
+        set reach [dict create]
+        set index 0
+        foreach copy $copies {
+            foreach device [dict get $netlist devices] {
+                if {[dict get $device name] ni [dict get $copy devices]} {
+                    continue
+                }
+                foreach terminal {d s g} {
+                    set net [dict get $device $terminal]
+                    if {![place::is_supply $net]} {
+                        dict set reach $net $index 1
+                    }
+                }
+            }
+            incr index
+        }
+        dict for {net copies_reached} $reach {
+            if {[dict size $copies_reached] > 1} {
+                lappend across $net
+            }
+        }
+        puts "polyguard: $cell has [llength $copies] copies, drains of different copies\
+            [format %g $separation] um apart"
     }
     set directions [template::pins $cell_file $description $cell_lines [dict get $netlist ports]]
     foreach device [dict get $netlist devices] {
@@ -110,24 +142,55 @@ proc synthesise {} {
                 lappend ports $port
             }
         }
-        set placement [place::arrange [place::units $devices] $counts $strap]
-        puts "polyguard: $cell placement scored [dict get $placement tried] orders\
-            (limit [dict get $placement limit])"
         set margin [place::margins $frame]
+        if {[llength $copies]} {
+            set slices {}
+            foreach copy $copies {
+                set members [lmap device $devices {
+                    expr {[dict get $device name] in [dict get $copy devices] ? $device : [continue]}
+                }]
+                set placement [place::arrange [place::units $members] $counts $strap 1]
+                puts "polyguard: $cell copy {[dict get $copy nets]} placement scored\
+                    [dict get $placement tried] orders (limit [dict get $placement limit])"
+                lappend slices [dict get $placement orders]
+            }
+            set tries [tcl::mathfunc::max {*}[lmap orders $slices {llength $orders}]]
+            set placement [dict create orders {}]
+            for {set t 0} {$t < $tries} {incr t} {
+                dict lappend placement orders [dict create slices [lmap orders $slices {
+                    lindex $orders [expr {min($t, [llength $orders] - 1)}]
+                }] score $t breaks [tcl::mathop::+ 0 {*}[lmap orders $slices {
+                    dict get [lindex $orders [expr {min($t, [llength $orders] - 1)}]] breaks
+                }]]]
+            }
+        } else {
+            set placement [place::arrange [place::units $devices] $counts $strap]
+            puts "polyguard: $cell placement scored [dict get $placement tried] orders\
+                (limit [dict get $placement limit])"
+        }
 
         # Route the best orders in turn at the least width, then with one more site
         set routed_ok 0
         foreach extra {0 1} {
             foreach order [dict get $placement orders] {
-                set arrangement [dict get $order arrangement]
-                set xs [dict get $order xs]
-                set nodes [dict get $order nodes]
-                lassign [place::extent $arrangement $xs $nodes] low high
-                set content [expr {$high - $low + 2 * $margin}]
-                set width [expr {(ceil($content / $site - 1e-6) + $extra) * $site}]
                 set place::shapes {}
-                set offset [place::offset $arrangement $xs $nodes $strap $low $high $margin $width $ports]
-                place::draw_frame $width $frame
+                if {[dict exists $order slices]} {
+                    set joined [place::compose [dict get $order slices] $margin $separation $ports $extra]
+                    foreach key {arrangement xs nodes stripes width} {
+                        set $key [dict get $joined $key]
+                    }
+                    set offset 0.0
+                } else {
+                    set arrangement [dict get $order arrangement]
+                    set xs [dict get $order xs]
+                    set nodes [dict get $order nodes]
+                    lassign [place::extent $arrangement $xs $nodes] low high
+                    set content [expr {$high - $low + 2 * $margin}]
+                    set width [expr {(ceil($content / $site - 1e-6) + $extra) * $site}]
+                    set offset [place::offset $arrangement $xs $nodes $strap $low $high $margin $width $ports]
+                    set stripes {}
+                }
+                place::draw_frame $width $frame $stripes
                 lassign [place::draw_devices $arrangement $xs $nodes $offset] terminals islands
                 place::draw_islands $islands $width $frame $margin
                 lassign [place::metal $terminals $width $strap] fixed routed
@@ -138,7 +201,9 @@ proc synthesise {} {
                     lassign $terminal kind net row x low high
                     expr {$kind eq "gate" ? [list $x [place::snap [expr {($low + $high) / 2.0}]]] : [continue]}
                 }]
-                if {![catch {route::run [place::route_settings $width $fixed $routed $ports $columns $pad_nodes]} \
+                set straps [place::straps $terminals $across $width]
+                if {![catch {route::run [place::route_settings $width $fixed $routed $ports $columns \
+                        $pad_nodes $straps]} \
                         result options]} {
                     set routed_ok 1
                     break

@@ -5,6 +5,8 @@ namespace eval route {
     variable ripup_limit 40
     # Searches one connection may repeat after its own wiring closed a notch
     variable retry_limit 12
+    # Times one net may meet the same blocking nets before the run calls it a cycle
+    variable cycle_limit 2
     # Cost of a via and the weight of Metal2 against Metal1, so that Metal2 stays free
     variable via_cost 1000
     variable metal2_weight 3
@@ -287,6 +289,21 @@ proc route::prepare {settings} {
         incr index
     }
 
+    # Metal2 straps that join the slices of a cell of copies, fixed like the rest
+    set strap_index 0
+    if {[dict exists $settings straps]} {
+        foreach strap [dict get $settings straps] {
+            lassign $strap net y x1 x2
+            set y [nm $y]
+            set id s,$strap_index
+            add_item $id [list [list m2 [expr {[nm $x1] - $m2_landing_width / 2}] [expr {$y - $m2_landing_height / 2}] \
+                [expr {[nm $x2] + $m2_landing_width / 2}] [expr {$y + $m2_landing_height / 2}]]]
+            set owner($id) $net
+            set fixed($id) 1
+            incr strap_index
+        }
+    }
+
     # Keep clear of the cell sides, and Metal2 clear of the top and bottom too
     foreach id [array names items] {
         if {[info exists fixed($id)]} {
@@ -488,9 +505,15 @@ proc route::violation {net fresh} {
             dict set own $id 1
         }
     }
+    set order [dict create]
+    set index 0
     foreach id $fresh {
         dict set own $id 1
+        dict set order $id [incr index]
     }
+
+    # Of two new items that clash, name the later one, so that a ban never
+    # takes away the first step out of a terminal
     foreach id $fresh {
         if {![info exists near($id)]} {
             continue
@@ -499,10 +522,10 @@ proc route::violation {net fresh} {
             if {![dict exists $own $other]} {
                 continue
             }
-            if {$relation eq "bad"} {
-                return $id
-            }
-            if {$relation in {close neck} && ![filled $id $other $own]} {
+            if {$relation eq "bad" || ($relation in {close neck} && ![filled $id $other $own])} {
+                if {[dict exists $order $other] && [dict get $order $other] > [dict get $order $id]} {
+                    return $other
+                }
                 return $id
             }
         }
@@ -600,6 +623,9 @@ proc route::connect {net sources goal} {
     variable banned
     variable history
     variable retry_limit
+
+    # Bans hold for one connection: an item that clashed with one path may serve the next
+    array unset banned $net,*
     for {set try 0} {$try <= $retry_limit} {incr try} {
         set found [search $net $sources $goal 0]
         if {$found eq {}} {
@@ -715,6 +741,7 @@ proc route::access_nodes {rect} {
 # Route a cell; returns {shapes labels ripups}, lengths in microns
 proc route::run {settings} {
     variable ripup_limit
+    variable cycle_limit
     variable pins
     variable owner
     variable items
@@ -729,6 +756,24 @@ proc route::run {settings} {
             error "net $net: terminal at ([format %.3f $x1], [format %.3f $y1]) reaches no routing node"
         }
         dict lappend terminals $net $nodes
+    }
+    # A strap is one terminal: the Metal2 nodes along it
+    if {[dict exists $settings straps]} {
+        foreach strap [dict get $settings straps] {
+            lassign $strap net y x1 x2
+            set r [lsearch -exact -integer $route::rows [nm $y]]
+            set nodes {}
+            for {set c 0} {$c < [llength $route::columns]} {incr c} {
+                set x [lindex $route::columns $c]
+                if {$x >= [nm $x1] && $x <= [nm $x2] && [info exists items(x,$c,$r)]} {
+                    lappend nodes N,$c,$r
+                }
+            }
+            if {$r < 0 || [llength $nodes] == 0} {
+                error "net $net: its Metal2 strap at y = [format %.3f $y] um meets no Metal2 track"
+            }
+            dict lappend terminals $net $nodes
+        }
     }
     set ports [dict get $settings ports]
     set order {}
@@ -782,7 +827,7 @@ proc route::run {settings} {
                 }
                 set key [list $net [lsort $blockers]]
                 dict incr seen $key
-                if {[dict get $seen $key] > 2} {
+                if {[dict get $seen $key] > $cycle_limit} {
                     set cycle {}
                     dict for {entry times} $seen {
                         if {$times > 1} {
@@ -1020,7 +1065,7 @@ proc route::shapes {} {
     variable draw
     set result {}
     foreach id [lsort -dictionary [array names owner]] {
-        if {[info exists fixed($id)]} {
+        if {[info exists fixed($id)] && ![string match s,* $id]} {
             continue
         }
         foreach rect $draw($id) {

@@ -15,6 +15,9 @@ proc synth {cell out args} {
     set ::env(POLYGUARD_OUT) $out
     set ::env(POLYGUARD_CELLS) [dict get $options cells]
     set ::env(POLYGUARD_TEMPLATE) [dict get $options template]
+    if {[dict exists $options separation]} {
+        set ::env(POLYGUARD_SEPARATION) [dict get $options separation]
+    }
     set status [catch {exec magic -dnull -noconsole -rcfile [dict get $options rc] \
         [file join $root synth polyguard.tcl] 2>@1} output]
     array unset ::env POLYGUARD_*

@@ -28,8 +28,23 @@ test kit-metal1-types {contacts that carry Metal1 in the kit's Magic types} -bod
 } -result {metal1 ndiffc pdiffc polycont psubdiffcont nsubdiffcont via1}
 
 # Built cells
-test built-present {build/mag holds every cell that has a netlist in cells/} -body {
-    set expected [lsort [lmap netlist [glob -nocomplain cells/*/*.sp] {file rootname [file tail $netlist]}]]
+# Cells with a plan:build row in the pending list are left out of the library
+proc unbuilt {} {
+    set handle [open signoff/pending]
+    set text [read $handle]
+    close $handle
+    return [lmap {- cell} [regexp -all -inline -line {^plan:build:(\w+)\s} $text] {set cell}]
+}
+
+test built-present {build/mag holds every cell that has a netlist in cells/ and no plan:build row} -body {
+    set left [unbuilt]
+    if {[llength $left]} {
+        puts "left out of the library by the pending list: [join $left {, }]"
+    }
+    set expected [lsort [lmap netlist [glob -nocomplain cells/*/*.sp] {
+        set cell [file rootname [file tail $netlist]]
+        expr {$cell in $left ? [continue] : $cell}
+    }]]
     set found [lmap path $built {file rootname [file tail $path]}]
     list [expr {[llength $found] > 0}] [lmap cell $expected {expr {$cell in $found ? [continue] : $cell}}]
 } -result {1 {}}

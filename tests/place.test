@@ -136,19 +136,24 @@ test place-offset-narrow {devices wider than the cell between its margins are an
     place::offset $arrangement $xs $nodes 0 $low $high [place::get core_margin] [place::get site] {A X}
 } -returnCodes error -match glob -result {devices * um wide do not fit a cell of 0.48 um}
 
+proc side_stripes {width} {
+    set offset [place::get stripe_offset]
+    list $offset [expr {$width - $offset - [place::get stripe_width]}]
+}
+
 # Ring reach of a 2.88 um hardened cell, worked by hand from the kit's frame:
 # stripes end 0.185 + 0.30 = 0.485 um in, the first band contact at 0.24 um lies
 # outside them, the band middle is 1.44 - 0.485 = 0.955 um along, and the way
 # up to the p band is 2.28 - 0.08 = 2.20 um, down to the n band 5.46 - 0.08 - 2.76 = 2.62 um
 test place-ring-reach {the ring reach takes the longer way, down to the n band} -body {
-    format %.3f [place::ring_reach 2.88]
+    format %.3f [lindex [place::ring_reach 2.88 [side_stripes 2.88]] 0]
 } -result 3.575
 
 test place-ring-reach-up {with the n band raised above the p band's way, the way up counts} -setup {
     set saved $place::frame
     dict set place::frame nband {3.30 3.60}
 } -body {
-    format %.3f [place::ring_reach 2.88]
+    format %.3f [lindex [place::ring_reach 2.88 [side_stripes 2.88]] 0]
 } -cleanup {
     set place::frame $saved
 } -result 3.155
@@ -229,5 +234,96 @@ test place-strap-lu {a band longer than LU.d from its strap gets a second strap}
 test place-supply-on-pmos {VSS on a PMOS diffusion is refused} -body {
     place::metal {{diff VSS 1 0.33 3.9 4.9}} 1.44 1
 } -returnCodes error -result {net VSS reaches a PMOS diffusion; only NMOS sources may tie to VSS}
+
+# Ring reach with an inner stripe
+proc inner_stripes {width middle} {
+    lassign [side_stripes $width] left right
+    list $left $middle $right
+}
+
+# A 9.60 um hardened cell with its inner stripe centred at 4.65 um. The way down
+# to the n band is 2.62 um, as above. The side stripes cover the band contacts at
+# 0.24 and 9.36 um; the inner stripe, 4.65 to 4.95 um, stands 0.09 um from those at
+# 4.56 and 5.04 um, 0.01 um past their half width. Both spans are 4.165 um (0.485
+# to 4.65 and 4.95 to 9.115), so the reach is 2.62 + (0.01 + 4.165) / 2 = 4.7075 um.
+# Compare it to four places, since at three the half would round by its binary value.
+test place-ring-reach-inner {a centred inner stripe leaves two equal spans} -body {
+    lassign [place::ring_reach 9.60 [inner_stripes 9.60 4.65]] reach from to
+    list [format %.4f $reach] [format %.3f $from] [format %.3f $to]
+} -result {4.7075 0.485 4.650}
+
+# Moved 0.525 um off centre either way, the inner stripe leaves spans of 3.64 and
+# 4.69 um and touches a band contact (4.08 or 5.52 um), so the longer span sets
+# the reach: 2.62 + 4.69 / 2 = 4.965 um
+foreach {side middle from to} {left 5.175 0.485 5.175 right 4.125 4.425 9.115} {
+    test place-ring-reach-$side-longer "the longer $side span sets the ring reach" -body {
+        lassign [place::ring_reach 9.60 [inner_stripes 9.60 $middle]] reach low high
+        list [format %.4f $reach] [format %.3f $low] [format %.3f $high]
+    } -result [list 4.9650 $from $to]
+}
+
+# Slices side by side
+proc inverter_order {index w ng} {
+    set devices [list [device n XN$index Y$index A$index VSS $w $ng] \
+        [device p XP$index Y$index A$index VDD 1.12]]
+    set counts [place::terminal_counts $devices {}]
+    lindex [dict get [place::arrange [place::units $devices] $counts 0] orders] 0
+}
+set slices [list [inverter_order 1 0.74 1] [inverter_order 2 1.48 2] [inverter_order 3 0.54 1]]
+
+# Gap between neighbouring islands, each slice's own extent moved as its first
+# column moved, and whether the stripe between them keeps to_stripe on both sides
+proc slice_gaps {orders separation} {
+    set composed [place::compose $orders [place::margins hardened] $separation {} 0]
+    set xs [dict get $composed xs]
+    set start 0
+    set islands {}
+    foreach order $orders {
+        lassign [place::extent [dict get $order arrangement] [dict get $order xs] \
+            [dict get $order nodes]] low high
+        set shift [expr {[lindex $xs $start] - [lindex [dict get $order xs] 0]}]
+        lappend islands [list [expr {$low + $shift}] [expr {$high + $shift}]]
+        incr start [llength [dict get $order arrangement]]
+    }
+    set clear [expr {[place::get to_stripe] - 1e-9}]
+    set result {}
+    foreach left [lrange $islands 0 end-1] right [lrange $islands 1 end] x0 [dict get $composed stripes] {
+        set x1 [expr {$x0 + [place::get stripe_width]}]
+        lappend result [format %.3f [expr {[lindex $right 0] - [lindex $left 1]}]] \
+            [expr {$x0 - [lindex $left 1] >= $clear && [lindex $right 0] - $x1 >= $clear}]
+    }
+    return $result
+}
+
+test place-compose-separation {slices keep the separation with a clear stripe between} -body {
+    slice_gaps $slices 1.0
+} -result {1.000 1 1.000 1}
+
+set stripe_need [format %.3f [expr {2 * [place::get to_stripe] + [place::get stripe_width]}]]
+puts "place.test: a tie stripe between slices needs $stripe_need um"
+
+test place-compose-stripe-need {a separation below the stripe's need gives way to it} -body {
+    slice_gaps $slices 0.1
+} -result [list $stripe_need 1 $stripe_need 1]
+
+# Straps between slices: the widest rows leave the Metal1 rows at 1.68 to 3.36 um
+set bottom [expr {[place::get nmos_bottom] + [place::get nmos_max]}]
+set top [expr {[place::get pmos_top] - [place::get pmos_max]}]
+set strap_terminals {}
+foreach {net n_x p_x} {A 0.60 2.00 B 1.10 3.30 C 2.50 4.10 D 3.00 4.30} {
+    lappend strap_terminals [list diff $net 0 $n_x [place::get nmos_bottom] $bottom] \
+        [list diff $net 1 $p_x $top [place::get pmos_top]]
+}
+
+test place-straps-rows {three straps take every other row and reach the tracks past their terminals} -body {
+    lmap strap [place::straps $strap_terminals {A B C} 4.80] {
+        lassign $strap net y x1 x2
+        list $net [format %.2f $y] [format %.2f $x1] [format %.2f $x2]
+    }
+} -result {{A 1.68 0.24 2.16} {B 2.52 0.72 3.60} {C 3.36 2.16 4.56}}
+
+test place-straps-full {a fourth strap has no row left} -body {
+    place::straps $strap_terminals {A B C D} 4.80
+} -returnCodes error -result {4 nets between slices need 7 Metal1 rows between the device rows, the rows leave 5}
 
 cleanupTests

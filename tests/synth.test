@@ -368,11 +368,130 @@ foreach {cell expected} {CHAIN 0 CHAIN_NG 0 MAJ3 0 NAND3_WIDE 0 INV4_WIDE 0 CHAI
     } -result {0 1}
 }
 
-test synth-groups-refused {a cell with sensitive groups stops until copies get slices} -body {
-    lassign [synth DUO [file join $scratch duo] cells $case_cells] status output
-    list $status [regexp {DUO\.groups: a slice per copy is not built yet} $output] \
-        [glob -nocomplain -directory [file join $scratch duo] *]
+# Copies: DUO has two, one inverter each
+test synth-copies-duo {DUO builds with its copies in slices, DRC clean in Magic} -body {
+    set out [file join $scratch duo]
+    lassign [synth DUO $out cells $case_cells separation 2.0] status output
+    if {$status} {
+        error [failure $output]
+    }
+    list [regexp {DUO has 2 copies} $output] [magic_drc [file join $out mag DUO.mag]]
+} -result {1 {}}
+
+# Separation, shared islands and unguarded pairs of a built DUO, by the spacing check
+proc duo_spacing {name} {
+    global root scratch case_cells
+    if {![info exists ::env(PYTHON_EXE)]} {
+        error "PYTHON_EXE is not set"
+    }
+    set folder [file join $scratch $name spacing]
+    file mkdir [file join $folder cells DUO] [file join $folder gds]
+    file copy -force [file join $case_cells DUO DUO.groups] [file join $folder cells DUO]
+    file copy -force [file join $scratch $name gds DUO.gds] [file join $folder gds]
+    set output [exec $::env(PYTHON_EXE) [file join $root checks spacing spacing.py] \
+        --cells [file join $folder cells] --gds [file join $folder gds] 2>@1]
+    set figures {}
+    foreach figure {DUO_min_sep_um shared_islands unguarded_pairs} {
+        if {![regexp -line "^$figure = (\\S+)\$" $output -> value]} {
+            error "spacing check printed no $figure:\n$output"
+        }
+        lappend figures $value
+    }
+    puts "DUO ($name): $figures"
+    return $figures
+}
+
+test synth-copies-duo-spacing {the spacing check finds DUO's copies the separation apart} -body {
+    lassign [duo_spacing duo] separation shared unguarded
+    list [expr {$separation >= 2.0}] $shared $unguarded
+} -result {1 0 0}
+
+test synth-copies-wider {a wider separation moves DUO's copies apart} -body {
+    set out [file join $scratch duo_wide]
+    lassign [synth DUO $out cells $case_cells separation 3.0] status output
+    if {$status} {
+        error [failure $output]
+    }
+    lassign [duo_spacing duo_wide] separation shared unguarded
+    list [expr {$separation >= 3.0}] [expr {$separation < 3.0 + [place::get m2pitch]}] $shared $unguarded
+} -result {1 1 0 0}
+
+# Devices of a layout as Magic extracts them: drain, gate, source, body and model
+proc extracted {magfile} {
+    global kit_magic kit scratch
+    set folder [file dirname $magfile]
+    set cell [file rootname [file tail $magfile]]
+    set script [file join $scratch extract_$cell.tcl]
+    set handle [open $script w]
+    puts $handle "load $cell\nextract all\next2spice lvs\next2spice\nquit -noprompt"
+    close $handle
+    set here [pwd]
+    cd $folder
+    set status [catch {exec magic -dnull -noconsole -rcfile [file join $kit_magic $kit.magicrc] $script 2>@1} output]
+    cd $here
+    set path [file join $folder $cell.spice]
+    if {$status || ![file readable $path]} {
+        error "extraction of $cell failed: [lindex [split [string trim $output] "\n"] end]"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set devices {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^X\S+ (\S+) (\S+) (\S+) (\S+) (\S+) } $line -> d g s b model]} {
+            lappend devices [list {*}[lsort [list $d $s]] $g $b $model]
+        }
+    }
+    return [lsort $devices]
+}
+
+# PAIR: two copies joined by Y1 and Y2, which cross between the slices on Metal2
+test synth-copies-pair {PAIR joins its copies on Metal2 straps, clean in Magic's DRC and extraction} -body {
+    set out [file join $scratch pair]
+    lassign [synth PAIR $out cells $case_cells separation 2.0] status output
+    if {$status} {
+        error [failure $output]
+    }
+    set magfile [file join $out mag PAIR.mag]
+    set expected [lsort {
+        {VDD Y1 Y2 VDD sg13_lv_pmos} {VSS Y1 Y2 VSS sg13_lv_nmos}
+        {VDD Y2 Y1 VDD sg13_lv_pmos} {VSS Y2 Y1 VSS sg13_lv_nmos}
+    }]
+    list [expr {[llength [rects $magfile metal2]] > 0}] [magic_drc $magfile] \
+        [expr {[extracted $magfile] eq $expected}]
+} -result {1 {} 1}
+
+test synth-copies-no-separation {a cell with groups and no separation stops} -body {
+    lassign [synth DUO [file join $scratch duo_none] cells $case_cells] status output
+    list $status [regexp {POLYGUARD_SEPARATION is not set} $output] \
+        [glob -nocomplain -directory [file join $scratch duo_none] *]
 } -result {1 1 {}}
+
+test synth-copies-core {a core cell with groups stops} -body {
+    set cells [file join $scratch duo_core]
+    file mkdir [file join $cells DUO]
+    foreach name {DUO.sp DUO.groups} {
+        file copy -force [file join $case_cells DUO $name] [file join $cells DUO]
+    }
+    set handle [open [file join $case_cells DUO DUO.cell]]
+    set text [read $handle]
+    close $handle
+    set handle [open [file join $cells DUO DUO.cell] w]
+    puts -nonewline $handle [string map {"policy    hardened" "policy    core"} $text]
+    close $handle
+    lassign [synth DUO [file join $scratch duo_core_out] cells $cells separation 2.0] status output
+    list $status [regexp {its policy must be hardened} $output]
+} -result {1 1}
+
+# TILAT places its three copies but its routing still cycles through rip-ups,
+# a listed miss until the router takes it
+test synth-cell-TILAT {TILAT places and routes} -body {
+    lassign [synth TILAT [file join $scratch tilat] separation 2.0] status output
+    if {$status} {
+        puts [lindex [split [string trim $output] "\n"] end]
+    }
+    list $status [file exists [file join $scratch tilat mag TILAT.mag]]
+} -result {0 1}
 
 file delete -force $scratch
 cleanupTests
