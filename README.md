@@ -21,6 +21,15 @@ Every signal pin is a vertical Metal1 bar on a Metal2 track, as wide as the smal
 landing of the kit's technology LEF, so a router reaches it with a Via1 wherever it
 crosses a Metal1 track. Metal2 inside a cell is listed under OBS.
 
+A cell with a groups file is drawn as copies. Each copy is placed in a slice of its own,
+the diffusion islands of neighbouring slices lie at least the locked separation apart with
+a tie stripe midway, and nets that reach more than one copy run between the slices on
+Metal2 straps. The two-copy test cell DUO builds this way. TILAT's netlist, groups and
+sizes are in `cells/TILAT/` and its three copies place, but its routing does not finish
+yet, so `make` leaves it out of the library while its row `plan:build:TILAT` stands in the
+pending list. The separation rule is in `hardening/separation.md` and the TILAT sizes in
+`hardening/sizing.md`.
+
 Everything else that the plan names is listed, with its reason, in `signoff/pending`.
 
 ## Setting up
@@ -28,7 +37,8 @@ Everything else that the plan names is listed, with its reason, in `signoff/pend
 You need the kit under `$PDK_ROOT/ihp-sg13g2`, the kit's OpenROAD-flow-scripts platform
 under `$FLOW_HOME/platforms/ihp-sg13g2`, Magic 8.3, Netgen, KLayout, ngspice, OpenROAD,
 tclsh 8.6 with tcltest, GNU Make and the sign-off command `signoff`, which the project
-needs as its sign-off tool. Two commands set up everything:
+needs as its sign-off tool. Set `PYTHON_EXE` to a Python that has KLayout's `klayout`
+module, which the spacing check in `checks/spacing/` runs on. Two commands set up everything:
 
 ```
 make            # build the library into build/
@@ -54,7 +64,9 @@ make build/mag/GG2.mag      # also build/gds/GG2.gds, build/lef/GG2.lef, build/c
 The inputs of a cell are in `cells/CELL/`: `CELL.sp` (one `.subckt` of `sg13_lv_nmos` and
 `sg13_lv_pmos` instances with `w`, `l` and `ng`), `CELL.cell` (policy, pin directions,
 function) and, for a cell with redundant copies, `CELL.groups`. A bad input stops the run
-with its file and line, and nothing is written.
+with its file and line, and nothing is written. For a cell with a groups file, Make reads
+the `min` of the locked row `separation_CELL` in `signoff/polyguard.limits.toml` and hands
+it to Magic as `POLYGUARD_SEPARATION`. A cell with groups and no such row stops.
 
 Only `w`, `l` and `ng` of an instance are read, and any other parameter is refused rather
 than dropped from the layout. You give fingers with `ng` (the kit's models have no `nf`)
@@ -98,6 +110,9 @@ violation left after detailed routing fails it.
 | `synth/` | the synthesiser (Magic Tcl): rule reader, netlist and groups readers, placement, routing, writers |
 | `template/` | the template's fixed numbers |
 | `cells/CELL/` | netlist, cell description and groups |
+| `hardening/` | the separation rule and TILAT's sizing |
+| `checks/` | the spacing check (KLayout Python) |
+| `benches/` | the write bench that sized TILAT (`tclsh benches/tilat_write.tcl`) |
 | `lef/` | committed LEF abstracts and the site, written by `make views` |
 | `doc/` | template, design review |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
