@@ -16,7 +16,7 @@ CELLS    := $(filter-out $(UNBUILT),$(sort $(notdir $(patsubst %/,%,$(dir $(wild
 STAGE    := .ci/stage
 
 # Separation of a cell's copies: the min of its locked row separation_CELL
-separation = $(shell awk -v row='name = "separation_$(1)"' '$$0 == row {found = 1; next} found && /^\[/ {exit} found && $$1 == "min" {print $$3; exit}' $(LIMITS))
+separation = $(shell awk -v row='separation_$(1)' '/^[ \t]*\[/ {found = 0} /^[ \t]*name[ \t]*=/ {value = $$0; sub(/^[^=]*=[ \t]*/, "", value); sub(/[ \t]*(\#.*)?$$/, "", value); gsub(/"/, "", value); found = (value == row)} found && /^[ \t]*min[ \t]*=/ {value = $$0; sub(/^[^=]*=[ \t]*/, "", value); sub(/[ \t]*(\#.*)?\r?$$/, "", value); print value; exit}' $(LIMITS))
 
 VIEWS := $(foreach cell,$(CELLS),build/mag/$(cell).mag build/gds/$(cell).gds build/lef/$(cell).lef build/cdl/$(cell).cdl)
 
@@ -37,6 +37,8 @@ kit:
 build/mag/%.mag build/gds/%.gds build/lef/%.lef build/cdl/%.cdl: cells/$$*/$$*.sp cells/$$*/$$*.cell $$(wildcard cells/$$*/$$*.groups) $$(if $$(wildcard cells/$$*/$$*.groups),$(LIMITS)) $(SYNTH) $(TEMPLATE) | kit
 	@mkdir -p build/log
 	@echo "synth $*"
+	@test -z "$(wildcard cells/$*/$*.groups)" -o -n "$(call separation,$*)" \
+	  || { echo "$*: cells/$*/$*.groups needs a row separation_$* with a min in $(LIMITS)" >&2; exit 1; }
 	@POLYGUARD_CELL=$* POLYGUARD_KIT=$(KIT) POLYGUARD_OUT=build POLYGUARD_TEMPLATE=$(TEMPLATE) \
 	  POLYGUARD_SEPARATION=$(if $(wildcard cells/$*/$*.groups),$(call separation,$*)) \
 	  $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) synth/polyguard.tcl > build/log/$*.synth.log 2>&1 \

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the failing cases found by reading the plan before work began (DR-1 to DR-17) and by a second reading of it (DR-18 to DR-21), in which nothing was simulated, and those measured on the first built cells (DR-22 to DR-25). DR-31 to DR-37 come from one reviewer who had no part in the bounded placement and maze router, and who built concrete cells through them. DR-38 to DR-46 come from a further reviewer who had no part in the rule reading and input checks of the input-checking work, and who probed them with edited decks and case cells. Each row gives the case, its severity, the fix or the reason for none, and the test or sign-off item that shows the fix in the current release (template, rule reader, synthesiser core with its bounded placement and maze router, GG2, INV_X1, INV_X4, BUF_X2 and TAP).
+This table holds the failing cases found by reading the plan before work began (DR-1 to DR-17) and by a second reading of it (DR-18 to DR-21), in which nothing was simulated, and those measured on the first built cells (DR-22 to DR-25). DR-31 to DR-37 come from one reviewer who had no part in the bounded placement and maze router, and who built concrete cells through them. DR-38 to DR-46 come from a further reviewer who had no part in the rule reading and input checks of the input-checking work, and who probed them with edited decks and case cells. DR-47 to DR-56 come from one more reviewer who had no part in the slices of copies, the Metal2 straps between slices, the separation read by Make and the spacing check, and who ran case cells of their own through them; in those runs the separation held (DUO measured 0.975 to 3.375 um for separations of 0.1 to 3.0 um, each Magic-DRC clean). Each row gives the case, its severity, the fix or the reason for none, and the test or sign-off item that shows the fix in the current release (template, rule reader, synthesiser core with its bounded placement and maze router, GG2, INV_X1, INV_X4, BUF_X2 and TAP).
 A part marked not built yet stays on the pending list (``signoff/pending``) until it is built. When later work changes the architecture, you read the change the same way and add its rows here.
 
 .. list-table::
@@ -218,3 +218,53 @@ A part marked not built yet stays on the pending list (``signoff/pending``) unti
      - low
      - The cell description takes policy, pins, function, three_state, nearest, sites and legal, and ``sites`` only for a tap cell. Any other key stops the run at its line.
      - ``tests/cases/cell`` cases bad_key, bad_key_policy and bad_sites_core.
+   * - DR-47
+     - In TILAT the Metal2 straps of nQ1, nQ2 and nQ3 (rows 1.26, 2.10 and 2.94 um, 14 um long) close every Metal2 landing on their own and the next rows, since a landing one row away is 0.13 um from a strap against M2.b 0.21 um. Rows 0.84 to 3.36 um are shut to the other nets' vias and pins, and the run cycles. Without straps every slice's own nets route and only nQ2 fails.
+     - high
+     - Open. The nets between slices need another way across the middle slice, or straps on rows that the pins and crossings do not need. TILAT stays out of the library until then.
+     - ``plan:build:TILAT`` and the listed miss ``synth-cell-TILAT``.
+   * - DR-48
+     - Straps need 2n - 1 rows between the device rows. TIDFF has at least seven nets between copies (D, master nQ1 to nQ3, slave nQ1 to nQ3), so 13 rows, and the rows hold about 7.
+     - medium
+     - Open, with DR-47, before TIDFF is built.
+     - ``plan:review:DR-48``.
+   * - DR-49
+     - A strap goes into the LEF as Metal2 OBS across the cell (DUOA, a two-copy case sharing its input, had OBS from 1.10 to 4.66 um), so the block router cannot cross the cell on Metal2 in that band.
+     - medium
+     - Open, with DR-47.
+     - ``plan:review:DR-49``.
+   * - DR-50
+     - No tie stripe is added inside a slice, so a slice wider than about 5.1 um between stripes passes LU.d, and the run stopped. Two copies of six inverters stopped at 16.32 um with 6.385 um of reach.
+     - medium
+     - Partly met. An order whose slice is too wide now fails alone and the next order is tried. A stripe inside a slice, at a break with supplies on both sides, is not built.
+     - ``plan:review:DR-50``.
+   * - DR-51
+     - MAJ3's groups as the plan gives them (the three input branches) leave the output inverter in no copy, and its input node meets all three copies, so the run stops with "belongs to no copy".
+     - medium
+     - Open. Devices outside every copy need a shared slice held the separation from all copies, or the plan needs other groups for MAJ3.
+     - ``plan:review:DR-51``.
+   * - DR-52
+     - The gate rule splits a series stack silently. A NAND of nQ1 and nQ2 puts its top device in copy 1 and its bottom device in copy 2, so the series node and the output become nets between copies with no error, while the diffusion rule refuses the same case.
+     - medium
+     - Open. Devices joined by signal diffusion should be assigned as a whole, and the run should stop when their gates name two copies.
+     - ``plan:review:DR-52``.
+   * - DR-53
+     - A two-stage output buffer after a group net belongs to no copy, since the gate rule reaches only the first stage.
+     - low
+     - Open. The gate pass should repeat, taking a gate net's copy from the device that drives it.
+     - ``plan:review:DR-53``.
+   * - DR-54
+     - A group member that no source or drain touches, added beside DUO's group, gave four copies and then "no devices to place", naming neither group nor member.
+     - low
+     - A copy with no device stops the run, naming its nets and the groups file.
+     - ``tests/groups.test`` case ``groups-copies-gate-only``.
+   * - DR-55
+     - Make's read of the row ``separation_CELL`` gave nothing for ``min=2.0``, indented keys, a comment after the value or CRLF, and the synthesiser then said only that POLYGUARD_SEPARATION was not set.
+     - low
+     - The reader takes spaces, indents, comments and CRLF, keeps to the row's own table, and Make stops naming the missing row and the limits file. A ``min = `` line inside a multi-line string is still read as a value.
+     - ``tests/synth.test`` cases ``synth-make-separation-packed``, ``-commented``, ``-no_min``, ``-no_row`` and ``-missing``.
+   * - DR-56
+     - The log printed a try's rank as its score for cells of copies.
+     - low
+     - A try of slices is scored by the sum of its slices' scores.
+     - The synthesiser log of any cell of copies.

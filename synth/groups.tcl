@@ -182,6 +182,9 @@ proc groups::copies {groups netlist path} {
             lassign [split $key ,] group_index index
             lappend nets {*}[lindex [dict get [lindex $groups $group_index] members] $index]
         }
+        if {[llength $names] == 0} {
+            error "$path: copy {$nets} holds no device: no source or drain touches its nets"
+        }
         lappend result [dict create nets $nets devices $names]
     }
     foreach device $devices {

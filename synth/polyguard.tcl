@@ -156,12 +156,12 @@ proc synthesise {} {
             }
             set tries [tcl::mathfunc::max {*}[lmap orders $slices {llength $orders}]]
             set placement [dict create orders {}]
+            # Try the slices' best orders together, then their second best, and so on
             for {set t 0} {$t < $tries} {incr t} {
-                dict lappend placement orders [dict create slices [lmap orders $slices {
-                    lindex $orders [expr {min($t, [llength $orders] - 1)}]
-                }] score $t breaks [tcl::mathop::+ 0 {*}[lmap orders $slices {
-                    dict get [lindex $orders [expr {min($t, [llength $orders] - 1)}]] breaks
-                }]]]
+                set picked [lmap orders $slices {lindex $orders [expr {min($t, [llength $orders] - 1)}]}]
+                dict lappend placement orders [dict create slices $picked \
+                    score [tcl::mathop::+ 0 {*}[lmap order $picked {dict get $order score}]] \
+                    breaks [tcl::mathop::+ 0 {*}[lmap order $picked {dict get $order breaks}]]]
             }
         } else {
             set placement [place::arrange [place::units $devices] $counts $strap]
@@ -190,7 +190,15 @@ proc synthesise {} {
                     set offset [place::offset $arrangement $xs $nodes $strap $low $high $margin $width $ports]
                     set stripes {}
                 }
-                place::draw_frame $width $frame $stripes
+                # A slice too wide for the tie reach fails this order only
+                if {[catch {place::draw_frame $width $frame $stripes} result options]} {
+                    if {![llength $copies]} {
+                        return -options $options $result
+                    }
+                    puts "polyguard: $cell order of score [format %.2f [dict get $order score]] at\
+                        [format %.2f $width] um: $result"
+                    continue
+                }
                 lassign [place::draw_devices $arrangement $xs $nodes $offset] terminals islands
                 place::draw_islands $islands $width $frame $margin
                 lassign [place::metal $terminals $width $strap] fixed routed

@@ -98,4 +98,11 @@ foreach {name netlist groups place text} {
     } -match glob -result [list 1 1 *]
 }
 
+test groups-copies-gate-only {a member whose nets touch no source or drain fails} -body {
+    set netlist [netlist::read [file join $cases duo.sp] 0.13]
+    set path [file join $cases gate_only.groups]
+    catch {groups::copies [groups::read $path $netlist] $netlist $path} message
+    list [string match "$path: copy {A1} holds no device*" $message] $message
+} -match glob -result {1 *}
+
 cleanupTests

@@ -483,6 +483,22 @@ test synth-copies-core {a core cell with groups stops} -body {
     list $status [regexp {its policy must be hardened} $output]
 } -result {1 1}
 
+# Make reads the separation from the limits file's row separation_TILAT
+foreach {name expected} {packed 2.5 commented 2.5 no_min {} no_row {}} {
+    test synth-make-separation-$name "Make reads the separation of $name.toml" -body {
+        set limits [file join $root tests cases limits $name.toml]
+        set output [exec make --no-print-directory -n build/mag/TILAT.mag LIMITS=$limits]
+        regexp {POLYGUARD_SEPARATION=(\S*)} $output -> value
+        set value
+    } -result $expected
+}
+
+test synth-make-separation-missing {a cell with groups and no separation row stops in Make} -body {
+    set limits [file join $root tests cases limits no_row.toml]
+    set status [catch {exec make --no-print-directory build/mag/TILAT.mag LIMITS=$limits 2>@1} output]
+    list $status [regexp {needs a row separation_TILAT with a min} $output]
+} -result {1 1}
+
 # TILAT places its three copies but its routing still cycles through rip-ups,
 # a listed miss until the router takes it
 test synth-cell-TILAT {TILAT places and routes} -body {

@@ -121,16 +121,13 @@ violation left after detailed routing fails it.
 
 ## Run times
 
-These times were measured on 2026-12-22 on a clean clone of commit cb06bf3, with the runs
-held to two cores (`taskset -c 0,1`) and an empty HOME.
+The whole CI run was measured on 2026-12-22 on a clean clone of commit f97c92c, held to
+two cores (`taskset -c 0,1`) with an empty HOME. The synthesiser times per cell were
+measured on a clean clone of commit cb06bf3, whose five cells are drawn the same.
 
 | run | wall time |
 |---|---|
 | one Magic synthesiser run, GG2 / INV_X1 / TAP / INV_X4 / BUF_X2, on one core | 0.83 / 0.68 / 0.51 / 0.76 / 0.52 s |
-| `.ci/run` in all | 100 s |
-| its stages: library, tests, sign-off | 2 s, 81 s, 17 s |
-
-The sign-off is short because most of its checks stop at files that are not built yet.
-Most of the test time is the synthesiser tests (50 s), which run Magic about seventy times,
-the rule edits (22 s), which build cells against edited decks and run Magic's DRC on them,
-and the pin-access test, which runs OpenROAD four times.
+| `tclsh tests/all.tcl` (stage tests of `.ci/run`) | 147 s |
+| `signoff run signoff/polyguard.toml` | 27 s |
+| `.ci/run` in all | 176 s |
