@@ -37,10 +37,11 @@ kit:
 build/mag/%.mag build/gds/%.gds build/lef/%.lef build/cdl/%.cdl: cells/$$*/$$*.sp cells/$$*/$$*.cell $$(wildcard cells/$$*/$$*.groups) $$(if $$(wildcard cells/$$*/$$*.groups),$(LIMITS)) $(SYNTH) $(TEMPLATE) | kit
 	@mkdir -p build/log
 	@echo "synth $*"
-	@test -z "$(wildcard cells/$*/$*.groups)" -o -n "$(call separation,$*)" \
-	  || { echo "$*: cells/$*/$*.groups needs a row separation_$* with a min in $(LIMITS)" >&2; exit 1; }
-	@POLYGUARD_CELL=$* POLYGUARD_KIT=$(KIT) POLYGUARD_OUT=build POLYGUARD_TEMPLATE=$(TEMPLATE) \
-	  POLYGUARD_SEPARATION=$(if $(wildcard cells/$*/$*.groups),$(call separation,$*)) \
+	@separation="$(if $(wildcard cells/$*/$*.groups),$(call separation,$*))"; \
+	  if [ -f cells/$*/$*.groups ] && [ -z "$$separation" ]; then \
+	    echo "$*: cells/$*/$*.groups needs a row separation_$* with a min in $(LIMITS)" >&2; exit 1; fi; \
+	  POLYGUARD_CELL=$* POLYGUARD_KIT=$(KIT) POLYGUARD_OUT=build POLYGUARD_TEMPLATE=$(TEMPLATE) \
+	  POLYGUARD_SEPARATION="$$separation" \
 	  $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) synth/polyguard.tcl > build/log/$*.synth.log 2>&1 \
 	  || { grep -h "polyguard:" build/log/$*.synth.log >&2; exit 1; }
 	@grep -h "^polyguard:" build/log/$*.synth.log

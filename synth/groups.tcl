@@ -119,7 +119,7 @@ proc groups::copies {groups netlist path} {
         incr group_index
     }
     foreach device $devices {
-        set keys [member_keys $groups $device {d s}]
+        set keys [member_keys $groups $device]
         foreach key [lrange $keys 1 end] {
             set a [root $owner [lindex $keys 0]]
             set b [root $owner $key]
@@ -153,7 +153,7 @@ proc groups::copies {groups netlist path} {
     # Devices: by diffusion, then through shared signal diffusion, then by gate
     set assigned [dict create]
     foreach device $devices {
-        set keys [member_keys $groups $device {d s}]
+        set keys [member_keys $groups $device]
         if {[llength $keys]} {
             dict set assigned [dict get $device name] [root $owner [lindex $keys 0]]
         }
@@ -241,19 +241,13 @@ proc groups::root {owner key} {
     return $key
 }
 
-# group,member keys of the members that the given terminals of a device touch
-proc groups::member_keys {groups device terminals} {
+# group,member keys of the members whose nets the source or drain of a device touches
+proc groups::member_keys {groups device} {
     set keys {}
     set group_index 0
     foreach group $groups {
-        set member_index 0
-        foreach member [dict get $group members] {
-            foreach terminal $terminals {
-                if {[dict get $device $terminal] in $member && "$group_index,$member_index" ni $keys} {
-                    lappend keys $group_index,$member_index
-                }
-            }
-            incr member_index
+        foreach member_index [touched $group $device] {
+            lappend keys $group_index,$member_index
         }
         incr group_index
     }

@@ -805,29 +805,40 @@ proc place::compose {orders margin separation ports extra} {
 
 # Least shift from base, under one track pitch, that puts the most port columns on Metal2 tracks
 proc place::align {arrangement xs nodes base ports} {
-    set pitch [get m2pitch]
-    set track0 [get metal2_offset]
-    set columns {}
-    foreach column [net_columns $arrangement $xs $nodes 0] {
-        lassign $column kind net x
-        if {$net in $ports && ![is_supply $net]} {
-            lappend columns $x
-        }
-    }
+    set columns [port_columns $arrangement $xs $nodes 0 $ports]
     set best {}
-    for {set shift $base} {$shift < $base + $pitch - 1e-9} {set shift [snap [expr {$shift + [get grid]}]]} {
-        set aligned 0
-        foreach x $columns {
-            set steps [expr {($x + $shift - $track0) / $pitch}]
-            if {abs($steps - round($steps)) < 1e-6} {
-                incr aligned
-            }
-        }
+    for {set shift $base} {$shift < $base + [get m2pitch] - 1e-9} {set shift [snap [expr {$shift + [get grid]}]]} {
+        set aligned [aligned $columns $shift]
         if {$best eq {} || $aligned > [lindex $best 0]} {
             set best [list $aligned $shift]
         }
     }
     return [lindex $best 1]
+}
+
+# Columns of the signal ports, relative to the first gate
+proc place::port_columns {arrangement xs nodes strap ports} {
+    set columns {}
+    foreach column [net_columns $arrangement $xs $nodes $strap] {
+        lassign $column kind net x
+        if {$net in $ports && ![is_supply $net]} {
+            lappend columns $x
+        }
+    }
+    return $columns
+}
+
+# Columns that lie on Metal2 tracks once shifted
+proc place::aligned {columns shift} {
+    set pitch [get m2pitch]
+    set count 0
+    foreach x $columns {
+        set steps [expr {($x + $shift - [get metal2_offset]) / $pitch}]
+        if {abs($steps - round($steps)) < 1e-6} {
+            incr count
+        }
+    }
+    return $count
 }
 
 # Bands, NWell, rails, band contacts and side stripes
@@ -1209,29 +1220,14 @@ proc place::metal {terminals width strap} {
 # tracks, nearest the centre among equals
 proc place::offset {arrangement xs nodes strap low high margin width ports} {
     set grid [get grid]
-    set pitch [get m2pitch]
-    set track0 [get metal2_offset]
     set least [snap_up [expr {$margin - $low}]]
     set most [expr {$width - $margin - $high}]
     set centre [expr {$margin - $low + ($width - 2 * $margin - $high + $low) / 2.0}]
-    set columns {}
-    foreach column [net_columns $arrangement $xs $nodes $strap] {
-        lassign $column kind net x
-        if {$net in $ports && ![is_supply $net]} {
-            lappend columns $x
-        }
-    }
+    set columns [port_columns $arrangement $xs $nodes $strap $ports]
     set best {}
     for {set shift $least} {$shift <= $most + 1e-9} {set shift [expr {$shift + $grid}]} {
         set shift [snap $shift]
-        set aligned 0
-        foreach x $columns {
-            set steps [expr {($x + $shift - $track0) / $pitch}]
-            if {abs($steps - round($steps)) < 1e-6} {
-                incr aligned
-            }
-        }
-        set candidate [list $aligned [expr {-abs($shift - $centre)}] $shift]
+        set candidate [list [aligned $columns $shift] [expr {-abs($shift - $centre)}] $shift]
         if {$best eq {} || [lindex $candidate 0] > [lindex $best 0]
                 || ([lindex $candidate 0] == [lindex $best 0] && [lindex $candidate 1] > [lindex $best 1] + 1e-9)} {
             set best $candidate
@@ -1292,6 +1288,14 @@ proc place::straps {terminals nets width} {
         incr first 2
     }
     return $result
+}
+
+# Metal2 of a strap, as tall as a Via1's Metal2 landing so that the vias on it merge
+proc place::strap_shape {strap} {
+    lassign $strap net y x1 x2
+    lassign [get m2_landing] width height
+    return [list m2 [expr {$x1 - $width / 2.0}] [expr {$y - $height / 2.0}] \
+        [expr {$x2 + $width / 2.0}] [expr {$y + $height / 2.0}] $net]
 }
 
 # Metal2 track positions inside a cell

@@ -210,6 +210,11 @@ proc synthesise {} {
                     expr {$kind eq "gate" ? [list $x [place::snap [expr {($low + $high) / 2.0}]]] : [continue]}
                 }]
                 set straps [place::straps $terminals $across $width]
+                foreach strap $straps {
+                    set shape [place::strap_shape $strap]
+                    place::add {*}$shape
+                    lappend fixed $shape
+                }
                 if {![catch {route::run [place::route_settings $width $fixed $routed $ports $columns \
                         $pad_nodes $straps]} \
                         result options]} {

@@ -289,21 +289,6 @@ proc route::prepare {settings} {
         incr index
     }
 
-    # Metal2 straps that join the slices of a cell of copies, fixed like the rest
-    set strap_index 0
-    if {[dict exists $settings straps]} {
-        foreach strap [dict get $settings straps] {
-            lassign $strap net y x1 x2
-            set y [nm $y]
-            set id s,$strap_index
-            add_item $id [list [list m2 [expr {[nm $x1] - $m2_landing_width / 2}] [expr {$y - $m2_landing_height / 2}] \
-                [expr {[nm $x2] + $m2_landing_width / 2}] [expr {$y + $m2_landing_height / 2}]]]
-            set owner($id) $net
-            set fixed($id) 1
-            incr strap_index
-        }
-    }
-
     # Keep clear of the cell sides, and Metal2 clear of the top and bottom too
     foreach id [array names items] {
         if {[info exists fixed($id)]} {
@@ -757,7 +742,7 @@ proc route::run {settings} {
         }
         dict lappend terminals $net $nodes
     }
-    # A strap is one terminal: the Metal2 nodes along it
+    # A strap, drawn with the fixed metal, is one terminal: the Metal2 nodes along it
     if {[dict exists $settings straps]} {
         foreach strap [dict get $settings straps] {
             lassign $strap net y x1 x2
@@ -1065,7 +1050,7 @@ proc route::shapes {} {
     variable draw
     set result {}
     foreach id [lsort -dictionary [array names owner]] {
-        if {[info exists fixed($id)] && ![string match s,* $id]} {
+        if {[info exists fixed($id)]} {
             continue
         }
         foreach rect $draw($id) {

@@ -488,7 +488,7 @@ foreach {name expected} {packed 2.5 commented 2.5 no_min {} no_row {}} {
     test synth-make-separation-$name "Make reads the separation of $name.toml" -body {
         set limits [file join $root tests cases limits $name.toml]
         set output [exec make --no-print-directory -n build/mag/TILAT.mag LIMITS=$limits]
-        regexp {POLYGUARD_SEPARATION=(\S*)} $output -> value
+        regexp {separation="([^"]*)"} $output -> value
         set value
     } -result $expected
 }
