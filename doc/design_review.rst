@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the failing cases found by reading the plan before work began (DR-1 to DR-17) and by a second reading of it (DR-18 to DR-21), in which nothing was simulated, and those measured on the first built cells (DR-22 to DR-25). DR-31 to DR-37 come from one reviewer who had no part in the bounded placement and maze router, and who built concrete cells through them. DR-38 to DR-46 come from a further reviewer who had no part in the rule reading and input checks of the input-checking work, and who probed them with edited decks and case cells. DR-47 to DR-56 come from one more reviewer who had no part in the slices of copies, the Metal2 straps between slices, the separation read by Make and the spacing check, and who ran case cells of their own through them; in those runs the separation held (DUO measured 0.975 to 3.375 um for separations of 0.1 to 3.0 um, each Magic-DRC clean). Each row gives the case, its severity, the fix or the reason for none, and the test or sign-off item that shows the fix in the current release (template, rule reader, synthesiser core with its bounded placement and maze router, GG2, INV_X1, INV_X4, BUF_X2 and TAP).
+This table holds the failing cases found by reading the plan before work began (DR-1 to DR-17) and by a second reading of it (DR-18 to DR-21), in which nothing was simulated, and those measured on the first built cells (DR-22 to DR-25). DR-31 to DR-37 come from one reviewer who had no part in the bounded placement and maze router, and who built concrete cells through them. DR-38 to DR-46 come from a further reviewer who had no part in the rule reading and input checks of the input-checking work, and who probed them with edited decks and case cells. DR-47 to DR-56 come from one more reviewer who had no part in the slices of copies, the Metal2 straps between slices, the separation read by Make and the spacing check, and who ran case cells of their own through them; in those runs the separation held (DUO measured 0.975 to 3.375 um for separations of 0.1 to 3.0 um, each Magic-DRC clean). DR-57 and DR-58 were measured on TILAT and on cells that any library needs, and DR-59 to DR-62 come from one reviewer of the plan's change to routing inside a cell (Metal2 inside a slice, Metal3 between copies, PathFinder). Each row gives the case, its severity, the fix or the reason for none, and the test or sign-off item that shows the fix in the current release (template, rule reader, synthesiser core with its bounded placement and maze router, GG2, INV_X1, INV_X4, BUF_X2 and TAP).
 A part marked not built yet stays on the pending list (``signoff/pending``) until it is built. When later work changes the architecture, you read the change the same way and add its rows here.
 
 .. list-table::
@@ -27,7 +27,7 @@ A part marked not built yet stays on the pending list (``signoff/pending``) unti
      - Only ports carried labels, so the spacing check could not find nQ_i, the guard-gates' inner nets or the master nets of TIDFF, and measured part of each group.
      - high
      - A plain Metal1 label on every group net in the top cell. An island holding a labelled drain belongs to that copy, and a group net with no label, or one label on two pieces, is an error.
-     - Built. The synthesiser's writer puts a plain Metal1 label on every group net, and ``checks/spacing/spacing.py`` reads them. ``tests/spacing.test`` cases with no label and with one label on two pieces must fail. ``tests/synth.test`` case ``synth-copies-duo-spacing`` runs the check on a built two-copy cell. TILAT itself does not route yet (``plan:build:TILAT``).
+     - Built. The synthesiser's writer puts a plain Metal1 label on every group net, and ``checks/spacing/spacing.py`` reads them. ``tests/spacing.test`` cases with no label and with one label on two pieces must fail. ``tests/synth.test`` case ``synth-copies-duo-spacing`` runs the check on a built two-copy cell, and the sign-off bench ``spacing`` runs it on the built TILAT.
    * - DR-4
      - A bench deck that carries its own struck copy of TILAT gets the clean cell in its place. Nothing is injected, every strike recovers and the rewired guard-gate fault passes.
      - high
@@ -42,7 +42,7 @@ A part marked not built yet stays on the pending list (``signoff/pending``) unti
      - Driven as independent vectors, TILAT's nine inputs (three clock pairs and three data pins) reach states such as CLK1 = CLKN1, CLK1 unequal to CLK2 or D1 unequal to D2 that match no latch function, so logic and arcs fail.
      - medium
      - ``legal = "(CLK1 ^ CLKN1) & !(CLK1 ^ CLK2) & !(CLK2 ^ CLK3) & !(CLKN1 ^ CLKN2) & !(CLKN2 ^ CLKN3) & !(D1 ^ D2) & !(D2 ^ D3)"`` in the cell file and in the sign-off ``[[cell]]`` entry, so each copy's clock pair is complementary and the three copies see one clock and one data value.
-     - Partly built. TILAT's cell file and its sign-off ``[[cell]]`` carry the ``legal``. The logic check waits for TILAT's layout (``plan:build:TILAT``) and the characteriser.
+     - Partly built. TILAT's cell file and its sign-off ``[[cell]]`` carry the ``legal``. The logic check waits for the characteriser.
    * - DR-7
      - LU.d has a value field of 0 with its 6.0 um only in the message, and pSD.b is in no loaded tech file, so the parser would read 0 or nothing.
      - medium
@@ -87,7 +87,7 @@ A part marked not built yet stays on the pending list (``signoff/pending``) unti
      - A fault built with plain ``make`` rebuilds, characterises and routes the whole library again in each of three copies.
      - high
      - Each fault's build remakes only the view it touches and names one check.
-     - Partly built. The first fault's build remakes one LEF (``make build/lef/GG2.lef``). TILAT's three faults wait for its layout (``plan:build:TILAT``).
+     - Partly built. The first fault's build remakes one LEF (``make build/lef/GG2.lef``). TILAT's three faults are not built yet (``plan:fault`` rows).
    * - DR-16
      - NAND2 gates into a NAND3 spread MAJ3's three delays by about 10 % from the NAND3's stack order alone, and no layout brings that under 3 %.
      - high
@@ -141,8 +141,8 @@ A part marked not built yet stays on the pending list (``signoff/pending``) unti
    * - DR-31
      - The router cannot take a crossing in a real cell. In four inverters placed so that n1 and n2 interleave once, routing n1 and n2 alone fails, and MAJ3 of three rotated series pairs fails in every order at two widths. A net that must climb to Metal2 needs a Via1 landing on a Metal2 track beside its contact, and with contacts 0.39 um from the gates the track falls where the landing comes within M1.b of the next gate's pad.
      - high
-     - Open. Contact columns of nets that must cross have to lie on Metal2 tracks, or the router needs a jog and via at the pad rows. Until then the placement avoids crossings (DR-33).
-     - ``tests/synth.test`` case MAJ3, a listed miss on the pending list.
+     - Fixed with the router of DR-57. A pad off a Metal2 track reaches its Via1 through a Metal1 jog, and Metal2 runs both ways inside a slice. The placement does not yet stretch a gap to put pads on tracks (DR-61).
+     - ``tests/synth.test`` case MAJ3 routes and the family cases build clean in Magic's DRC; ``tests/route.test`` case ``route-pad-off-track``.
    * - DR-32
      - The placer did not read the groups, so a cell of two copies (DUO) was drawn with both copies' NMOS on one diffusion island, drains 0.64 um apart with no tie stripe, and passed drc, lvs and lef.
      - high
@@ -156,8 +156,8 @@ A part marked not built yet stays on the pending list (``signoff/pending``) unti
    * - DR-34
      - Rip-ups repeated one cycle of nets with no memory. MAJ3 with 400 rip-ups took 7.6 s and still failed, naming only the last blocker.
      - high
-     - A wire gains cost each time nets fight over it, and the same net blocked by the same nets a third time stops the run, naming every net in the cycle.
-     - ``tests/route.test`` case of two nets that each need the other's only way.
+     - Replaced by negotiated congestion (DR-57). An item that stays shared gains a history cost every iteration, and at the iteration count the run stops naming the nets that still share wiring.
+     - ``tests/route.test`` cases ``route-shared-stop`` and ``route-count-short``.
    * - DR-35
      - An NMOS and PMOS on one gate with unequal finger counts stood alone, and scoring an order whose first units had no PMOS stopped with a bare Tcl error (key "1" not known in dictionary).
      - medium
@@ -191,8 +191,8 @@ A part marked not built yet stays on the pending list (``signoff/pending``) unti
    * - DR-41
      - Routing fails in cells beyond INV and GG2 at the largest widths, and in longer chains. A NAND3 with NMOS 0.96 um stops with a rip-up cycle among A, B, C and Y (0.82 um routes), a four-finger inverter with 0.94 um NMOS fingers with a cycle among A and Y, and seven inverters in a core cell with a cycle among all their nets.
      - medium
-     - Open. It belongs with the router work of DR-31 and DR-33. Since the router clears a net's bans at each new connection and bans the later of two clashing new items, INV4_WIDE routes. TILAT, whose slices each hold eight devices and four pins, stops the same way (``plan:build:TILAT``).
-     - ``tests/synth.test`` cases NAND3_WIDE, CHAIN7 and synth-cell-TILAT, listed misses on the pending list, and INV4_WIDE, which passes.
+     - Fixed with the router of DR-57.
+     - ``tests/synth.test`` cases NAND3_WIDE, INV4_WIDE, CHAIN7 and ``synth-cell-TILAT`` route.
    * - DR-42
      - Supply directions were not checked. ``pins {A input Y output VDD ground VSS power}`` built a LEF with ``PIN VDD ... USE GROUND``, and ``A power`` gave ``PIN A ... USE POWER``.
      - medium
@@ -221,18 +221,18 @@ A part marked not built yet stays on the pending list (``signoff/pending``) unti
    * - DR-47
      - In TILAT the Metal2 straps of nQ1, nQ2 and nQ3 (rows 1.26, 2.10 and 2.94 um, 14 um long) close every Metal2 landing on their own and the next rows, since a landing one row away is 0.13 um from a strap against M2.b 0.21 um. Rows 0.84 to 3.36 um are shut to the other nets' vias and pins, and the run cycles. Without straps every slice's own nets route and only nQ2 fails.
      - high
-     - Open. The nets between slices need another way across the middle slice, or straps on rows that the pins and crossings do not need. TILAT stays out of the library until then.
-     - ``plan:build:TILAT`` and the listed miss ``synth-cell-TILAT``.
+     - Fixed. The straps are gone, and nets between copies cross on Metal3 (DR-57).
+     - TILAT passes the sign-off's drc, lvs, pex, lef, original and abutment; ``tests/synth.test`` case ``synth-cell-TILAT``.
    * - DR-48
      - Straps need 2n - 1 rows between the device rows. TIDFF has at least seven nets between copies (D, master nQ1 to nQ3, slave nQ1 to nQ3), so 13 rows, and the rows hold about 7.
      - medium
-     - Open, with DR-47, before TIDFF is built.
-     - ``plan:review:DR-48``.
+     - Fixed with DR-47. Metal3 takes a net between copies on any free Metal3 track over the cell.
+     - ``tests/route.test`` case ``route-metal3-between-copies``. TIDFF is not built yet.
    * - DR-49
      - A strap goes into the LEF as Metal2 OBS across the cell (DUOA, a two-copy case sharing its input, had OBS from 1.10 to 4.66 um), so the block router cannot cross the cell on Metal2 in that band.
      - medium
-     - Open, with DR-47.
-     - ``plan:review:DR-49``.
+     - Fixed with DR-47. No Metal2 runs across the cell; horizontal Metal2 stays inside its slice.
+     - ``tests/route.test`` case ``route-metal3-between-copies`` checks that no Metal2 crosses the slice boundary.
    * - DR-50
      - No tie stripe is added inside a slice, so a slice wider than about 5.1 um between stripes passes LU.d, and the run stopped. Two copies of six inverters stopped at 16.32 um with 6.385 um of reach.
      - medium
@@ -241,8 +241,8 @@ A part marked not built yet stays on the pending list (``signoff/pending``) unti
    * - DR-51
      - MAJ3's groups as the plan gives them (the three input branches) leave the output inverter in no copy, and its input node meets all three copies, so the run stops with "belongs to no copy".
      - medium
-     - Open. Devices outside every copy need a shared slice held the separation from all copies, or the plan needs other groups for MAJ3.
-     - ``plan:review:DR-51``.
+     - Partly met. Devices in no copy form a slice of their own, held the separation from the copies with a tie stripe between (DR-60). MAJ3_X1 and its groups file are not built yet.
+     - ``tests/groups.test`` case ``groups-copies-rest`` and ``tests/synth.test`` case ``synth-copies-rest``; ``plan:review:DR-51``.
    * - DR-52
      - The gate rule splits a series stack silently. A NAND of nQ1 and nQ2 puts its top device in copy 1 and its bottom device in copy 2, so the series node and the output become nets between copies with no error, while the diffusion rule refuses the same case.
      - medium
@@ -251,7 +251,7 @@ A part marked not built yet stays on the pending list (``signoff/pending``) unti
    * - DR-53
      - A two-stage output buffer after a group net belongs to no copy, since the gate rule reaches only the first stage.
      - low
-     - Open. The gate pass should repeat, taking a gate net's copy from the device that drives it.
+     - Open. The second stage no longer stops the run but goes to the slice of devices in no copy (DR-60). The gate pass should repeat, taking a gate net's copy from the device that drives it, so that TIDFF's output inverters stay in their copies' slices.
      - ``plan:review:DR-53``.
    * - DR-54
      - A group member that no source or drain touches, added beside DUO's group, gave four copies and then "no devices to place", naming neither group nor member.
@@ -268,3 +268,33 @@ A part marked not built yet stays on the pending list (``signoff/pending``) unti
      - low
      - A try of slices is scored by the sum of its slices' scores.
      - The synthesiser log of any cell of copies.
+   * - DR-57
+     - The inner tie bands split every gate into a PMOS pad and an NMOS pad joined on Metal1, and Metal2 ran only vertically, so no horizontal net could cross a gate's link. A 6-transistor AOI21, a MUX2, an XOR2, an OAI22 and a D latch stopped with rip-up cycles, and TILAT's three nets between copies and the straps left 2 clean Metal1 rows for 4 nets.
+     - high
+     - Metal2 runs both ways inside a slice, Metal3 takes the nets between copies, and the router negotiates congestion in the manner of PathFinder, every net routed again each iteration with present and history costs, at most 30 iterations. No Metal2 strap runs across the cell.
+     - TILAT passes the sign-off's drc, lvs, pex, lef, original and abutment and the pin-access test. ``tests/synth.test`` cases ``synth-family-*`` (NAND2, NOR2, AOI21, OAI21, MUX2, XOR2 and DLATCH, sized like the kit's ``_1`` cells) build clean in Magic's DRC. ``tests/route.test`` cases ``route-crossing``, ``route-negotiate`` and ``route-metal3-between-copies``.
+   * - DR-58
+     - After TILAT's first order failed, the loop variable of the straps overwrote the core-cell strap flag and the run stopped with "expected boolean value but got "nQ3 2.94 1.2 15.6"", so the second order and the added site were never tried.
+     - high
+     - Fixed with the router. The straps loop is gone, and an order that reaches the iteration count gives way to the next.
+     - ``tests/synth.test`` case ``synth-order-fallback``, in which TGATE's first two orders reach the count and the third builds.
+   * - DR-59
+     - Guard-gate inputs arriving from Metal3 drop a Via1 on each pad. If Q_i passes on Metal1, each pad keeps 0.061 to 0.069 um2 of Metal1 (M1.d 0.09), and a stacked Via1 and Via2 leaves 0.058 to 0.076 um2 of Metal2 (M2.d 0.144). Spacing in the graph does not make a route legal.
+     - high
+     - Every via carries metal on both its layers that holds the technology LEF's landing and meets M1.d, M2.d or M3.d on its own, grown along the way its layer runs, and it takes part in the conflict pairs. The sizes are computed from the deck and the technology LEF at every run. The router also takes the inside corner of an L as legal, as the deck does, where it had banned it as a notch.
+     - ``tests/route.test`` cases ``route-metal2-over-wall`` (a lone pad with a Via1) and ``route-metal3-between-copies`` (a stacked Via1 and Via2), each painted into a cell of its own and clean in Magic's DRC with the kit's deck.
+   * - DR-60
+     - "Metal2 only inside one copy's slice" gave DGFILT, MAJ3's output inverter and every core cell no Metal2, so DGFILT's delay chain meets the same walls as the AOI21.
+     - high
+     - Devices in no copy form a slice of their own, a cell without groups is one slice, and horizontal Metal2 never leaves its slice.
+     - ``tests/synth.test`` cases ``synth-copies-rest`` (VOTE, an input inverter in no copy feeding two copies) and ``synth-family-*``, and BUF_X2 in the sign-off. DGFILT is not built yet.
+   * - DR-61
+     - TIDFF's slice holds two series guard-gate pairs 1.84 um apart (0.40 modulo the 0.48 track pitch), so one pair's pads miss their Metal2 track by 0.08 um and got no Via1.
+     - medium
+     - Partly met. A pad off a track reaches its Via1 through a Metal1 jog. The placement does not stretch a gap to put pads on tracks: a trial that widened each diffusion break by up to half a pitch onto the first gate's track lattice put none of TILAT's 24 pads on a track (4 without it) and widened TILAT by a site, because the shift of each slice favours port columns.
+     - ``tests/route.test`` case ``route-pad-off-track``; ``plan:review:DR-61``.
+   * - DR-62
+     - Cost-minimising trees give MAJ3's input that spans both gaps about 6.2 um of Metal3 against 3.1 um for the others, with Z beside it; the coupling difference is of the order of the 3 % matching bar.
+     - medium
+     - Open. Each of A, B and C should run the full width on its own track with equal neighbours, and Z kept off the tracks beside them. MAJ3_X1 and MAJ3_X2 are not built yet.
+     - ``plan:review:DR-62``, shown by ``match_maj3`` on the extracted MAJ3_X1 and MAJ3_X2 once they are built.

@@ -100,7 +100,8 @@ proc groups::touched {group device} {
 
 # Copies: members of different groups that share a device are one copy. Each
 # device goes to the copy whose member nets its source or drain touches, then to
-# the copy of a device it shares a signal diffusion with, then to the copy of its gate.
+# the copy of a device it shares a signal diffusion with, then to the copy of its
+# gate. Devices left over come last, as a copy with no nets.
 proc groups::copies {groups netlist path} {
     set devices [dict get $netlist devices]
     if {[llength $groups] == 0} {
@@ -187,12 +188,17 @@ proc groups::copies {groups netlist path} {
         }
         lappend result [dict create nets $nets devices $names]
     }
+
+    # Devices that no group net reaches form a slice of their own
+    set rest {}
     foreach device $devices {
         set name [dict get $device name]
         if {![dict exists $assigned $name]} {
-            error "[dict get $device file]:[dict get $device line]: device $name belongs to no copy:\
-                no group net reaches its diffusion or its gate"
+            lappend rest $name
         }
+    }
+    if {[llength $rest]} {
+        lappend result [dict create nets {} devices $rest]
     }
     return $result
 }

@@ -90,6 +90,7 @@ proc place::make_frame {lef_path} {
     set m1_end [rule M1.c1]
     set cut [rule {V1.a + 2 * M2.c}]
     lassign [rules::via_landing Metal1 Metal2] landing m2_landing
+    set via2_landing [rules::via_landing Metal2 Metal3]
     set strip [expr {max([rule M1.a], $contact, $cut, [lindex $landing 0])}]
     set pad [expr {$contact + 2 * $pad_enclose}]
     set band_need [expr {$contact + 2 * $enclose}]
@@ -191,6 +192,8 @@ proc place::make_frame {lef_path} {
         grid $grid \
         cut $cut landing $landing m2_landing $m2_landing m2_wire [rule M2.a] m1_width [rule M1.a] \
         m2_space [rule M2.b] cut_space [rule {V1.b - 2 * M2.c}] \
+        cut2 [rule {V2.a + 2 * V2.c}] cut2_space [rule {V2.b - 2 * V2.c}] via2_landing $via2_landing \
+        m3_wire [rule M3.a] m3_space [rule M3.b] m3_area [rule M3.d] \
         m1_area [rule M1.d] m2_area [rule M2.d] tracks [number tracks] \
         metal2_offset [number metal2_offset]]
     return $frame
@@ -1239,65 +1242,6 @@ proc place::offset {arrangement xs nodes strap low high margin width ports} {
     return [lindex $best 2]
 }
 
-# Metal2 straps of the nets that join slices, each on its own Metal1 track row
-# between the device rows with a free row between two straps, so that their vias
-# never face each other, and reaching from the first to the last terminal
-proc place::straps {terminals nets width} {
-    if {[llength $nets] == 0} {
-        return {}
-    }
-    set top -1e9
-    set bottom 1e9
-    foreach terminal $terminals {
-        lassign $terminal kind net row x low high
-        if {$kind ne "diff"} {
-            continue
-        }
-        if {$row == 0} {
-            set top [expr {max($top, $high)}]
-        } else {
-            set bottom [expr {min($bottom, $low)}]
-        }
-    }
-    set inside [lmap y [rows] {expr {$y > $top && $y < $bottom ? $y : [continue]}}]
-    set need [expr {2 * [llength $nets] - 1}]
-    if {[llength $inside] < $need} {
-        error "[llength $nets] nets between slices need $need Metal1 rows between the device rows,\
-            the rows leave [llength $inside]"
-    }
-    set first [expr {([llength $inside] - $need) / 2}]
-    set tracks [tracks $width]
-    set result {}
-    foreach net $nets {
-        set xs [lmap terminal $terminals {expr {[lindex $terminal 1] eq $net ? [lindex $terminal 3] : [continue]}}]
-        set low [tcl::mathfunc::min {*}$xs]
-        set high [tcl::mathfunc::max {*}$xs]
-        set x1 [lindex $tracks 0]
-        set x2 [lindex $tracks end]
-        foreach x $tracks {
-            if {$x <= $low + 1e-9} {
-                set x1 $x
-            }
-        }
-        foreach x [lreverse $tracks] {
-            if {$x >= $high - 1e-9} {
-                set x2 $x
-            }
-        }
-        lappend result [list $net [lindex $inside $first] $x1 $x2]
-        incr first 2
-    }
-    return $result
-}
-
-# Metal2 of a strap, as tall as a Via1's Metal2 landing so that the vias on it merge
-proc place::strap_shape {strap} {
-    lassign $strap net y x1 x2
-    lassign [get m2_landing] width height
-    return [list m2 [expr {$x1 - $width / 2.0}] [expr {$y - $height / 2.0}] \
-        [expr {$x2 + $width / 2.0}] [expr {$y + $height / 2.0}] $net]
-}
-
 # Metal2 track positions inside a cell
 proc place::tracks {width} {
     set result {}
@@ -1316,15 +1260,21 @@ proc place::rows {} {
     return $result
 }
 
-# Router settings of a drawn cell
-proc place::route_settings {width fixed routed ports columns {pad_nodes {}} {straps {}}} {
-    return [dict create width $width height [get height] columns $columns straps $straps \
-        tracks [tracks $width] rows [rows] pad_nodes $pad_nodes \
-        wire [get strip] m2_wire [get m2_wire] cut [get cut] \
-        space_m1 [get m1_space] space_m2 [get m2_space] space_v1 [get cut_space] \
-        width_m1 [get m1_width] width_m2 [get m2_wire] width_v1 [get cut] \
-        keep_m1 [expr {[get m1_space] / 2.0}] keep_m2 [expr {[get m2_space] / 2.0}] \
-        area_m1 [get m1_area] area_m2 [get m2_area] \
-        landing [list [get landing] [get m2_landing]] \
+# Router settings of a drawn cell; a cell without copies is one slice
+proc place::route_settings {width fixed routed ports columns {pad_nodes {}} {slices {}} {across {}}} {
+    if {[llength $slices] == 0} {
+        set slices [list [list 0.0 $width]]
+    }
+    return [dict create width $width height [get height] grid [get grid] columns $columns \
+        tracks [tracks $width] rows [rows] pad_nodes $pad_nodes slices $slices across $across \
+        row_pitch [get m1pitch] track_pitch [get m2pitch] \
+        wire_m1 [get strip] wire_m2 [get m2_wire] wire_m3 [get m3_wire] \
+        cut_v1 [get cut] cut_v2 [get cut2] \
+        space_m1 [get m1_space] space_m2 [get m2_space] space_m3 [get m3_space] \
+        space_v1 [get cut_space] space_v2 [get cut2_space] \
+        width_m1 [get m1_width] width_m2 [get m2_wire] width_m3 [get m3_wire] \
+        width_v1 [get cut] width_v2 [get cut2] \
+        area_m1 [get m1_area] area_m2 [get m2_area] area_m3 [get m3_area] \
+        landing_v1 [list [get landing] [get m2_landing]] landing_v2 [get via2_landing] \
         fixed $fixed terminals $routed ports $ports]
 }

@@ -65,7 +65,7 @@ proc synthesise {} {
         if {![string is double -strict $separation] || $separation <= 0} {
             error "POLYGUARD_SEPARATION = $separation: not a length in um"
         }
-        # Nets that reach more than one copy run between the slices in Metal2
+        # Nets that reach more than one copy join the slices on Metal3
         set reach [dict create]
         set index 0
         foreach copy $copies {
@@ -87,7 +87,8 @@ proc synthesise {} {
                 lappend across $net
             }
         }
-        puts "polyguard: $cell has [llength $copies] copies, drains of different copies\
+        set count [llength [lmap copy $copies {expr {[llength [dict get $copy nets]] ? 1 : [continue]}}]]
+        puts "polyguard: $cell has $count copies, drains of different copies\
             [format %g $separation] um apart"
     }
     set directions [template::pins $cell_file $description $cell_lines [dict get $netlist ports]]
@@ -150,7 +151,8 @@ proc synthesise {} {
                     expr {[dict get $device name] in [dict get $copy devices] ? $device : [continue]}
                 }]
                 set placement [place::arrange [place::units $members] $counts $strap 1]
-                puts "polyguard: $cell copy {[dict get $copy nets]} placement scored\
+                set name [expr {[llength [dict get $copy nets]] ? "copy {[dict get $copy nets]}" : "devices in no copy"}]
+                puts "polyguard: $cell $name placement scored\
                     [dict get $placement tried] orders (limit [dict get $placement limit])"
                 lappend slices [dict get $placement orders]
             }
@@ -209,15 +211,15 @@ proc synthesise {} {
                     lassign $terminal kind net row x low high
                     expr {$kind eq "gate" ? [list $x [place::snap [expr {($low + $high) / 2.0}]]] : [continue]}
                 }]
-                set straps [place::straps $terminals $across $width]
-                foreach strap $straps {
-                    set shape [place::strap_shape $strap]
-                    place::add {*}$shape
-                    lappend fixed $shape
+                # Slices meet at the middle of the tie stripes between them
+                set bounds [list 0.0]
+                foreach x0 $stripes {
+                    lappend bounds [expr {$x0 + [place::get stripe_width] / 2.0}]
                 }
+                lappend bounds $width
+                set slices [lmap left [lrange $bounds 0 end-1] right [lrange $bounds 1 end] {list $left $right}]
                 if {![catch {route::run [place::route_settings $width $fixed $routed $ports $columns \
-                        $pad_nodes $straps]} \
-                        result options]} {
+                        $pad_nodes $slices $across]} result options]} {
                     set routed_ok 1
                     break
                 }
@@ -232,11 +234,11 @@ proc synthesise {} {
             return -options $options $result
         }
         puts "polyguard: $cell placed with [dict get $order breaks] diffusion breaks"
-        lassign $result wires labels ripups
+        lassign $result wires labels iterations
         foreach wire $wires {
             place::add {*}$wire
         }
-        puts "polyguard: $cell routed with $ripups rip-ups"
+        puts "polyguard: $cell routed in $iterations iterations"
     }
     set height [place::get height]
     puts "polyguard: $cell [format %.2f $width] x [format %.2f $height] um, [llength $place::shapes] shapes"

@@ -1,19 +1,19 @@
-# Maze router on the Metal1 and Metal2 tracks
+# Negotiated router on the Metal1, Metal2 and Metal3 tracks
 
 namespace eval route {
-    # Rip-ups one cell may spend before the run stops
-    variable ripup_limit 40
+    # Iterations of negotiated congestion before an order gives way
+    variable iteration_limit 30
     # Searches one connection may repeat after its own wiring closed a notch
     variable retry_limit 12
-    # Times one net may meet the same blocking nets before the run calls it a cycle
-    variable cycle_limit 2
-    # Cost of a via and the weight of Metal2 against Metal1, so that Metal2 stays free
+    # Step costs in nm of Metal1: a via, and the weights of Metal2 and Metal3
     variable via_cost 1000
     variable metal2_weight 3
-    # Cost of each wire of another net that a rip-up search runs through, and the
-    # cost a wire gains each time nets fight over it, so that rip-ups do not cycle
-    variable ripup_penalty 100000
-    variable history_cost 400
+    variable metal3_weight 6
+    # Cost of an item shared with another net, its growth per iteration, and the
+    # cost an item keeps for every iteration that ended with it shared
+    variable present_cost 500
+    variable present_growth 1.6
+    variable history_cost 3000
 
     # Grid, items and routing state of the cell in hand
     variable config {}
@@ -21,7 +21,9 @@ namespace eval route {
     variable rows {}
     variable track_rows {}
     variable tracks {}
-    variable state {items draw near owner fixed blocked adjacent banned tree pins history pin_span up_of down_of}
+    variable present 0
+    variable state {items draw near owner fixed reserved blocked adjacent banned tree routes
+        pressure pins history pin_span up_of down_of place across raised cover}
     foreach name $state {
         variable $name
     }
@@ -123,26 +125,83 @@ proc route::pairs {a b} {
     return $result
 }
 
-# Relation of two items: the worst over their rectangles on shared layers
-proc route::item_relation {a b} {
-    set worst far
-    foreach pair [pairs $a $b] {
-        set relation [lindex $pair 3]
-        if {$relation in {close bad neck}} {
-            return $relation
-        }
-        if {$relation eq "touch"} {
-            set worst touch
-        }
-    }
-    return $worst
-}
-
 proc route::add_item {id rects {shown ""}} {
     variable items
     variable draw
     set items($id) $rects
     set draw($id) [expr {$shown eq "" ? $rects : $shown}]
+}
+
+# Round up or down to an even number of grid steps, so that a box centred on
+# the grid keeps its edges on it
+proc route::even_up {value} {
+    set step [expr {2 * [setting grid]}]
+    return [expr {int(ceil($value / double($step) - 1e-9)) * $step}]
+}
+
+proc route::even_down {value} {
+    set step [expr {2 * [setting grid]}]
+    return [expr {int(floor($value / double($step) + 1e-9)) * $step}]
+}
+
+# Size of a via's metal on one layer: its landing from the technology LEF, grown
+# to the layer's minimum area along the way the layer runs. Across that way it
+# stays narrow enough that the next row or track keeps its wire, and that two
+# vias side by side keep the spacing, so that a net joining them leaves no notch.
+proc route::footprint {layer landing along} {
+    lassign [lsort -integer $landing] short long
+    set half [expr {[setting wire_$layer] / 2}]
+    if {$along eq "x"} {
+        set pitch [setting row_pitch]
+    } else {
+        set pitch [setting track_pitch]
+    }
+    set room [expr {min($pitch - [space $layer], 2 * ($pitch - $half - [space $layer]))}]
+    set across [even_up [expr {max($short, [even_down $room])}]]
+    set length [even_up [expr {max($long, double([setting area_$layer]) / $across)}]]
+    if {$along eq "x"} {
+        return [list $length $across]
+    }
+    return [list $across $length]
+}
+
+proc route::box {layer x y size} {
+    lassign $size width height
+    return [list $layer [expr {$x - $width / 2}] [expr {$y - $height / 2}] \
+        [expr {$x + $width / 2}] [expr {$y + $height / 2}]]
+}
+
+# Whether a rectangle keeps its layer's distance from the cell edges; Metal1
+# runs off the top and bottom into the rails, so only its sides count
+proc route::inside {rect} {
+    lassign $rect layer x1 y1 x2 y2
+    set keep [setting keep_$layer]
+    if {$x1 < $keep || $x2 > [setting width] - $keep} {
+        return 0
+    }
+    if {$layer ne "m1" && ($y1 < $keep || $y2 > [setting height] - $keep)} {
+        return 0
+    }
+    return 1
+}
+
+proc route::link {a b cost edge} {
+    variable adjacent
+    lappend adjacent($a) [list $b $cost $edge]
+    lappend adjacent($b) [list $a $cost $edge]
+}
+
+# Slice that holds a point, or -1 on a boundary between slices
+proc route::slice_of {x} {
+    set index 0
+    foreach slice [setting slices] {
+        lassign $slice x1 x2
+        if {$x > $x1 && $x < $x2} {
+            return $index
+        }
+        incr index
+    }
+    return -1
 }
 
 # Build the grid, its items and their neighbours
@@ -161,119 +220,156 @@ proc route::prepare {settings} {
 
     # Lengths in nanometres from here on, so that equal edges compare equal
     set config {}
-    foreach key {width height wire m2_wire cut space_m1 space_m2 space_v1 width_m1 width_m2 width_v1 keep_m1 keep_m2 area_m1 area_m2} {
+    foreach key {width height grid wire_m1 wire_m2 wire_m3 cut_v1 cut_v2 space_m1 space_m2 space_m3
+            space_v1 space_v2 width_m1 width_m2 width_m3 width_v1 width_v2 row_pitch track_pitch} {
         dict set config $key [nm [dict get $settings $key]]
     }
-    dict set config area_m1 [expr {int(round([dict get $settings area_m1] * 1e6))}]
-    dict set config area_m2 [expr {int(round([dict get $settings area_m2] * 1e6))}]
-    lassign [dict get $settings landing] lower upper
-    dict set config landing [list [nm [lindex $lower 0]] [nm [lindex $lower 1]]]
-    dict set config m2_landing [list [nm [lindex $upper 0]] [nm [lindex $upper 1]]]
+    foreach layer {m1 m2 m3} {
+        dict set config keep_$layer [expr {[setting space_$layer] / 2}]
+        dict set config area_$layer [expr {int(round([dict get $settings area_$layer] * 1e6))}]
+    }
+    foreach key {landing_v1 landing_v2} {
+        dict set config $key [lmap size [dict get $settings $key] {lmap value $size {nm $value}}]
+    }
+    dict set config slices [lmap slice [dict get $settings slices] {lmap x $slice {nm $x}}]
+    foreach net [dict get $settings across] {
+        set across($net) 1
+    }
     set tracks [lsort -integer -unique [lmap x [dict get $settings tracks] {nm $x}]]
     set columns [lsort -integer -unique [concat $tracks [lmap x [dict get $settings columns] {nm $x}]]]
     set track_rows [lsort -integer -unique [lmap y [dict get $settings rows] {nm $y}]]
 
+    # Via metal: Metal1 grows along its row, Metal2 along its track, Metal3 along its row
+    lassign [setting landing_v1] lower upper
+    set via1 [list [footprint m1 $lower x] [footprint m2 $upper y]]
+    lassign [setting landing_v2] lower upper
+    set via2 [list [footprint m2 $lower y] [footprint m3 $upper x]]
+    set cut1 [list [setting cut_v1] [setting cut_v1]]
+    set cut2 [list [setting cut_v2] [setting cut_v2]]
+
     # A pad off the Metal1 tracks gets a node of its own at its centre, joined
     # only up and down its column
     set pad_nodes [dict create]
-    if {[dict exists $settings pad_nodes]} {
-        foreach point [dict get $settings pad_nodes] {
-            lassign $point x y
-            dict set pad_nodes [nm $x],[nm $y] 1
-        }
+    foreach point [dict get $settings pad_nodes] {
+        lassign $point x y
+        dict set pad_nodes [nm $x],[nm $y] 1
     }
     set rows [lsort -integer -unique [concat $track_rows \
         [lmap key [dict keys $pad_nodes] {lindex [split $key ,] 1}]]]
-    set width [setting width]
-    set height [setting height]
-    set half [expr {[setting wire] / 2}]
-    lassign [setting landing] landing_width landing_height
-    lassign [setting m2_landing] m2_landing_width m2_landing_height
-    set m2_half [expr {[setting m2_wire] / 2}]
-    set cut_half [expr {[setting cut] / 2}]
+    set half [expr {[setting wire_m1] / 2}]
+    set m2_half [expr {[setting wire_m2] / 2}]
+    set m3_half [expr {[setting wire_m3] / 2}]
+    set pin_landing [lindex [setting landing_v1] 1]
 
     # Metal1 nodes and wires
     set column_count [llength $columns]
-    set row_count [llength $rows]
-    set present [dict create]
     for {set c 0} {$c < $column_count} {incr c} {
         set x [lindex $columns $c]
-        for {set r 0} {$r < $row_count} {incr r} {
+        set column_rows {}
+        for {set r 0} {$r < [llength $rows]} {incr r} {
             set y [lindex $rows $r]
             if {$y in $track_rows || [dict exists $pad_nodes $x,$y]} {
-                dict lappend present $c $r
+                lappend column_rows $r
             }
         }
-    }
-    for {set c 0} {$c < $column_count} {incr c} {
-        set x [lindex $columns $c]
-        set on_track [expr {$x in $tracks}]
-        set column_rows [dict get $present $c]
         foreach r $column_rows r_above [lrange $column_rows 1 end] {
             set y [lindex $rows $r]
+            set place(n,$c,$r) [list $x $y]
             add_item n,$c,$r [list [list m1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]]
             set on_row [expr {$y in $track_rows}]
             if {$on_row && $c + 1 < $column_count} {
                 set next [lindex $columns [expr {$c + 1}]]
                 add_item h,$c,$r [list [list m1 [expr {$x - $half}] [expr {$y - $half}] [expr {$next + $half}] [expr {$y + $half}]]]
-                lappend adjacent(n,$c,$r) [list n,[expr {$c + 1}],$r [expr {$next - $x}] h,$c,$r]
-                lappend adjacent(n,[expr {$c + 1}],$r) [list n,$c,$r [expr {$next - $x}] h,$c,$r]
+                link n,$c,$r n,[expr {$c + 1}],$r [expr {$next - $x}] h,$c,$r
             }
             if {$r_above ne ""} {
                 set above [lindex $rows $r_above]
                 add_item v,$c,$r [list [list m1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$above + $half}]]]
-                lappend adjacent(n,$c,$r) [list n,$c,$r_above [expr {$above - $y}] v,$c,$r]
-                lappend adjacent(n,$c,$r_above) [list n,$c,$r [expr {$above - $y}] v,$c,$r]
+                link n,$c,$r n,$c,$r_above [expr {$above - $y}] v,$c,$r
                 set up_of($c,$r) $r_above
                 set down_of($c,$r_above) $r
             }
-            if {!$on_track || !$on_row} {
-                continue
-            }
 
-            # Vias, Metal2 and pins only where a Metal2 track crosses a Metal1 track
-            set m2_low [expr {$y - $m2_landing_height / 2}]
-            set m2_high [expr {$y + $m2_landing_height / 2}]
-            if {$m2_low < [setting keep_m2] || $m2_high > $height - [setting keep_m2]} {
-                continue
-            }
-            set landing [list m1 [expr {$x - $landing_width / 2}] [expr {$y - $landing_height / 2}] \
-                [expr {$x + $landing_width / 2}] [expr {$y + $landing_height / 2}]]
-            set m2_landing [list m2 [expr {$x - $m2_landing_width / 2}] $m2_low \
-                [expr {$x + $m2_landing_width / 2}] $m2_high]
-            add_item x,$c,$r [list $landing \
-                [list v1 [expr {$x - $cut_half}] [expr {$y - $cut_half}] [expr {$x + $cut_half}] [expr {$y + $cut_half}]] \
-                $m2_landing]
-            lappend adjacent(n,$c,$r) [list N,$c,$r $::route::via_cost x,$c,$r]
-            lappend adjacent(N,$c,$r) [list n,$c,$r $::route::via_cost x,$c,$r]
-            set track [lsearch -exact -integer $track_rows $y]
-            set up -1
-            set down -1
-            if {$track + 1 < [llength $track_rows]} {
-                set up [lsearch -exact -integer $rows [lindex $track_rows [expr {$track + 1}]]]
-            }
-            if {$track > 0} {
-                set down [lsearch -exact -integer $rows [lindex $track_rows [expr {$track - 1}]]]
-            }
-            if {$up >= 0} {
-                set above [lindex $rows $up]
-                if {$above + $m2_landing_height / 2 <= $height - [setting keep_m2]} {
-                    set cost [expr {($above - $y) * $::route::metal2_weight}]
-                    add_item V,$c,$r [list [list m2 [expr {$x - $m2_half}] $m2_low [expr {$x + $m2_half}] \
-                        [expr {$above + $m2_landing_height / 2}]]]
-                    lappend adjacent(N,$c,$r) [list N,$c,$up $cost V,$c,$r]
-                    lappend adjacent(N,$c,$up) [list N,$c,$r $cost V,$c,$r]
+            # A pin spans three Metal1 rows on a Metal2 track; the Metal2 landing
+            # at its middle row is kept free for the block's via
+            if {$on_row && $x in $tracks} {
+                set track [lsearch -exact -integer $track_rows $y]
+                if {$track > 0 && $track + 1 < [llength $track_rows]} {
+                    set below [lindex $track_rows [expr {$track - 1}]]
+                    set above [lindex $track_rows [expr {$track + 1}]]
+                    set bar [list m1 [expr {$x - $half}] [expr {$below - $half}] [expr {$x + $half}] [expr {$above + $half}]]
+                    set keep [box m2 $x $y $pin_landing]
+                    if {[inside $keep]} {
+                        add_item p,$c,$r [list $bar $keep] [list $bar]
+                        set pin_span(p,$c,$r) [list [lsearch -exact -integer $rows $below] [lsearch -exact -integer $rows $above]]
+                    }
                 }
             }
+        }
+    }
 
-            # A pin spans three Metal1 tracks, so the landing at its middle track lies
-            # inside it; the Metal2 landing above that track is kept free for the block's via
-            if {$track > 0 && $up >= 0} {
-                set below [lindex $rows $down]
-                set above [lindex $rows $up]
-                set bar [list m1 [expr {$x - $half}] [expr {$below - $half}] [expr {$x + $half}] [expr {$above + $half}]]
-                add_item p,$c,$r [list $bar $m2_landing] [list $bar]
-                set pin_span(p,$c,$r) [list $down $up]
+    # Vias, Metal2 and Metal3 where a Metal2 track crosses a Metal1 track
+    set sites {}
+    foreach x $tracks {
+        set c [lsearch -exact -integer $columns $x]
+        foreach y $track_rows {
+            set r [lsearch -exact -integer $rows $y]
+            set first [box m1 $x $y [lindex $via1 0]]
+            set second [box m2 $x $y [lindex $via1 1]]
+            if {![inside $first] || ![inside $second]} {
+                continue
+            }
+            add_item x,$c,$r [list $first [box v1 $x $y $cut1] $second]
+            link n,$c,$r N,$c,$r $::route::via_cost x,$c,$r
+            set place(N,$c,$r) [list $x $y]
+            dict lappend sites $c $r
+            set lower [box m2 $x $y [lindex $via2 0]]
+            set upper [box m3 $x $y [lindex $via2 1]]
+            if {[inside $lower] && [inside $upper]} {
+                add_item y,$c,$r [list $lower [box v2 $x $y $cut2] $upper]
+                set raised(y,$c,$r) 1
+                link N,$c,$r T,$c,$r $::route::via_cost y,$c,$r
+                set place(T,$c,$r) [list $x $y]
+            }
+        }
+    }
+
+    # Metal2 up and down its track, and along a Metal1 row inside one slice
+    set track_columns [dict keys $sites]
+    dict for {c site_rows} $sites {
+        set x [lindex $columns $c]
+        foreach r $site_rows r_above [lrange $site_rows 1 end] {
+            if {$r_above eq ""} {
+                continue
+            }
+            set y [lindex $rows $r]
+            set above [lindex $rows $r_above]
+            add_item V,$c,$r [list [list m2 [expr {$x - $m2_half}] [expr {$y - $m2_half}] \
+                [expr {$x + $m2_half}] [expr {$above + $m2_half}]]]
+            link N,$c,$r N,$c,$r_above [expr {($above - $y) * $::route::metal2_weight}] V,$c,$r
+        }
+    }
+    foreach c $track_columns c_next [lrange $track_columns 1 end] {
+        if {$c_next eq ""} {
+            continue
+        }
+        set x [lindex $columns $c]
+        set next [lindex $columns $c_next]
+        set same [expr {[slice_of $x] >= 0 && [slice_of $x] == [slice_of $next]}]
+        foreach r [dict get $sites $c] {
+            set y [lindex $rows $r]
+            if {$same && $r in [dict get $sites $c_next]} {
+                add_item H,$c,$r [list [list m2 [expr {$x - $m2_half}] [expr {$y - $m2_half}] \
+                    [expr {$next + $m2_half}] [expr {$y + $m2_half}]]]
+                link N,$c,$r N,$c_next,$r [expr {($next - $x) * $::route::metal2_weight}] H,$c,$r
+            }
+
+            # Metal3 along its row, for the nets between copies
+            if {[info exists place(T,$c,$r)] && [info exists place(T,$c_next,$r)]} {
+                add_item W,$c,$r [list [list m3 [expr {$x - $m3_half}] [expr {$y - $m3_half}] \
+                    [expr {$next + $m3_half}] [expr {$y + $m3_half}]]]
+                set raised(W,$c,$r) 1
+                link T,$c,$r T,$c_next,$r [expr {($next - $x) * $::route::metal3_weight}] W,$c,$r
             }
         }
     }
@@ -285,123 +381,204 @@ proc route::prepare {settings} {
         set id f,$index
         add_item $id [list [list $layer [nm $x1] [nm $y1] [nm $x2] [nm $y2]]]
         set owner($id) $net
-        set fixed($id) 1
+        set fixed($id) $net
         incr index
     }
 
-    # Keep clear of the cell sides, and Metal2 clear of the top and bottom too
+    # Keep clear of the cell sides, and Metal2 and Metal3 clear of the top and bottom too
     foreach id [array names items] {
         if {[info exists fixed($id)]} {
             continue
         }
         foreach rect $items($id) {
-            lassign $rect layer x1 y1 x2 y2
-            if {$layer eq "m1" && ($x1 < [setting keep_m1] || $x2 > $width - [setting keep_m1])} {
-                set blocked($id) 1
-            }
-            if {$layer eq "m2" && ($x1 < [setting keep_m2] || $x2 > $width - [setting keep_m2]
-                    || $y1 < [setting keep_m2] || $y2 > $height - [setting keep_m2])} {
+            if {[lindex $rect 0] in {m1 m2 m3} && ![inside $rect]} {
                 set blocked($id) 1
             }
         }
     }
     neighbours
+
+    # Metal2 near the landing of each pin, which the pin's own net must leave free too
+    foreach id [array names items p,*] {
+        foreach {other relation} $near($id) {
+            if {![info exists fixed($other)] && [covers_pin $id $other]} {
+                lappend cover($id) $other
+                lappend cover($other) $id
+            }
+        }
+    }
+
+    # An item that meets fixed metal belongs to that metal's net, or to none
+    foreach id [array names fixed] {
+        if {![info exists near($id)]} {
+            continue
+        }
+        foreach {other relation} $near($id) {
+            if {[info exists fixed($other)]} {
+                continue
+            }
+            if {[info exists reserved($other)] && $reserved($other) ne $fixed($id)} {
+                set blocked($other) 1
+            }
+            set reserved($other) $fixed($id)
+        }
+    }
     return [array size items]
 }
 
-# Find every pair of items that touch or lie closer than their spacing
+# Find every pair of items that touch or lie closer than their spacing, layer by layer
 proc route::neighbours {} {
     variable items
     variable near
     variable fixed
-    set largest 0
-    foreach key {m1 m2 v1} {
-        set largest [expr {max($largest, [setting space_$key])}]
-    }
-    set boxes {}
-    foreach id [array names items] {
-        set x1 1e12
-        set y1 1e12
-        set x2 -1e12
-        set y2 -1e12
-        foreach rect $items($id) {
-            lassign $rect layer rx1 ry1 rx2 ry2
-            set x1 [expr {min($x1, $rx1)}]
-            set y1 [expr {min($y1, $ry1)}]
-            set x2 [expr {max($x2, $rx2)}]
-            set y2 [expr {max($y2, $ry2)}]
-        }
-        lappend boxes [list [expr {int($x1)}] [expr {int($y1)}] [expr {int($x2)}] [expr {int($y2)}] $id]
-    }
-    set boxes [lsort -integer -index 0 $boxes]
-    set count [llength $boxes]
-    for {set i 0} {$i < $count} {incr i} {
-        lassign [lindex $boxes $i] ax1 ay1 ax2 ay2 a
-        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-            lassign [lindex $boxes $j] bx1 by1 bx2 by2 b
-            if {$bx1 >= $ax2 + $largest} {
-                break
-            }
-            if {$by1 >= $ay2 + $largest || $ay1 >= $by2 + $largest} {
-                continue
-            }
-            if {[info exists fixed($a)] && [info exists fixed($b)]} {
-                continue
-            }
-            set relation [item_relation $a $b]
-            if {$relation ne "far"} {
-                lappend near($a) $b $relation
-                lappend near($b) $a $relation
+    set worst [dict create]
+    foreach layer {m1 m2 m3 v1 v2} {
+        set space [space $layer]
+        set least [least $layer]
+        set boxes {}
+        foreach id [array names items] {
+            foreach rect $items($id) {
+                if {[lindex $rect 0] eq $layer} {
+                    lappend boxes [concat [lrange $rect 1 4] [list $id]]
+                }
             }
         }
+        set boxes [lsort -integer -index 0 $boxes]
+        set count [llength $boxes]
+        for {set i 0} {$i < $count} {incr i} {
+            lassign [lindex $boxes $i] ax1 ay1 ax2 ay2 a
+            for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+                lassign [lindex $boxes $j] bx1 by1 bx2 by2 b
+                if {$bx1 >= $ax2 + $space} {
+                    break
+                }
+                if {$a eq $b || $by1 >= $ay2 + $space || $ay1 >= $by2 + $space} {
+                    continue
+                }
+                if {[info exists fixed($a)] && [info exists fixed($b)]} {
+                    continue
+                }
+                set relation [relation [list $ax1 $ay1 $ax2 $ay2] [list $bx1 $by1 $bx2 $by2] $space $least]
+                if {$relation eq "far"} {
+                    continue
+                }
+                set key [lsort [list $a $b]]
+                if {![dict exists $worst $key] || [dict get $worst $key] eq "touch"} {
+                    dict set worst $key $relation
+                }
+            }
+        }
+    }
+    dict for {key relation} $worst {
+        lassign $key a b
+        lappend near($a) $b $relation
+        lappend near($b) $a $relation
     }
 }
 
-# Whether a net may take an item; in a rip-up search, the nets in the way
-proc route::usable {id net {soft 0}} {
-    variable near
-    variable owner
-    variable fixed
+# Cost of one item to a net while nets negotiate, or -1 where it may never go
+proc route::price {id net} {
     variable blocked
     variable banned
+    variable reserved
+    variable raised
+    variable across
+    variable pressure
+    variable history
+    variable present
     if {[info exists blocked($id)] || [info exists banned($net,$id)]} {
         return -1
     }
-    set others {}
-    if {[info exists owner($id)] && $owner($id) ne $net} {
-        if {!$soft || [info exists fixed($id)]} {
-            return -1
+    if {[info exists reserved($id)] && $reserved($id) ne $net} {
+        return -1
+    }
+    if {[info exists raised($id)] && ![info exists across($net)]} {
+        return -1
+    }
+    if {[info exists cover($id)] && [covered $id $net]} {
+        return -1
+    }
+    set cost 0
+    if {[info exists pressure($id)]} {
+        set others [dict size $pressure($id)]
+        if {[dict exists $pressure($id) $net]} {
+            incr others -1
         }
-        lappend others $owner($id)
+        set cost [expr {$others * $present}]
+    }
+    if {[info exists history($id)]} {
+        set cost [expr {$cost + $history($id) * $::route::history_cost}]
+    }
+    return $cost
+}
+
+# Whether an item and a pin of the net would meet on Metal2: the item covers the
+# net's pin, or the pin lies under the net's Metal2
+proc route::covered {id net} {
+    variable cover
+    variable pins
+    variable routes
+    if {[string match p,* $id]} {
+        foreach other $cover($id) {
+            if {[dict exists $routes($net) $other]} {
+                return 1
+            }
+        }
+        return 0
+    }
+    return [expr {[info exists pins($net)] && $pins($net) in $cover($id)}]
+}
+
+# Whether a net may take an item once routing is settled: no other net on it or near it
+proc route::usable {id net} {
+    variable near
+    variable owner
+    variable blocked
+    variable banned
+    variable reserved
+    if {[info exists blocked($id)] || [info exists banned($net,$id)]} {
+        return 0
+    }
+    if {([info exists reserved($id)] && $reserved($id) ne $net)
+            || ([info exists owner($id)] && $owner($id) ne $net)} {
+        return 0
     }
     if {[info exists near($id)]} {
         foreach {other relation} $near($id) {
-            if {![info exists owner($other)] || $owner($other) eq $net} {
-                continue
-            }
-            if {!$soft || [info exists fixed($other)]} {
-                return -1
-            }
-            if {$owner($other) ni $others} {
-                lappend others $owner($other)
+            if {[info exists owner($other)] && $owner($other) ne $net} {
+                return 0
             }
         }
     }
-    return $others
+    return 1
 }
 
-# Cheapest path from the sources to a target node, or to a pin when the goal is "pin"
-proc route::search {net sources goal soft} {
+# Cheapest path from the sources to a target node, or to a pin when the goal is
+# "pin"; a bound from the targets' box steers the search
+proc route::search {net sources goal} {
     variable adjacent
     variable items
-    variable history
+    variable place
     set distance [dict create]
     set previous [dict create]
     set costs {}
     set queue {}
+    if {$goal eq "pin"} {
+        set bound {}
+    } else {
+        set xs {}
+        set ys {}
+        foreach node [dict keys $goal] {
+            lassign $place($node) x y
+            lappend xs $x
+            lappend ys $y
+        }
+        set bound [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+            [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+    }
 
     foreach node $sources {
-        if {[string match n,* $node] && [usable $node $net $soft] eq "-1"} {
+        if {[string match n,* $node] && [price $node $net] < 0} {
             continue
         }
         if {![dict exists $distance $node]} {
@@ -414,18 +591,19 @@ proc route::search {net sources goal soft} {
 
     while {[llength $queue]} {
         set node [lindex $queue 0]
-        set cost [lindex $costs 0]
         set queue [lrange $queue 1 end]
         set costs [lrange $costs 1 end]
-        if {$cost > [dict get $distance $node]} {
+        set cost [dict get $distance $node]
+        if {[dict exists $previous $node,done]} {
             continue
         }
+        dict set previous $node,done 1
 
         # A target ends the search
         set last {}
         if {$goal eq "pin"} {
             set pin [string map {n, p,} $node]
-            if {[string match n,* $node] && [info exists items($pin)] && [usable $pin $net $soft] ne "-1"} {
+            if {[string match n,* $node] && [info exists items($pin)] && [price $pin $net] >= 0} {
                 set last [list $pin]
             }
         }
@@ -450,29 +628,35 @@ proc route::search {net sources goal soft} {
         }
         foreach link $adjacent($node) {
             lassign $link next step edge
-            set others [usable $edge $net $soft]
-            if {$others eq "-1"} {
+            if {[dict exists $previous $next,done]} {
+                continue
+            }
+            set extra [price $edge $net]
+            if {$extra < 0} {
                 continue
             }
             if {[string match n,* $next]} {
-                set more [usable $next $net $soft]
-                if {$more eq "-1"} {
+                set more [price $next $net]
+                if {$more < 0} {
                     continue
                 }
-                lappend others {*}$more
+                set extra [expr {$extra + $more}]
             }
-            set total [expr {$cost + $step + [llength $others] * $::route::ripup_penalty}]
-            if {[info exists history($edge)]} {
-                set total [expr {$total + $history($edge) * $::route::history_cost}]
-            }
+            set total [expr {$cost + $step + $extra}]
             if {[dict exists $distance $next] && [dict get $distance $next] <= $total} {
                 continue
             }
             dict set distance $next $total
             dict set previous $next [list $node $edge]
-            set at [lsearch -bisect -integer $costs $total]
+            set estimate $total
+            if {$bound ne {}} {
+                lassign $place($next) x y
+                lassign $bound x1 y1 x2 y2
+                set estimate [expr {$total + max(0, $x1 - $x, $x - $x2) + max(0, $y1 - $y, $y - $y2)}]
+            }
+            set at [lsearch -bisect -integer $costs $estimate]
             incr at
-            set costs [linsert $costs $at $total]
+            set costs [linsert $costs $at $estimate]
             set queue [linsert $queue $at $next]
         }
     }
@@ -482,14 +666,8 @@ proc route::search {net sources goal soft} {
 # Items of the net's own wiring that leave a notch or wide metal with the new ones
 proc route::violation {net fresh} {
     variable near
-    variable owner
     variable items
-    set own [dict create]
-    foreach id [array names owner] {
-        if {$owner($id) eq $net} {
-            dict set own $id 1
-        }
-    }
+    set own [own_items $net]
     set order [dict create]
     set index 0
     foreach id $fresh {
@@ -507,6 +685,9 @@ proc route::violation {net fresh} {
             if {![dict exists $own $other]} {
                 continue
             }
+            if {[covers_pin $id $other]} {
+                return [expr {[string match p,* $id] && [dict exists $order $other] ? $other : $id}]
+            }
             if {$relation eq "bad" || ($relation in {close neck} && ![filled $id $other $own])} {
                 if {[dict exists $order $other] && [dict get $order $other] > [dict get $order $id]} {
                     return $other
@@ -516,6 +697,20 @@ proc route::violation {net fresh} {
         }
     }
     return ""
+}
+
+# Whether Metal2 of a net comes near the landing kept free on its own pin; the
+# LEF lists that Metal2 under OBS, so the block's via could not land there
+proc route::covers_pin {a b} {
+    if {[string match p,* $a] == [string match p,* $b]} {
+        return 0
+    }
+    foreach pair [pairs $a $b] {
+        if {[lindex $pair 0] eq "m2" && [lindex $pair 3] ne "far"} {
+            return 1
+        }
+    }
+    return 0
 }
 
 # Whether the net's own metal covers every gap or neck that two items leave; a
@@ -557,6 +752,9 @@ proc route::filled {a b own} {
                 break
             }
         }
+        if {!$covered && $relation eq "close" && [inside_corner $first $second $layer $own]} {
+            set covered 1
+        }
         if {!$covered} {
             return 0
         }
@@ -564,85 +762,185 @@ proc route::filled {a b own} {
     return 1
 }
 
-proc route::claim {net ids} {
-    variable owner
-    variable tree
-    foreach id $ids {
-        set owner($id) $net
-        if {[string match n,* $id]} {
-            dict set tree($net) $id 1
-        } elseif {[string match x,* $id]} {
-            dict set tree($net) [string map {x, n,} $id] 1
-            dict set tree($net) [string map {x, N,} $id] 1
-        } elseif {[string match p,* $id]} {
-            lassign [split $id ,] kind c r
-            foreach row [list [expr {$r - 1}] $r [expr {$r + 1}]] {
-                dict set tree($net) n,$c,$row 1
+# Whether a gap between two corners that face each other diagonally is the
+# inside corner of one piece: the net's metal runs along both sides of the gap
+# that meet at one of its other corners, and the deck sees no space there
+proc route::inside_corner {first second layer own} {
+    lassign $first ax1 ay1 ax2 ay2
+    lassign $second bx1 by1 bx2 by2
+    if {$ax1 > $bx1} {
+        lassign $second ax1 ay1 ax2 ay2
+        lassign $first bx1 by1 bx2 by2
+    }
+    if {$bx1 <= $ax2} {
+        return 0
+    }
+    set x1 $ax2
+    set x2 $bx1
+    if {$by1 > $ay2} {
+        # b above and right of a: corners at top left or bottom right of the gap
+        set y1 $ay2
+        set y2 $by1
+        set sides [list [list $x1 $y1 $x1 $y2 left] [list $x1 $y2 $x2 $y2 top] \
+            [list $x2 $y1 $x2 $y2 right] [list $x1 $y1 $x2 $y1 bottom]]
+        set corners {{left top} {right bottom}}
+    } elseif {$ay1 > $by2} {
+        # b below and right of a: corners at bottom left or top right
+        set y1 $by2
+        set y2 $ay1
+        set sides [list [list $x1 $y1 $x1 $y2 left] [list $x1 $y2 $x2 $y2 top] \
+            [list $x2 $y1 $x2 $y2 right] [list $x1 $y1 $x2 $y1 bottom]]
+        set corners {{left bottom} {right top}}
+    } else {
+        return 0
+    }
+    foreach corner $corners {
+        set held 1
+        foreach side $sides {
+            lassign $side sx1 sy1 sx2 sy2 name
+            if {$name ni $corner} {
+                continue
             }
-        } elseif {[string match V,* $id]} {
-            lassign [split $id ,] kind c r
-            dict set tree($net) N,$c,$r 1
-            dict set tree($net) N,$c,[expr {$r + 1}] 1
+            # The metal must lie on the far side of the gap's edge, along all of it
+            switch -- $name {
+                left { set strip [list [expr {$sx1 - 1}] $sy1 $sx1 $sy2] }
+                right { set strip [list $sx1 $sy1 [expr {$sx1 + 1}] $sy2] }
+                top { set strip [list $sx1 $sy1 $sx2 [expr {$sy1 + 1}]] }
+                bottom { set strip [list $sx1 [expr {$sy1 - 1}] $sx2 $sy1] }
+            }
+            if {![held $own $layer $strip]} {
+                set held 0
+                break
+            }
+        }
+        if {$held} {
+            return 1
         }
     }
+    return 0
+}
+
+# Whether one rectangle of the net's metal on a layer holds a given one
+proc route::held {own layer rect} {
+    variable items
+    dict for {id -} $own {
+        foreach item $items($id) {
+            if {[lindex $item 0] eq $layer && [contains [lrange $item 1 4] $rect]} {
+                return 1
+            }
+        }
+    }
+    return 0
+}
+
+# Items a net holds: its fixed metal and its wiring
+proc route::own_items {net} {
+    variable fixed
+    variable routes
+    set own [dict create]
+    foreach id [array names fixed] {
+        if {$fixed($id) eq $net} {
+            dict set own $id 1
+        }
+    }
+    if {[info exists routes($net)]} {
+        set own [dict merge $own $routes($net)]
+    }
+    return $own
+}
+
+# Take items for a net; each raises the pressure on itself and its neighbours
+proc route::claim {net ids} {
+    variable routes
+    variable tree
+    variable near
+    variable fixed
+    variable pressure
+    foreach id $ids {
+        if {[dict exists $routes($net) $id]} {
+            continue
+        }
+        dict set routes($net) $id 1
+        foreach other [concat [list $id] [expr {[info exists near($id)] ? [dict keys $near($id)] : {}}]] {
+            if {![info exists fixed($other)]} {
+                dict incr pressure($other) $net
+            }
+        }
+        lassign [split $id ,] kind c r
+        switch -- $kind {
+            n {
+                dict set tree($net) $id 1
+            }
+            x {
+                dict set tree($net) n,$c,$r 1
+                dict set tree($net) N,$c,$r 1
+            }
+            y {
+                dict set tree($net) N,$c,$r 1
+                dict set tree($net) T,$c,$r 1
+            }
+            p {
+                foreach row [pin_rows $id] {
+                    dict set tree($net) n,$c,$row 1
+                }
+            }
+        }
+    }
+}
+
+# Rows of a pin's bar: its middle row and the rows above and below
+proc route::pin_rows {id} {
+    variable pin_span
+    lassign [split $id ,] kind c r
+    lassign $pin_span($id) low high
+    return [list $low $r $high]
 }
 
 proc route::rip_up {net} {
-    variable banned
-    variable owner
-    variable fixed
+    variable routes
     variable tree
     variable pins
-    foreach id [array names owner] {
-        if {$owner($id) eq $net && ![info exists fixed($id)]} {
-            unset owner($id)
+    variable near
+    variable fixed
+    variable pressure
+    if {[info exists routes($net)]} {
+        foreach id [dict keys $routes($net)] {
+            foreach other [concat [list $id] [expr {[info exists near($id)] ? [dict keys $near($id)] : {}}]] {
+                if {[info exists fixed($other)]} {
+                    continue
+                }
+                dict incr pressure($other) $net -1
+                if {[dict get $pressure($other) $net] <= 0} {
+                    dict unset pressure($other) $net
+                }
+            }
         }
     }
+    set routes($net) {}
     set tree($net) {}
     unset -nocomplain pins($net)
-    array unset banned $net,*
 }
 
-# One connection of a net: its path, its blocking nets, or nothing at all
+# One connection of a net: its path, or nothing where even shared items leave none
 proc route::connect {net sources goal} {
     variable banned
-    variable history
     variable retry_limit
 
     # Bans hold for one connection: an item that clashed with one path may serve the next
     array unset banned $net,*
     for {set try 0} {$try <= $retry_limit} {incr try} {
-        set found [search $net $sources $goal 0]
+        set found [search $net $sources $goal]
         if {$found eq {}} {
-            break
+            return {}
         }
         lassign $found end path
         set bad [violation $net $path]
         if {$bad eq ""} {
-            return [list ok $end $path]
+            return $path
         }
         set banned($net,$bad) 1
     }
-    set found [search $net $sources $goal 1]
-    if {$found eq {}} {
-        return [list none]
-    }
-    set blockers {}
-    foreach id [lindex $found 1] {
-        set others [usable $id $net 1]
-        if {[llength $others]} {
-            incr history($id)
-        }
-        foreach other $others {
-            if {$other ni $blockers} {
-                lappend blockers $other
-            }
-        }
-    }
-    if {[llength $blockers] == 0} {
-        return [list none]
-    }
-    return [list blocked $blockers]
+    return {}
 }
 
 # Route every terminal of one net together, and give a port its pin before the
@@ -650,16 +948,15 @@ proc route::connect {net sources goal} {
 proc route::route_net {net terminals is_port pin_first} {
     variable tree
     variable pins
-    set tree($net) {}
     set joined [list 0]
     set sources [lindex $terminals 0]
     if {$is_port && $pin_first} {
-        set result [connect $net $sources pin]
-        if {[lindex $result 0] ne "ok"} {
-            return $result
+        set path [connect $net $sources pin]
+        if {$path eq {}} {
+            return 0
         }
-        claim $net [lindex $result 2]
-        set pins($net) [lindex $result 2 end]
+        claim $net $path
+        set pins($net) [lindex $path end]
         set sources [concat [dict keys $tree($net)] [lindex $terminals 0]]
     }
     while {[llength $joined] < [llength $terminals]} {
@@ -671,11 +968,11 @@ proc route::route_net {net terminals is_port pin_first} {
                 }
             }
         }
-        set result [connect $net $sources $goal]
-        if {[lindex $result 0] ne "ok"} {
-            return $result
+        set path [connect $net $sources $goal]
+        if {$path eq {}} {
+            return 0
         }
-        claim $net [lindex $result 2]
+        claim $net $path
         for {set t 0} {$t < [llength $terminals]} {incr t} {
             if {$t in $joined} {
                 continue
@@ -693,43 +990,54 @@ proc route::route_net {net terminals is_port pin_first} {
         }
     }
     if {$is_port && !$pin_first} {
-        set result [connect $net $sources pin]
-        if {[lindex $result 0] ne "ok"} {
-            return $result
+        set path [connect $net $sources pin]
+        if {$path eq {}} {
+            return 0
         }
-        claim $net [lindex $result 2]
-        set pins($net) [lindex $result 2 end]
+        claim $net $path
+        set pins($net) [lindex $path end]
     }
-    return [list ok]
+    return 1
+}
+
+# Items that two nets hold at once, or that lie too close to another net's
+proc route::shared {} {
+    variable routes
+    variable pressure
+    set result [dict create]
+    foreach net [array names routes] {
+        foreach id [dict keys $routes($net)] {
+            if {[info exists pressure($id)] && [dict size $pressure($id)] > 1} {
+                dict set result $id [lsort [dict keys $pressure($id)]]
+            }
+        }
+    }
+    return $result
 }
 
 # Access nodes of a terminal: Metal1 nodes whose square joins it cleanly
 proc route::access_nodes {rect} {
-    variable columns
-    variable rows
     variable items
     set nodes {}
-    for {set c 0} {$c < [llength $columns]} {incr c} {
-        for {set r 0} {$r < [llength $rows]} {incr r} {
-            if {![info exists items(n,$c,$r)]} {
-                continue
-            }
-            set square [lrange [lindex $items(n,$c,$r) 0] 1 4]
-            if {[relation $square $rect [space m1] [least m1]] eq "touch"} {
-                lappend nodes n,$c,$r
-            }
+    foreach id [array names items n,*] {
+        set square [lrange [lindex $items($id) 0] 1 4]
+        if {[relation $square $rect [space m1] [least m1]] eq "touch"} {
+            lappend nodes $id
         }
     }
-    return $nodes
+    return [lsort -dictionary $nodes]
 }
 
-# Route a cell; returns {shapes labels ripups}, lengths in microns
+# Route a cell; returns {shapes labels iterations}, lengths in microns
 proc route::run {settings} {
-    variable ripup_limit
-    variable cycle_limit
-    variable pins
+    variable iteration_limit
+    variable present
+    variable present_cost
+    variable present_growth
+    variable history
+    variable routes
     variable owner
-    variable items
+    variable pins
     prepare $settings
 
     # Terminals by net, widest nets first
@@ -742,25 +1050,12 @@ proc route::run {settings} {
         }
         dict lappend terminals $net $nodes
     }
-    # A strap, drawn with the fixed metal, is one terminal: the Metal2 nodes along it
-    if {[dict exists $settings straps]} {
-        foreach strap [dict get $settings straps] {
-            lassign $strap net y x1 x2
-            set r [lsearch -exact -integer $route::rows [nm $y]]
-            set nodes {}
-            for {set c 0} {$c < [llength $route::columns]} {incr c} {
-                set x [lindex $route::columns $c]
-                if {$x >= [nm $x1] && $x <= [nm $x2] && [info exists items(x,$c,$r)]} {
-                    lappend nodes N,$c,$r
-                }
-            }
-            if {$r < 0 || [llength $nodes] == 0} {
-                error "net $net: its Metal2 strap at y = [format %.3f $y] um meets no Metal2 track"
-            }
-            dict lappend terminals $net $nodes
+    set ports [dict get $settings ports]
+    foreach port $ports {
+        if {![dict exists $terminals $port]} {
+            error "net $port: port with no terminal to route"
         }
     }
-    set ports [dict get $settings ports]
     set order {}
     dict for {net list} $terminals {
         if {[llength $list] < 2 && $net ni $ports} {
@@ -774,72 +1069,64 @@ proc route::run {settings} {
         }
         lappend order [list $net [expr {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]}]]
     }
-    foreach port $ports {
-        if {![dict exists $terminals $port]} {
-            error "net $port: port with no terminal to route"
-        }
+    set nets [lmap entry [lsort -integer -decreasing -index 1 [lsort -index 0 $order]] {lindex $entry 0}]
+    foreach net $nets {
+        set routes($net) {}
     }
-    set queue [lmap entry [lsort -integer -decreasing -index 1 $order] {lindex $entry 0}]
 
-    # Route net by net, ripping up the nets in the way of a blocked one; the same
-    # net blocked by the same nets a third time is a cycle and stops the run
-    set ripups 0
-    set seen [dict create]
-    while {[llength $queue]} {
-        set net [lindex $queue 0]
-        set queue [lrange $queue 1 end]
-        set is_port [expr {$net in $ports}]
-        set result [route_net $net [dict get $terminals $net] $is_port 1]
-        if {$is_port && [lindex $result 0] ne "ok"} {
+    # Every iteration routes every net again on the costs of the last; an item
+    # that stays shared grows dearer, so that the nets give way to each other
+    set present 0
+    for {set iteration 1} {$iteration <= $iteration_limit} {incr iteration} {
+        foreach net $nets {
             rip_up $net
-            set second [route_net $net [dict get $terminals $net] $is_port 0]
-            if {[lindex $second 0] ne "none" || [lindex $result 0] eq "none"} {
-                set result $second
-            }
-        }
-        switch -- [lindex $result 0] {
-            ok {
-                continue
-            }
-            none {
-                error "net $net: no route"
-            }
-            blocked {
-                set blockers [lindex $result 1]
+            set is_port [expr {$net in $ports}]
+            if {![route_net $net [dict get $terminals $net] $is_port 1]} {
                 rip_up $net
-                if {$ripups + [llength $blockers] > $ripup_limit} {
-                    error "net $net: no route within $ripup_limit rip-ups (blocked by [join $blockers {, }])"
+                if {!$is_port || ![route_net $net [dict get $terminals $net] $is_port 0]} {
+                    error "net $net: no route"
                 }
-                set key [list $net [lsort $blockers]]
-                dict incr seen $key
-                if {[dict get $seen $key] > $cycle_limit} {
-                    set cycle {}
-                    dict for {entry times} $seen {
-                        if {$times > 1} {
-                            lappend cycle {*}[lindex $entry 0] {*}[lindex $entry 1]
-                        }
-                    }
-                    error "net $net: no route, rip-ups cycle among [join [lsort -unique $cycle] {, }]"
-                }
-                foreach other $blockers {
-                    rip_up $other
-                    incr ripups
-                    set queue [lsearch -all -inline -not -exact $queue $other]
-                }
-                set queue [concat [list $net] $queue $blockers]
             }
         }
+        set shared [shared]
+        if {[dict size $shared] == 0} {
+            break
+        }
+        dict for {id users} $shared {
+            incr history($id)
+        }
+        set present [expr {$iteration == 1 ? $present_cost : int(round($present * $present_growth))}]
+    }
+    if {[dict size $shared]} {
+        set clashing [lsort -unique [concat {*}[dict values $shared]]]
+        error "iteration count $iteration_limit reached with nets [join $clashing {, }] still sharing\
+            [dict size $shared] items"
     }
 
-    # Lengthen pins along their track while the column is free
+    # Settle the wiring, then lengthen pins and grow pieces under their minimum area
+    foreach net $nets {
+        foreach id [dict keys $routes($net)] {
+            set owner($id) $net
+        }
+    }
     foreach net [lsort [array names pins]] {
         extend_pin $net
     }
-    foreach net [lsort -unique [lmap id [array names owner] {set owner($id)}]] {
-        minimum_area $net m1
-        minimum_area $net m2
+    foreach net $nets {
+        foreach layer {m1 m2 m3} {
+            minimum_area $net $layer
+        }
     }
-    return [list [shapes] [labels] $ripups]
+    return [list [shapes] [labels] $iteration]
+}
+
+# Take items once routing is settled
+proc route::settle {net ids} {
+    variable owner
+    claim $net $ids
+    foreach id $ids {
+        set owner($id) $net
+    }
 }
 
 proc route::extend_pin {net} {
@@ -862,13 +1149,13 @@ proc route::extend_pin {net} {
         }
         foreach {edge row side} $steps {
             set node n,$c,$row
-            if {[usable $edge $net] eq "-1" || [usable $node $net] eq "-1"} {
+            if {![usable $edge $net] || ![usable $node $net]} {
                 continue
             }
             if {[violation $net [list $edge $node]] ne ""} {
                 continue
             }
-            claim $net [list $edge $node]
+            settle $net [list $edge $node]
             if {$side eq "up"} {
                 set high $row
             } else {
@@ -1001,10 +1288,10 @@ proc route::minimum_area {net layer} {
             }
             set grown 0
             foreach candidate [growth $piece $layer] {
-                if {[usable $candidate $net] eq "-1" || [violation $net [list $candidate]] ne ""} {
+                if {![usable $candidate $net] || [violation $net [list $candidate]] ne ""} {
                     continue
                 }
-                claim $net [list $candidate]
+                settle $net [list $candidate]
                 lappend piece $candidate
                 set grown 1
                 break

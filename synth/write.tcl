@@ -12,7 +12,7 @@ proc write::select {x1 y1 x2 y2} {
 
 # Paint in layer order so that poly over diffusion composes transistors
 proc write::paint_shapes {shapes} {
-    set order {nwell ndiff pdiff psd nsd poly ndc pdc psc nsc pc m1 v1 m2}
+    set order {nwell ndiff pdiff psd nsd poly ndc pdc psc nsc pc m1 v1 m2 v2 m3}
     foreach layer $order {
         foreach shape $shapes {
             lassign $shape type x1 y1 x2 y2

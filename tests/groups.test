@@ -90,13 +90,16 @@ test groups-copies-gate {an inverter reading S1 with no group net on its diffusi
 foreach {name netlist groups place text} {
     crossed tidff        tidff_crossed tidff_crossed.groups:2 "members {M2 nM2} and {M3 nM3} of group master fall in one copy"
     bridge  tidff_bridge tidff         tidff_bridge.sp:20     "device XNJ joins copies {master {M1 nM1}, slave {S1 nS1}} and"
-    no-copy tidff_clock  tidff         tidff_clock.sp:18      "device XNC belongs to no copy"
 } {
     test groups-copies-$name "copies of $netlist with $groups fail at $place" -body {
         catch {copies_of $netlist $groups} message
         list [string match "[file join $cases $place]: *" $message] [string match "*$text*" $message] $message
     } -match glob -result [list 1 1 *]
 }
+
+test groups-copies-rest {a clock inverter that no group net reaches forms a slice of its own, last} -body {
+    lmap copy [copies_of tidff_clock tidff] {list [dict get $copy nets] [dict get $copy devices]}
+} -result {{{M1 nM1 S1 nS1} {XNM1 XPM1 XNP1 XNS1 XPS1}} {{M2 nM2 S2 nS2} {XNM2 XPM2 XNP2 XNS2 XPS2}} {{M3 nM3 S3 nS3} {XNM3 XPM3 XNP3 XNS3 XPS3}} {{} {XNC XPC}}}
 
 test groups-copies-gate-only {a member whose nets touch no source or drain fails} -body {
     set netlist [netlist::read [file join $cases duo.sp] 0.13]

@@ -306,24 +306,4 @@ test place-compose-stripe-need {a separation below the stripe's need gives way t
     slice_gaps $slices 0.1
 } -result [list $stripe_need 1 $stripe_need 1]
 
-# Straps between slices: the widest rows leave the Metal1 rows at 1.68 to 3.36 um
-set bottom [expr {[place::get nmos_bottom] + [place::get nmos_max]}]
-set top [expr {[place::get pmos_top] - [place::get pmos_max]}]
-set strap_terminals {}
-foreach {net n_x p_x} {A 0.60 2.00 B 1.10 3.30 C 2.50 4.10 D 3.00 4.30} {
-    lappend strap_terminals [list diff $net 0 $n_x [place::get nmos_bottom] $bottom] \
-        [list diff $net 1 $p_x $top [place::get pmos_top]]
-}
-
-test place-straps-rows {three straps take every other row and reach the tracks past their terminals} -body {
-    lmap strap [place::straps $strap_terminals {A B C} 4.80] {
-        lassign $strap net y x1 x2
-        list $net [format %.2f $y] [format %.2f $x1] [format %.2f $x2]
-    }
-} -result {{A 1.68 0.24 2.16} {B 2.52 0.72 3.60} {C 3.36 2.16 4.56}}
-
-test place-straps-full {a fourth strap has no row left} -body {
-    place::straps $strap_terminals {A B C D} 4.80
-} -returnCodes error -result {4 nets between slices need 7 Metal1 rows between the device rows, the rows leave 5}
-
 cleanupTests

@@ -21,9 +21,10 @@ proc pad {net x y} {
     return [list m1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] $net]
 }
 
-# Settings of a cell three tracks wide with rails, fixed metal and terminals
-proc cell {fixed terminals {ports {}}} {
-    set width [expr {3 * [place::get site]}]
+# Settings of a cell three tracks wide, or as wide as asked, with rails, fixed
+# metal and terminals
+proc cell {fixed terminals {ports {}} {sites 3} {slices {}} {across {}} {columns {}}} {
+    set width [expr {$sites * [place::get site]}]
     set rail [place::get rail]
     set height [place::get height]
     set shapes [list [list m1 0.0 [expr {-$rail}] $width $rail VSS] \
@@ -37,7 +38,7 @@ proc cell {fixed terminals {ports {}}} {
         lassign $shape layer x1 y1 x2 y2 net
         lappend routed [list $net $x1 $y1 $x2 $y2]
     }
-    return [place::route_settings $width $shapes $routed $ports {}]
+    return [place::route_settings $width $shapes $routed $ports $columns {} $slices $across]
 }
 
 proc track {k} {
@@ -104,8 +105,8 @@ test route-no-route {a net with no possible route stops the run with its name} -
     route::run $walled
 } -returnCodes error -result {net Z: no route}
 
-# X routed first runs straight through the only way Y has, so Y rips it up;
-# Metal2 of another net keeps Y off every track
+# X routed first runs straight through the only way Y has; Metal2 of another
+# net keeps Y off every track, so X gives way in the second iteration
 set covers {}
 foreach k {0 1 2} {
     set half [expr {[place::get m2_wire] / 2}]
@@ -114,26 +115,51 @@ foreach k {0 1 2} {
 set blocking [cell $covers [list [pad X [track 0] [row 6]] [pad X [track 2] [row 6]] \
     [pad Y [track 1] [row 5]] [pad Y [track 1] [row 7]]]]
 
-test route-ripup {a blocked net rips up the net in its way and both route} -body {
-    lassign [route::run $blocking] shapes labels ripups
-    list $ripups [layers $shapes] [expr {[least_gap [concat $shapes [dict get $blocking fixed]]] >= $space - 1e-9}]
-} -result {1 {X m1 Y m1} 1}
+test route-negotiate {a net in another's only way gives way, and both route} -body {
+    lassign [route::run $blocking] shapes labels iterations
+    list $iterations [layers $shapes] [expr {[least_gap [concat $shapes [dict get $blocking fixed]]] >= $space - 1e-9}]
+} -result {2 {X m1 Y m1} 1}
 
-test route-ripup-limit {the rip-up count reached stops the run} -setup {
-    set saved $route::ripup_limit
-    set route::ripup_limit 0
+# A copy of the router with another iteration count; the next test loads the router again
+proc router_with_count {count} {
+    global root
+    set handle [open [file join $root synth route.tcl]]
+    set text [read $handle]
+    close $handle
+    if {![regsub {variable iteration_limit \d+} $text "variable iteration_limit $count" text]} {
+        error "synth/route.tcl holds no iteration_limit"
+    }
+    set path [file join $root build tmp route_test route.tcl]
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    source $path
+}
+
+test route-count-short {one iteration short of what the case needs stops naming the shared nets} -setup {
+    router_with_count 1
 } -body {
     route::run $blocking
 } -cleanup {
-    set route::ripup_limit $saved
-} -returnCodes error -result {net Y: no route within 0 rip-ups (blocked by X)}
+    source [file join $root synth route.tcl]
+} -returnCodes error -match glob -result {iteration count 1 reached with nets X, Y still sharing * items}
 
-# X and Y each need the other's only way, so rip-ups cycle and the run names both
-test route-ripup-cycle {rip-ups that repeat stop the run before the limit} -body {
+test route-count-enough {the same case with the count raised by one routes} -setup {
+    router_with_count 2
+} -body {
+    lassign [route::run $blocking] shapes labels iterations
+    list $iterations [layers $shapes]
+} -cleanup {
+    source [file join $root synth route.tcl]
+} -result {2 {X m1 Y m1}}
+
+# X and Y each need the other's only way, so they share it to the last iteration
+test route-shared-stop {nets that cannot give way stop the run with their names} -body {
     set settings [cell $covers [list [pad X [track 0] [row 6]] [pad X [track 2] [row 6]] \
         [pad Y [track 1] [row 2]] [pad Y [track 1] [row 11]]]]
     route::run $settings
-} -returnCodes error -match glob -result {net ?: no route, rip-ups cycle among X, Y}
+} -returnCodes error -match glob -result "iteration count $route::iteration_limit reached with nets X, Y still sharing * items"
 
 # A port gets a pin: three Metal1 rows on one Metal2 track, labelled at its middle
 test route-pin {a port's label sits on a Metal2 track and a Metal1 row} -body {
@@ -190,6 +216,73 @@ test route-area-walled {a piece under its minimum area with no room to grow stop
         [list m1 [expr {$x + $half + $space}] [expr {$y - $half}] $right [expr {$y + $half}] W]]
     route::run [cell $walls [list [pad P $x $y] [pad P $x $y]]]
 } -returnCodes error -match glob -result {net P: M1 piece at (*) is under its minimum area and has no free wire to grow}
+
+# Paint routed and fixed shapes into a Magic cell of their own and run the kit's DRC on it
+source [file join $root tests magic.tcl]
+set painted [file join $root build tmp route_test painted]
+proc painted_drc {name shapes} {
+    global root painted
+    file mkdir $painted
+    set script [file join $painted $name.tcl]
+    set handle [open $script w]
+    puts $handle [list source [file join $root synth write.tcl]]
+    puts $handle "drc off"
+    puts $handle [list cellname create $name]
+    puts $handle [list load $name]
+    puts $handle [list write::paint_shapes $shapes]
+    puts $handle [list cd $painted]
+    puts $handle [list save $name]
+    puts $handle "exit 0"
+    close $handle
+    exec magic -dnull -noconsole -rcfile [file join $::kit_magic $::kit.magicrc] $script >& [file join $painted $name.log]
+    magic_drc [file join $painted $name.mag]
+}
+
+# Six tracks with a Metal1 wall of another net between tracks 2 and 3, from
+# the first to the last row that a signal may use
+set sites 6
+set middle [expr {$sites * [place::get site] / 2.0}]
+set wall [list m1 [expr {$middle - $wire / 2}] [row 1] [expr {$middle + $wire / 2}] [row 12] W]
+set halves [list [list 0.0 $middle] [list $middle [expr {2 * $middle}]]]
+
+# Metal2 between slices only where the shape runs across the boundary
+proc crossing_metal2 {shapes boundary} {
+    set result {}
+    foreach shape $shapes {
+        lassign $shape layer x1 y1 x2 y2 net
+        if {$layer eq "m2" && $x1 < $boundary && $x2 > $boundary} {
+            lappend result $net
+        }
+    }
+    return $result
+}
+
+test route-metal2-over-wall {in one slice a net crosses the wall on Metal2, each pad with its own Via1} -body {
+    set settings [cell [list $wall] [list [pad P [track 1] [row 6]] [pad P [track 4] [row 6]]] {} $sites]
+    lassign [route::run $settings] shapes
+    list [layers $shapes] [painted_drc lone_via1 [concat $shapes [dict get $settings fixed]]]
+} -result {{P {m1 m2 v1}} {}}
+
+test route-metal3-between-copies {a net between copies takes Metal3 through stacked vias, and no Metal2 leaves a slice} -body {
+    set settings [cell [list $wall] [list [pad P [track 1] [row 6]] [pad P [track 4] [row 6]]] {} $sites \
+        $halves P]
+    lassign [route::run $settings] shapes
+    list [layers $shapes] [crossing_metal2 $shapes $middle] \
+        [painted_drc stacked_via2 [concat $shapes [dict get $settings fixed]]]
+} -result {{P {m1 m2 m3 v1 v2}} {} {}}
+
+test route-metal3-only-between-copies {a net of one copy may not take Metal3, so the wall stops it} -body {
+    route::run [cell [list $wall] [list [pad P [track 1] [row 6]] [pad P [track 4] [row 6]]] {} $sites $halves]
+} -returnCodes error -result {net P: no route}
+
+# A pad 0.08 um right of track 1 on a column of its own
+set off [expr {[track 1] + 0.08}]
+test route-pad-off-track {a pad 0.08 um off its track reaches a Via1 through a Metal1 jog} -body {
+    set settings [cell [list $wall] [list [pad P $off [row 6]] [pad P [track 4] [row 6]]] {} $sites {} {} \
+        [list $off]]
+    lassign [route::run $settings] shapes
+    list [layers $shapes] [painted_drc off_track [concat $shapes [dict get $settings fixed]]]
+} -result {{P {m1 m2 v1}} {}}
 
 # Relations of two rectangles, in nm, just past each limit and exactly at it
 set s [route::nm $space]

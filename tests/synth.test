@@ -445,8 +445,8 @@ proc extracted {magfile} {
     return [lsort $devices]
 }
 
-# PAIR: two copies joined by Y1 and Y2, which cross between the slices on Metal2
-test synth-copies-pair {PAIR joins its copies on Metal2 straps, clean in Magic's DRC and extraction} -body {
+# PAIR: two copies joined by Y1 and Y2, which cross between the slices
+test synth-copies-pair {PAIR joins its copies, clean in Magic's DRC and extraction} -body {
     set out [file join $scratch pair]
     lassign [synth PAIR $out cells $case_cells separation 2.0] status output
     if {$status} {
@@ -457,9 +457,25 @@ test synth-copies-pair {PAIR joins its copies on Metal2 straps, clean in Magic's
         {VDD Y1 Y2 VDD sg13_lv_pmos} {VSS Y1 Y2 VSS sg13_lv_nmos}
         {VDD Y2 Y1 VDD sg13_lv_pmos} {VSS Y2 Y1 VSS sg13_lv_nmos}
     }]
-    list [expr {[llength [rects $magfile metal2]] > 0}] [magic_drc $magfile] \
-        [expr {[extracted $magfile] eq $expected}]
-} -result {1 {} 1}
+    list [magic_drc $magfile] [expr {[extracted $magfile] eq $expected}]
+} -result {{} 1}
+
+# VOTE: an input inverter in no copy feeds both copies, from a slice of its own
+test synth-copies-rest {devices in no copy get a slice of their own, clean in Magic's DRC and extraction} -body {
+    set out [file join $scratch vote]
+    lassign [synth VOTE $out cells $case_cells separation 2.0] status output
+    if {$status} {
+        error [failure $output]
+    }
+    set magfile [file join $out mag VOTE.mag]
+    set expected [lsort {
+        {AN VDD A VDD sg13_lv_pmos} {AN VSS A VSS sg13_lv_nmos}
+        {VDD Y1 AN VDD sg13_lv_pmos} {VSS Y1 AN VSS sg13_lv_nmos}
+        {VDD Y2 AN VDD sg13_lv_pmos} {VSS Y2 AN VSS sg13_lv_nmos}
+    }]
+    list [regexp {VOTE has 2 copies} $output] [regexp {VOTE devices in no copy placement} $output] \
+        [magic_drc $magfile] [expr {[extracted $magfile] eq $expected}]
+} -result {1 1 {} 1}
 
 test synth-copies-no-separation {a cell with groups and no separation stops} -body {
     lassign [synth DUO [file join $scratch duo_none] cells $case_cells] status output
@@ -483,11 +499,19 @@ test synth-copies-core {a core cell with groups stops} -body {
     list $status [regexp {its policy must be hardened} $output]
 } -result {1 1}
 
+# Make runs in a copy of the project's build inputs, so that a stopped recipe
+# never removes the library's own TILAT views
+set make_copy [file join $scratch make]
+file mkdir [file join $make_copy cells] [file join $make_copy signoff]
+foreach path {Makefile synth template cells/TILAT signoff/pending} {
+    file copy [file join $root $path] [file join $make_copy $path]
+}
+
 # Make reads the separation from the limits file's row separation_TILAT
 foreach {name expected} {packed 2.5 commented 2.5 no_min {} no_row {}} {
     test synth-make-separation-$name "Make reads the separation of $name.toml" -body {
         set limits [file join $root tests cases limits $name.toml]
-        set output [exec make --no-print-directory -n build/mag/TILAT.mag LIMITS=$limits]
+        set output [exec make -C $make_copy --no-print-directory -n build/mag/TILAT.mag LIMITS=$limits]
         regexp {separation="([^"]*)"} $output -> value
         set value
     } -result $expected
@@ -495,19 +519,48 @@ foreach {name expected} {packed 2.5 commented 2.5 no_min {} no_row {}} {
 
 test synth-make-separation-missing {a cell with groups and no separation row stops in Make} -body {
     set limits [file join $root tests cases limits no_row.toml]
-    set status [catch {exec make --no-print-directory build/mag/TILAT.mag LIMITS=$limits 2>@1} output]
-    list $status [regexp {needs a row separation_TILAT with a min} $output]
-} -result {1 1}
+    set status [catch {exec make -C $make_copy --no-print-directory build/mag/TILAT.mag LIMITS=$limits 2>@1} output]
+    list $status [regexp {needs a row separation_TILAT with a min} $output] \
+        [file exists [file join $make_copy build mag TILAT.mag]]
+} -result {1 1 0}
 
-# TILAT places its three copies but its routing still cycles through rip-ups,
-# a listed miss until the router takes it
-test synth-cell-TILAT {TILAT places and routes} -body {
+test synth-cell-TILAT {TILAT places and routes, its copies joined on Metal3} -body {
     lassign [synth TILAT [file join $scratch tilat] separation 2.0] status output
     if {$status} {
         puts [lindex [split [string trim $output] "\n"] end]
     }
-    list $status [file exists [file join $scratch tilat mag TILAT.mag]]
-} -result {0 1}
+    set magfile [file join $scratch tilat mag TILAT.mag]
+    list $status [file exists $magfile] [expr {$status == 0 && [llength [rects $magfile metal3]] > 0}]
+} -result {0 1 1}
+
+# An order that reaches the iteration count gives way to the next: TGATE's first
+# two orders keep sharing wiring
+test synth-order-fallback {a cell whose first order cannot route builds from a later one} -body {
+    set out [file join $scratch fallback]
+    lassign [synth TGATE $out cells $case_cells] status output
+    list $status [regexp {TGATE order of score \S+ at \S+ um: iteration count \d+ reached} $output] \
+        [regexp {TGATE routed in \d+ iterations} $output] [file exists [file join $out mag TGATE.mag]]
+} -result {0 1 1 1}
+
+# Cells that need crossings, sized like the kit's _1 cells: each is built and
+# run through Magic's DRC; a cell that fails is a listed miss
+set family {NAND2 NOR2 AOI21 OAI21 MUX2 XOR2 DLATCH}
+set family_clean 0
+foreach cell $family {
+    test synth-family-$cell "$cell builds clean in Magic's DRC" -body {
+        set out [file join $scratch family]
+        lassign [synth $cell $out cells $case_cells] status output
+        if {$status} {
+            error [failure $output]
+        }
+        set result [magic_drc [file join $out mag $cell.mag]]
+        if {$result eq {}} {
+            incr family_clean
+        }
+        set result
+    } -result {}
+}
+puts "synth.test: $family_clean of [llength $family] cells that need crossings build clean"
 
 file delete -force $scratch
 cleanupTests

@@ -17,7 +17,7 @@ except ImportError:
     tomllib = None
 
 LAYER_FILE = Path("ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
-DRAWN = ("Activ", "GatPoly", "pSD", "NWell", "Cont", "Metal1", "Via1", "Metal2")
+DRAWN = ("Activ", "GatPoly", "pSD", "NWell", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")
 LABELLED = ("Metal1", "Metal2")
 GUARD = {"NMOS": "p tie", "PMOS": "n tie"}
 
@@ -288,7 +288,7 @@ def find_islands(top, index):
     return islands, ties, poly
 
 
-# Extract nets from source/drain through Cont, Metal1, Via1 and Metal2
+# Extract nets from source/drain through Cont, Metal1 and the vias up to Metal3
 def extract_nets(layout, top, index):
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     deep = {name: l2n.make_layer(index[f"{name}.drawing"], name) for name in DRAWN}
@@ -296,13 +296,15 @@ def extract_nets(layout, top, index):
                     "n": (deep["Activ"] - deep["pSD"]) - deep["GatPoly"]}
     for implant, region in source_drain.items():
         l2n.register(region, f"sd_{implant}")
-    for region in (*source_drain.values(), *(deep[name] for name in ("GatPoly", "Cont", "Metal1", "Via1", "Metal2"))):
+    for region in (*source_drain.values(), *(deep[name] for name in ("GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3"))):
         l2n.connect(region)
     for region in (source_drain["p"], source_drain["n"], deep["GatPoly"]):
         l2n.connect(region, deep["Cont"])
     l2n.connect(deep["Cont"], deep["Metal1"])
     l2n.connect(deep["Metal1"], deep["Via1"])
     l2n.connect(deep["Via1"], deep["Metal2"])
+    l2n.connect(deep["Metal2"], deep["Via2"])
+    l2n.connect(deep["Via2"], deep["Metal3"])
     l2n.extract_netlist()
     return l2n, deep, source_drain
 

@@ -7,7 +7,7 @@ in Magic places the devices on a fixed 13-track template, reads every dimension 
 kit's own rule files, and writes a Magic layout, GDS, a LEF abstract and a CDL netlist.
 
 This release contains the template, the rule reader, the synthesiser core with its
-bounded placement and maze router, and five cells:
+bounded placement and negotiated router, and six cells:
 
 | cell | pins | function | size (um) |
 |---|---|---|---|
@@ -16,19 +16,18 @@ bounded placement and maze router, and five cells:
 | INV_X4 | A Y VDD VSS | inverter, four fingers | 3.84 x 5.46 |
 | BUF_X2 | A Y VDD VSS | buffer, two stages | 3.84 x 5.46 |
 | TAP | VDD VSS | well and substrate ties | 0.96 x 5.46 |
+| TILAT | D1 D2 D3 CLK1 CLKN1 CLK2 CLKN2 CLK3 CLKN3 Q1 Q2 Q3 VDD VSS | triple-interlocked latch, copy i transparent while CLKi is high and CLKNi low | 17.76 x 5.46 |
 
 Every signal pin is a vertical Metal1 bar on a Metal2 track, as wide as the smallest Via1
 landing of the kit's technology LEF, so a router reaches it with a Via1 wherever it
-crosses a Metal1 track. Metal2 inside a cell is listed under OBS.
+crosses a Metal1 track. Metal2 and Metal3 inside a cell are listed under OBS.
 
 A cell with a groups file is drawn as copies. Each copy is placed in a slice of its own,
-the diffusion islands of neighbouring slices lie at least the locked separation apart with
-a tie stripe midway, and nets that reach more than one copy run between the slices on
-Metal2 straps. The two-copy test cell DUO builds this way. TILAT's netlist, groups and
-sizes are in `cells/TILAT/` and its three copies place, but its routing does not finish
-yet, so `make` leaves it out of the library while its row `plan:build:TILAT` stands in the
-pending list. The separation rule is in `hardening/separation.md` and the TILAT sizes in
-`hardening/sizing.md`.
+devices in no copy get one more slice, the diffusion islands of neighbouring slices lie at
+least the locked separation apart with a tie stripe midway, and nets that reach more than
+one slice may cross between them on Metal3. TILAT is built this way from the netlist,
+groups and sizes in `cells/TILAT/`. The separation rule is in `hardening/separation.md` and
+the TILAT sizes in `hardening/sizing.md`.
 
 Everything else that the plan names is listed, with its reason, in `signoff/pending`.
 
@@ -82,10 +81,12 @@ manufacturing grid. A cell description takes only the keys `policy`, `pins`, `fu
 Set `KIT` to build for another kit folder under `$PDK_ROOT`. The template is drawn for
 `ihp-sg13g2` only, so any other name stops with an error.
 
-The template and its numbers are described in `doc/template.md`. A run prints how many
-column orders its placement scored (at most the `order_limit` of `synth/place.tcl`) and
-how many nets its router ripped up (at most the `ripup_limit` of `synth/route.tcl`). A
-net that cannot be routed stops the run with its name.
+The template and its numbers, and the way the router uses Metal1 to Metal3, are described
+in `doc/template.md`. A run prints how many column orders its placement scored (at most the
+`order_limit` of `synth/place.tcl`) and how many iterations its router needed (at most the
+`iteration_limit` of `synth/route.tcl`). An order that does not route within the count
+gives way to the next, and a cell that routes in none stops the run, naming the nets that
+still share wiring.
 
 ## Rule edits
 

@@ -116,10 +116,48 @@ Inside a cell, wires run on a grid of the Metal1 tracks, the Metal2 tracks and t
 columns. A poly pad seldom lies on a Metal1 track, so each pad also gets a routing node at
 its centre, joined only up and down its column. Without it, a pad next to the end of a
 contact strip (a device at the largest width) could be reached only from a track node
-that comes within M1.b of the strip. Metal1 runs both ways. Metal2 runs only vertically on Metal2 tracks, and the LEF
-lists all of it under OBS, pins included, so the block's router treats it as blockage and
-reaches each pin on Metal1. Every piece of Metal1 and Metal2 meets its minimum area (M1.d,
-M2.d).
+that comes within M1.b of the strip. A pad off a Metal2 track reaches its Via1 through a
+short Metal1 jog along a Metal1 track.
+
+| layer | direction | where | nets |
+|---|---|---|---|
+| Metal1 | both | Metal1 tracks and device columns | every net |
+| Metal2 | vertical | Metal2 tracks | every net |
+| Metal2 | horizontal | Metal1 tracks, inside one slice | every net |
+| Metal3 | horizontal | Metal1 tracks (y = 0.42 k) | nets that reach more than one slice |
+
+A cell without groups is one slice. In a cell with groups, each copy is a slice, the
+devices in no copy form one more, and the slices meet at the middle of the tie stripes
+between them. A horizontal Metal2 wire never leaves its slice, because Metal2 is the
+block's first vertical layer and a wire the length of a cell would close every Metal2
+track above it. A net that joins slices climbs to Metal3 through a short Metal2 stub in
+each slice. A step costs three times as much on Metal2 as on Metal1 and six times on
+Metal3, and each via costs 1 um of Metal1, so the upper layers are used only where a net
+must cross another.
+
+Every via carries its own metal on both layers, large enough for the layer's minimum
+area (M1.d, M2.d, M3.d) and holding the technology LEF's via landing. It is grown along
+the way its layer runs and kept narrow across it, so that the neighbouring track keeps its
+wire and two vias side by side keep the spacing. A lone pad with a Via1, or a Via1 under a
+Via2, is therefore never a piece below the area rule.
+
+| via metal | size with the kit's rules (um) | rules |
+|---|---|---|
+| Metal1 of Via1 | 0.38 by 0.24 | M1.b, M1.d, Via1 landing |
+| Metal2 of Via1 and Via2 | 0.26 by 0.56 | M2.b, M2.d, Via1 and Via2 landings |
+| Metal3 of Via2 | 0.72 by 0.20 | M3.b, M3.d, Via2 landing |
+
+The router negotiates congestion in the manner of PathFinder. Each net is routed as a
+tree by a shortest-path search, and in the first iteration the nets may share wires. Every
+later iteration routes every net again, with a cost on each wire that another net holds or
+comes too close to, and a cost that grows on wires that stayed shared. Two wires closer
+than their layer's spacing count as shared. The run ends when nothing is shared. An order
+that still shares wiring after 30 iterations gives way to the next order, and after the
+last order the cell grows by one site. A cell with no legal route stops the run, names the
+nets that still share wiring and writes no views.
+
+The LEF lists all Metal2 and Metal3 under OBS, pins included, so the block's router
+treats it as blockage and reaches each pin on Metal1.
 
 The fingers of a device with `ng` above 1 are drawn on one diffusion with sources and
 drains alternating. Their gates are joined by a poly bar along the pad row and contacted

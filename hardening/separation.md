@@ -34,8 +34,9 @@ rather than drains next to the other copies. The slices are joined side by side 
 islands of neighbouring slices at least the separation apart, and a vertical tie stripe
 stands midway between them. The stripes at the cell's sides and between the slices join
 the inner and outer tie bands, so each copy's NMOS sits in a closed p+ ring and its PMOS in
-a closed n+ ring. A net that reaches more than one copy runs between the slices on a
-Metal2 strap along a Metal1 track row.
+a closed n+ ring. Devices that belong to no copy form one more slice, held the same
+distance from the copies. A net that reaches more than one slice may cross between them on
+Metal1 or on Metal3, never on horizontal Metal2, which stays inside its slice.
 
 Each slice may shift by up to one Metal2 pitch to put its pins on tracks, so the islands
 of neighbouring slices can end up to 0.48 um farther apart than the separation.
