@@ -291,7 +291,7 @@ A part marked not built yet stays on the pending list (``signoff/pending``) unti
    * - DR-61
      - TIDFF's slice holds two series guard-gate pairs 1.84 um apart (0.40 modulo the 0.48 track pitch), so one pair's pads miss their Metal2 track by 0.08 um and got no Via1.
      - medium
-     - Partly met. A pad off a track reaches its Via1 through a Metal1 jog. The placement does not stretch a gap to put pads on tracks: a trial that widened each diffusion break by up to half a pitch onto the first gate's track lattice put none of TILAT's 24 pads on a track (4 without it) and widened TILAT by a site, because the shift of each slice favours port columns.
+     - Partly met. A pad off a track reaches its Via1 through a Metal1 jog. The placement does not stretch a gap to put pads on tracks. In one trial build of TILAT during this change, not kept, widening each diffusion break by up to half a pitch onto the first gate's track lattice put none of its 24 pads on a track (4 without it) and widened it by a site, because the shift of each slice favours port columns.
      - ``tests/route.test`` case ``route-pad-off-track``; ``plan:review:DR-61``.
    * - DR-62
      - Cost-minimising trees give MAJ3's input that spans both gaps about 6.2 um of Metal3 against 3.1 um for the others, with Z beside it; the coupling difference is of the order of the 3 % matching bar.
