@@ -23,7 +23,7 @@ namespace eval route {
     variable tracks {}
     variable present 0
     variable state {items draw near owner fixed reserved blocked adjacent banned tree routes
-        pressure pins history pin_span up_of down_of place across raised cover}
+        pressure pins history pin_span up_of down_of place across raised cover ends}
     foreach name $state {
         variable $name
     }
@@ -187,8 +187,10 @@ proc route::inside {rect} {
 
 proc route::link {a b cost edge} {
     variable adjacent
+    variable ends
     lappend adjacent($a) [list $b $cost $edge]
     lappend adjacent($b) [list $a $cost $edge]
+    set ends($edge) [list $a $b]
 }
 
 # Slice that holds a point, or -1 on a boundary between slices
@@ -476,26 +478,33 @@ proc route::neighbours {} {
     }
 }
 
-# Cost of one item to a net while nets negotiate, or -1 where it may never go
-proc route::price {id net} {
+# Whether a net may ever take an item: not kept clear, not banned, not another
+# net's fixed metal, Metal3 only for a net between slices, and clear of its own pin
+proc route::allowed {id net} {
     variable blocked
     variable banned
     variable reserved
     variable raised
     variable across
+    variable cover
+    if {[info exists blocked($id)] || [info exists banned($net,$id)]} {
+        return 0
+    }
+    if {[info exists reserved($id)] && $reserved($id) ne $net} {
+        return 0
+    }
+    if {[info exists raised($id)] && ![info exists across($net)]} {
+        return 0
+    }
+    return [expr {![info exists cover($id)] || ![covered $id $net]}]
+}
+
+# Cost of one item to a net while nets negotiate, or -1 where it may never go
+proc route::price {id net} {
     variable pressure
     variable history
     variable present
-    if {[info exists blocked($id)] || [info exists banned($net,$id)]} {
-        return -1
-    }
-    if {[info exists reserved($id)] && $reserved($id) ne $net} {
-        return -1
-    }
-    if {[info exists raised($id)] && ![info exists across($net)]} {
-        return -1
-    }
-    if {[info exists cover($id)] && [covered $id $net]} {
+    if {![allowed $id $net]} {
         return -1
     }
     set cost 0
@@ -533,14 +542,7 @@ proc route::covered {id net} {
 proc route::usable {id net} {
     variable near
     variable owner
-    variable blocked
-    variable banned
-    variable reserved
-    if {[info exists blocked($id)] || [info exists banned($net,$id)]} {
-        return 0
-    }
-    if {([info exists reserved($id)] && $reserved($id) ne $net)
-            || ([info exists owner($id)] && $owner($id) ne $net)} {
+    if {![allowed $id $net] || ([info exists owner($id)] && $owner($id) ne $net)} {
         return 0
     }
     if {[info exists near($id)]} {
@@ -849,40 +851,47 @@ proc route::own_items {net} {
     return $own
 }
 
+# An item and the routable items it meets or comes too close to
+proc route::around {id} {
+    variable near
+    variable fixed
+    set result [list $id]
+    if {[info exists near($id)]} {
+        foreach {other relation} $near($id) {
+            if {![info exists fixed($other)]} {
+                lappend result $other
+            }
+        }
+    }
+    return $result
+}
+
 # Take items for a net; each raises the pressure on itself and its neighbours
 proc route::claim {net ids} {
     variable routes
     variable tree
-    variable near
-    variable fixed
     variable pressure
+    variable ends
     foreach id $ids {
         if {[dict exists $routes($net) $id]} {
             continue
         }
         dict set routes($net) $id 1
-        foreach other [concat [list $id] [expr {[info exists near($id)] ? [dict keys $near($id)] : {}}]] {
-            if {![info exists fixed($other)]} {
-                dict incr pressure($other) $net
-            }
+        foreach other [around $id] {
+            dict incr pressure($other) $net
         }
+
+        # Nodes the net can branch from later
         lassign [split $id ,] kind c r
-        switch -- $kind {
-            n {
-                dict set tree($net) $id 1
+        if {$kind eq "n"} {
+            dict set tree($net) $id 1
+        } elseif {$kind eq "p"} {
+            foreach row [pin_rows $id] {
+                dict set tree($net) n,$c,$row 1
             }
-            x {
-                dict set tree($net) n,$c,$r 1
-                dict set tree($net) N,$c,$r 1
-            }
-            y {
-                dict set tree($net) N,$c,$r 1
-                dict set tree($net) T,$c,$r 1
-            }
-            p {
-                foreach row [pin_rows $id] {
-                    dict set tree($net) n,$c,$row 1
-                }
+        } elseif {[info exists ends($id)]} {
+            foreach node $ends($id) {
+                dict set tree($net) $node 1
             }
         }
     }
@@ -900,15 +909,10 @@ proc route::rip_up {net} {
     variable routes
     variable tree
     variable pins
-    variable near
-    variable fixed
     variable pressure
     if {[info exists routes($net)]} {
         foreach id [dict keys $routes($net)] {
-            foreach other [concat [list $id] [expr {[info exists near($id)] ? [dict keys $near($id)] : {}}]] {
-                if {[info exists fixed($other)]} {
-                    continue
-                }
+            foreach other [around $id] {
                 dict incr pressure($other) $net -1
                 if {[dict get $pressure($other) $net] <= 0} {
                     dict unset pressure($other) $net
@@ -921,7 +925,8 @@ proc route::rip_up {net} {
     unset -nocomplain pins($net)
 }
 
-# One connection of a net: its path, or nothing where even shared items leave none
+# One connection of a net: {ok path}, {none} where even shared items leave no
+# path, or {stuck} where every path found left a notch with the net's own wiring
 proc route::connect {net sources goal} {
     variable banned
     variable retry_limit
@@ -931,16 +936,16 @@ proc route::connect {net sources goal} {
     for {set try 0} {$try <= $retry_limit} {incr try} {
         set found [search $net $sources $goal]
         if {$found eq {}} {
-            return {}
+            return [expr {$try == 0 ? "none" : "stuck"}]
         }
         lassign $found end path
         set bad [violation $net $path]
         if {$bad eq ""} {
-            return $path
+            return [list ok $path]
         }
         set banned($net,$bad) 1
     }
-    return {}
+    return stuck
 }
 
 # Route every terminal of one net together, and give a port its pin before the
@@ -951,9 +956,9 @@ proc route::route_net {net terminals is_port pin_first} {
     set joined [list 0]
     set sources [lindex $terminals 0]
     if {$is_port && $pin_first} {
-        set path [connect $net $sources pin]
-        if {$path eq {}} {
-            return 0
+        lassign [connect $net $sources pin] result path
+        if {$result ne "ok"} {
+            return $result
         }
         claim $net $path
         set pins($net) [lindex $path end]
@@ -968,9 +973,9 @@ proc route::route_net {net terminals is_port pin_first} {
                 }
             }
         }
-        set path [connect $net $sources $goal]
-        if {$path eq {}} {
-            return 0
+        lassign [connect $net $sources $goal] result path
+        if {$result ne "ok"} {
+            return $result
         }
         claim $net $path
         for {set t 0} {$t < [llength $terminals]} {incr t} {
@@ -990,14 +995,14 @@ proc route::route_net {net terminals is_port pin_first} {
         }
     }
     if {$is_port && !$pin_first} {
-        set path [connect $net $sources pin]
-        if {$path eq {}} {
-            return 0
+        lassign [connect $net $sources pin] result path
+        if {$result ne "ok"} {
+            return $result
         }
         claim $net $path
         set pins($net) [lindex $path end]
     }
-    return 1
+    return ok
 }
 
 # Items that two nets hold at once, or that lie too close to another net's
@@ -1076,20 +1081,32 @@ proc route::run {settings} {
 
     # Every iteration routes every net again on the costs of the last; an item
     # that stays shared grows dearer, so that the nets give way to each other
+    # A net that finds only paths with notches of its own stays out for one
+    # iteration, while the others move
     set present 0
     for {set iteration 1} {$iteration <= $iteration_limit} {incr iteration} {
+        set stuck {}
         foreach net $nets {
             rip_up $net
             set is_port [expr {$net in $ports}]
-            if {![route_net $net [dict get $terminals $net] $is_port 1]} {
+            set result [route_net $net [dict get $terminals $net] $is_port 1]
+            if {$result ne "ok" && $is_port} {
                 rip_up $net
-                if {!$is_port || ![route_net $net [dict get $terminals $net] $is_port 0]} {
-                    error "net $net: no route"
+                set second [route_net $net [dict get $terminals $net] $is_port 0]
+                if {$second eq "ok" || $result eq "none"} {
+                    set result $second
                 }
+            }
+            if {$result eq "none"} {
+                error "net $net: no route"
+            }
+            if {$result eq "stuck"} {
+                rip_up $net
+                lappend stuck $net
             }
         }
         set shared [shared]
-        if {[dict size $shared] == 0} {
+        if {[dict size $shared] == 0 && [llength $stuck] == 0} {
             break
         }
         dict for {id users} $shared {
@@ -1097,10 +1114,16 @@ proc route::run {settings} {
         }
         set present [expr {$iteration == 1 ? $present_cost : int(round($present * $present_growth))}]
     }
+    set problems {}
     if {[dict size $shared]} {
         set clashing [lsort -unique [concat {*}[dict values $shared]]]
-        error "iteration count $iteration_limit reached with nets [join $clashing {, }] still sharing\
-            [dict size $shared] items"
+        lappend problems "nets [join $clashing {, }] still sharing [dict size $shared] items"
+    }
+    if {[llength $stuck]} {
+        lappend problems "nets [join [lsort $stuck] {, }] with no path free of notches"
+    }
+    if {[llength $problems]} {
+        error "iteration count $iteration_limit reached with [join $problems { and }]"
     }
 
     # Settle the wiring, then lengthen pins and grow pieces under their minimum area
