@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the failing cases found by reading the plan before work began (DR-1 to DR-17) and by a second reading of it (DR-18 to DR-21), in which nothing was simulated, and those measured on the first built cells (DR-22 to DR-25). DR-31 to DR-37 come from one reviewer who had no part in the bounded placement and maze router, and who built concrete cells through them. DR-38 to DR-46 come from a further reviewer who had no part in the rule reading and input checks of the input-checking work, and who probed them with edited decks and case cells. DR-47 to DR-56 come from one more reviewer who had no part in the slices of copies, the Metal2 straps between slices, the separation read by Make and the spacing check, and who ran case cells of their own through them; in those runs the separation held (DUO measured 0.975 to 3.375 um for separations of 0.1 to 3.0 um, each Magic-DRC clean). DR-57 and DR-58 were measured on TILAT and on cells that any library needs, and DR-59 to DR-62 come from one reviewer of the plan's change to routing inside a cell (Metal2 inside a slice, Metal3 between copies, PathFinder). Each row gives the case, its severity, the fix or the reason for none, and the test or sign-off item that shows the fix in the current release (template, rule reader, synthesiser core with its bounded placement and maze router, GG2, INV_X1, INV_X4, BUF_X2 and TAP).
+This table holds the failing cases found by reading the plan before work began (DR-1 to DR-17) and by a second reading of it (DR-18 to DR-21), in which nothing was simulated, and those measured on the first built cells (DR-22 to DR-25). DR-31 to DR-37 come from one reviewer who had no part in the bounded placement and maze router, and who built concrete cells through them. DR-38 to DR-46 come from a further reviewer who had no part in the rule reading and input checks of the input-checking work, and who probed them with edited decks and case cells. DR-47 to DR-56 come from one more reviewer who had no part in the slices of copies, the Metal2 straps between slices, the separation read by Make and the spacing check, and who ran case cells of their own through them; in those runs the separation held (DUO measured 0.975 to 3.375 um for separations of 0.1 to 3.0 um, each Magic-DRC clean). DR-57 and DR-58 were measured on TILAT and on cells that any library needs, and DR-59 to DR-62 come from one reviewer of the plan's change to routing inside a cell (Metal2 inside a slice, Metal3 between copies, PathFinder). DR-63 to DR-67 come from one more reviewer who had no part in the router that implements it, who ran cells of their own and the project's through it and checked the 37 that built with Magic's and KLayout's DRC and netgen LVS. Each row gives the case, its severity, the fix or the reason for none, and the test or sign-off item that shows the fix in the current release (template, rule reader, synthesiser core with its bounded placement and maze router, GG2, INV_X1, INV_X4, BUF_X2 and TAP).
 A part marked not built yet stays on the pending list (``signoff/pending``) until it is built. When later work changes the architecture, you read the change the same way and add its rows here.
 
 .. list-table::
@@ -298,3 +298,28 @@ A part marked not built yet stays on the pending list (``signoff/pending``) unti
      - medium
      - Open. Each of A, B and C should run the full width on its own track with equal neighbours, and Z kept off the tracks beside them. MAJ3_X1 and MAJ3_X2 are not built yet.
      - ``plan:review:DR-62``, shown by ``match_maj3`` on the extracted MAJ3_X1 and MAJ3_X2 once they are built.
+   * - DR-63
+     - Ordinary cells of 8 to 28 transistors stopped: an XOR2 of transmission gates, an AOI22 at 0.30 um, XOR3, a half adder, a full adder and a D flip-flop. A Via1's Metal1 (0.24 um tall) beside a 0.21 um wire at an L-turn leaves a 0.125 by 0.015 um slot that the kit's deck flags, and the router banned the item after it, which was the terminal's only way in, so the net found no path in every iteration.
+     - high
+     - Partly met. A gap closer than the spacing between two items of one net, facing along at least a wire width and clear of other nets, is filled with metal of that net, and a filler that comes near another net's wiring counts as shared. The target of a path is never the item banned, and a net that finds only notched paths sits out one iteration while the others move. The half adder now routes. The XOR2 of transmission gates and the thin AOI22 still stop, and the 18- to 28-transistor cells (not kept as cases) too.
+     - ``tests/route.test`` cases ``route-fill-*``; ``tests/synth.test`` cases ``synth-family-*``, and ``synth-probe-XOR2TG`` and ``synth-probe-AOI22M``, listed misses.
+   * - DR-64
+     - A cell that fails took longer than the 60 s budget to say so: a D flip-flop 101 s and XOR3 59 s on one core, because a stuck net kept every order running all 30 iterations at both widths.
+     - high
+     - An order now also gives way after 10 iterations in a row without fewer conflicts, and the net's own fixed metal is looked up by net. Measured on one core after the change, the D flip-flop fails in 56 s, a full adder in 53 s and XOR3 in 31 s.
+     - ``tests/route.test`` case ``route-shared-stop``. The failing cells were timed by hand on one core and are not kept as cases, because each takes most of a minute.
+   * - DR-65
+     - The nets between copies of TRI, TN3, TAOI, VOTE and PAIR crossed between slices on Metal1 and drew no Metal3, while the template described a climb to Metal3 in every copy.
+     - low
+     - The template now says that such a net crosses on Metal1 where there is room and may climb to Metal3. Matching inputs (DR-62) still need their own rule.
+     - ``doc/template.md``, section Pins and wiring.
+   * - DR-66
+     - Horizontal Metal2 reached up to 0.11 um past a slice boundary (QUAD net A, TILAT net nQ3), because only the track centres were checked.
+     - low
+     - A horizontal Metal2 wire is allowed only where its drawn rectangle lies inside one slice.
+     - ``tests/route.test`` case ``route-metal3-between-copies``.
+   * - DR-67
+     - A group member naming a series node (a diffusion shared by two gates, with no contact) is refused only after placement and routing, with "group net n1 has no Metal1 to carry its label".
+     - low
+     - Open. The message is right, but a check before placement would save the run.
+     - ``plan:review:DR-67``.

@@ -1,8 +1,10 @@
 # Negotiated router on the Metal1, Metal2 and Metal3 tracks
 
 namespace eval route {
-    # Iterations of negotiated congestion before an order gives way
+    # Iterations of negotiated congestion before an order gives way, and the
+    # iterations in a row without fewer conflicts after which it gives way sooner
     variable iteration_limit 30
+    variable stall_limit 10
     # Searches one connection may repeat after its own wiring closed a notch
     variable retry_limit 12
     # Step costs in nm of Metal1: a via, and the weights of Metal2 and Metal3
@@ -12,7 +14,7 @@ namespace eval route {
     # Cost of an item shared with another net, its growth per iteration, and the
     # cost an item keeps for every iteration that ended with it shared
     variable present_cost 500
-    variable present_growth 1.6
+    variable present_growth 2.0
     variable history_cost 3000
 
     # Grid, items and routing state of the cell in hand
@@ -23,7 +25,7 @@ namespace eval route {
     variable tracks {}
     variable present 0
     variable state {items draw near owner fixed reserved blocked adjacent banned tree routes
-        pressure pins history pin_span up_of down_of place across raised cover ends}
+        pressure pins history pin_span up_of down_of place across raised cover ends mends fixed_of}
     foreach name $state {
         variable $name
     }
@@ -193,17 +195,15 @@ proc route::link {a b cost edge} {
     set ends($edge) [list $a $b]
 }
 
-# Slice that holds a point, or -1 on a boundary between slices
-proc route::slice_of {x} {
-    set index 0
+# Whether one slice holds a span of x from end to end
+proc route::in_slice {x1 x2} {
     foreach slice [setting slices] {
-        lassign $slice x1 x2
-        if {$x > $x1 && $x < $x2} {
-            return $index
+        lassign $slice left right
+        if {$x1 >= $left && $x2 <= $right} {
+            return 1
         }
-        incr index
     }
-    return -1
+    return 0
 }
 
 # Build the grid, its items and their neighbours
@@ -357,7 +357,7 @@ proc route::prepare {settings} {
         }
         set x [lindex $columns $c]
         set next [lindex $columns $c_next]
-        set same [expr {[slice_of $x] >= 0 && [slice_of $x] == [slice_of $next]}]
+        set same [in_slice [expr {$x - $m2_half}] [expr {$next + $m2_half}]]
         foreach r [dict get $sites $c] {
             set y [lindex $rows $r]
             if {$same && $r in [dict get $sites $c_next]} {
@@ -384,6 +384,7 @@ proc route::prepare {settings} {
         add_item $id [list [list $layer [nm $x1] [nm $y1] [nm $x2] [nm $y2]]]
         set owner($id) $net
         set fixed($id) $net
+        lappend fixed_of($net) $id
         incr index
     }
 
@@ -665,7 +666,9 @@ proc route::search {net sources goal} {
     return {}
 }
 
-# Items of the net's own wiring that leave a notch or wide metal with the new ones
+# Items of the net's own wiring that leave a notch or wide metal with the new
+# ones. Returns the item to ban, or nothing and the metal that fills the gaps
+# the new items leave with the net's own.
 proc route::violation {net fresh} {
     variable near
     variable items
@@ -678,7 +681,8 @@ proc route::violation {net fresh} {
     }
 
     # Of two new items that clash, name the later one, so that a ban never
-    # takes away the first step out of a terminal
+    # takes away the first step out of a terminal, but never the target itself
+    set fillers {}
     foreach id $fresh {
         if {![info exists near($id)]} {
             continue
@@ -687,18 +691,73 @@ proc route::violation {net fresh} {
             if {![dict exists $own $other]} {
                 continue
             }
+            set bad ""
             if {[covers_pin $id $other]} {
-                return [expr {[string match p,* $id] && [dict exists $order $other] ? $other : $id}]
-            }
-            if {$relation eq "bad" || ($relation in {close neck} && ![filled $id $other $own])} {
-                if {[dict exists $order $other] && [dict get $order $other] > [dict get $order $id]} {
-                    return $other
+                set bad [expr {[string match p,* $id] && [dict exists $order $other] ? $other : $id}]
+            } elseif {$relation eq "bad" || ($relation in {close neck} && ![filled $id $other $own])} {
+                set found [expr {$relation eq "close" ? [fill $net $id $other] : ""}]
+                if {$found ne ""} {
+                    lappend fillers {*}$found
+                    continue
                 }
-                return $id
+                set bad $id
+                if {[dict exists $order $other] && [dict get $order $other] > [dict get $order $id]} {
+                    set bad $other
+                }
+                if {$bad eq [lindex $fresh end] && [dict exists $order $other] && $other ne $bad} {
+                    set bad [expr {$bad eq $id ? $other : $id}]
+                }
+            }
+            if {$bad ne ""} {
+                return [list $bad {}]
             }
         }
     }
-    return ""
+    return [list "" $fillers]
+}
+
+# Metal that fills the gaps closer than the spacing between two items of one
+# net, where no other net's settled or fixed metal comes near; nothing where
+# a gap cannot be filled. A filler merges the two into one piece, as a notch
+# left open would be an error of the deck.
+proc route::fill {net a b} {
+    variable near
+    variable owner
+    variable items
+    set result {}
+    foreach pair [pairs $a $b] {
+        lassign $pair layer first second relation
+        if {$relation eq "neck" || $relation eq "bad"} {
+            return ""
+        }
+        if {$relation ne "close"} {
+            continue
+        }
+        # Only a gap between facing sides at least a wire wide; a bridge between
+        # corners would leave a neck
+        set gap [gap $first $second]
+        lassign $gap x1 y1 x2 y2
+        lassign $first ax1 ay1 ax2 ay2
+        lassign $second bx1 by1 bx2 by2
+        set along_x [expr {min($ax2, $bx2) - max($ax1, $bx1)}]
+        set along_y [expr {min($ay2, $by2) - max($ay1, $by1)}]
+        if {max($along_x, $along_y) < [least $layer]} {
+            return ""
+        }
+        foreach other [concat [dict keys $near($a)] [dict keys $near($b)]] {
+            if {![info exists owner($other)] || $owner($other) eq $net} {
+                continue
+            }
+            foreach rect $items($other) {
+                if {[lindex $rect 0] eq $layer
+                        && [relation $gap [lrange $rect 1 4] [space $layer] [least $layer]] ne "far"} {
+                    return ""
+                }
+            }
+        }
+        lappend result [list $layer {*}$gap $a $b]
+    }
+    return $result
 }
 
 # Whether Metal2 of a net comes near the landing kept free on its own pin; the
@@ -837,11 +896,11 @@ proc route::held {own layer rect} {
 
 # Items a net holds: its fixed metal and its wiring
 proc route::own_items {net} {
-    variable fixed
+    variable fixed_of
     variable routes
     set own [dict create]
-    foreach id [array names fixed] {
-        if {$fixed($id) eq $net} {
+    if {[info exists fixed_of($net)]} {
+        foreach id $fixed_of($net) {
             dict set own $id 1
         }
     }
@@ -867,11 +926,13 @@ proc route::around {id} {
 }
 
 # Take items for a net; each raises the pressure on itself and its neighbours
-proc route::claim {net ids} {
+proc route::claim {net ids {fillers {}}} {
     variable routes
     variable tree
     variable pressure
     variable ends
+    variable mends
+    lappend mends($net) {*}$fillers
     foreach id $ids {
         if {[dict exists $routes($net) $id]} {
             continue
@@ -910,6 +971,7 @@ proc route::rip_up {net} {
     variable tree
     variable pins
     variable pressure
+    variable mends
     if {[info exists routes($net)]} {
         foreach id [dict keys $routes($net)] {
             foreach other [around $id] {
@@ -922,10 +984,11 @@ proc route::rip_up {net} {
     }
     set routes($net) {}
     set tree($net) {}
+    set mends($net) {}
     unset -nocomplain pins($net)
 }
 
-# One connection of a net: {ok path}, {none} where even shared items leave no
+# One connection of a net: {ok path fillers}, {none} where even shared items leave no
 # path, or {stuck} where every path found left a notch with the net's own wiring
 proc route::connect {net sources goal} {
     variable banned
@@ -939,9 +1002,9 @@ proc route::connect {net sources goal} {
             return [expr {$try == 0 ? "none" : "stuck"}]
         }
         lassign $found end path
-        set bad [violation $net $path]
+        lassign [violation $net $path] bad fillers
         if {$bad eq ""} {
-            return [list ok $path]
+            return [list ok $path $fillers]
         }
         set banned($net,$bad) 1
     }
@@ -956,11 +1019,11 @@ proc route::route_net {net terminals is_port pin_first} {
     set joined [list 0]
     set sources [lindex $terminals 0]
     if {$is_port && $pin_first} {
-        lassign [connect $net $sources pin] result path
+        lassign [connect $net $sources pin] result path fillers
         if {$result ne "ok"} {
             return $result
         }
-        claim $net $path
+        claim $net $path $fillers
         set pins($net) [lindex $path end]
         set sources [concat [dict keys $tree($net)] [lindex $terminals 0]]
     }
@@ -973,11 +1036,11 @@ proc route::route_net {net terminals is_port pin_first} {
                 }
             }
         }
-        lassign [connect $net $sources $goal] result path
+        lassign [connect $net $sources $goal] result path fillers
         if {$result ne "ok"} {
             return $result
         }
-        claim $net $path
+        claim $net $path $fillers
         for {set t 0} {$t < [llength $terminals]} {incr t} {
             if {$t in $joined} {
                 continue
@@ -995,11 +1058,11 @@ proc route::route_net {net terminals is_port pin_first} {
         }
     }
     if {$is_port && !$pin_first} {
-        lassign [connect $net $sources pin] result path
+        lassign [connect $net $sources pin] result path fillers
         if {$result ne "ok"} {
             return $result
         }
-        claim $net $path
+        claim $net $path $fillers
         set pins($net) [lindex $path end]
     }
     return ok
@@ -1009,11 +1072,35 @@ proc route::route_net {net terminals is_port pin_first} {
 proc route::shared {} {
     variable routes
     variable pressure
+    variable mends
+    variable items
     set result [dict create]
+    set holder [dict create]
     foreach net [array names routes] {
         foreach id [dict keys $routes($net)] {
+            dict set holder $id $net
             if {[info exists pressure($id)] && [dict size $pressure($id)] > 1} {
                 dict set result $id [lsort [dict keys $pressure($id)]]
+            }
+        }
+    }
+
+    # A filler too close to another net's wiring shares its items with it
+    foreach net [array names mends] {
+        foreach filler $mends($net) {
+            lassign $filler layer x1 y1 x2 y2 a b
+            foreach other [lsort -unique [concat [around $a] [around $b]]] {
+                if {![dict exists $holder $other] || [dict get $holder $other] eq $net} {
+                    continue
+                }
+                foreach rect $items($other) {
+                    if {[lindex $rect 0] eq $layer && [relation [list $x1 $y1 $x2 $y2] [lrange $rect 1 4] \
+                            [space $layer] [least $layer]] ne "far"} {
+                        set users [lsort [list $net [dict get $holder $other]]]
+                        dict set result $a $users
+                        dict set result $other $users
+                    }
+                }
             }
         }
     }
@@ -1036,6 +1123,7 @@ proc route::access_nodes {rect} {
 # Route a cell; returns {shapes labels iterations}, lengths in microns
 proc route::run {settings} {
     variable iteration_limit
+    variable stall_limit
     variable present
     variable present_cost
     variable present_growth
@@ -1084,6 +1172,8 @@ proc route::run {settings} {
     # A net that finds only paths with notches of its own stays out for one
     # iteration, while the others move
     set present 0
+    set best -1
+    set stalled 0
     for {set iteration 1} {$iteration <= $iteration_limit} {incr iteration} {
         set stuck {}
         foreach net $nets {
@@ -1106,7 +1196,14 @@ proc route::run {settings} {
             }
         }
         set shared [shared]
-        if {[dict size $shared] == 0 && [llength $stuck] == 0} {
+        set conflicts [expr {[dict size $shared] + [llength $stuck]}]
+        if {$conflicts == 0} {
+            break
+        }
+        if {$best < 0 || $conflicts < $best} {
+            set best $conflicts
+            set stalled 0
+        } elseif {[incr stalled] >= $stall_limit} {
             break
         }
         dict for {id users} $shared {
@@ -1123,6 +1220,9 @@ proc route::run {settings} {
         lappend problems "nets [join [lsort $stuck] {, }] with no path free of notches"
     }
     if {[llength $problems]} {
+        if {$stalled >= $stall_limit} {
+            error "no fewer conflicts in $stall_limit iterations, at iteration $iteration, with [join $problems { and }]"
+        }
         error "iteration count $iteration_limit reached with [join $problems { and }]"
     }
 
@@ -1144,9 +1244,9 @@ proc route::run {settings} {
 }
 
 # Take items once routing is settled
-proc route::settle {net ids} {
+proc route::settle {net ids fillers} {
     variable owner
-    claim $net $ids
+    claim $net $ids $fillers
     foreach id $ids {
         set owner($id) $net
     }
@@ -1175,10 +1275,11 @@ proc route::extend_pin {net} {
             if {![usable $edge $net] || ![usable $node $net]} {
                 continue
             }
-            if {[violation $net [list $edge $node]] ne ""} {
+            lassign [violation $net [list $edge $node]] bad fillers
+            if {$bad ne ""} {
                 continue
             }
-            settle $net [list $edge $node]
+            settle $net [list $edge $node] $fillers
             if {$side eq "up"} {
                 set high $row
             } else {
@@ -1311,10 +1412,14 @@ proc route::minimum_area {net layer} {
             }
             set grown 0
             foreach candidate [growth $piece $layer] {
-                if {![usable $candidate $net] || [violation $net [list $candidate]] ne ""} {
+                if {![usable $candidate $net]} {
                     continue
                 }
-                settle $net [list $candidate]
+                lassign [violation $net [list $candidate]] bad fillers
+                if {$bad ne ""} {
+                    continue
+                }
+                settle $net [list $candidate] $fillers
                 lappend piece $candidate
                 set grown 1
                 break
@@ -1358,6 +1463,7 @@ proc route::shapes {} {
     variable owner
     variable fixed
     variable draw
+    variable mends
     set result {}
     foreach id [lsort -dictionary [array names owner]] {
         if {[info exists fixed($id)]} {
@@ -1366,6 +1472,12 @@ proc route::shapes {} {
         foreach rect $draw($id) {
             lassign $rect layer x1 y1 x2 y2
             lappend result [list $layer [um $x1] [um $y1] [um $x2] [um $y2] $owner($id)]
+        }
+    }
+    foreach net [lsort [array names mends]] {
+        foreach filler $mends($net) {
+            lassign $filler layer x1 y1 x2 y2
+            lappend result [list $layer [um $x1] [um $y1] [um $x2] [um $y2] $net]
         }
     }
     return $result

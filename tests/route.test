@@ -154,12 +154,13 @@ test route-count-enough {the same case with the count raised by one routes} -set
     source [file join $root synth route.tcl]
 } -result {2 {X m1 Y m1}}
 
-# X and Y each need the other's only way, so they share it to the last iteration
+# X and Y each need the other's only way, so they share it until the count of
+# iterations without fewer conflicts ends the order
 test route-shared-stop {nets that cannot give way stop the run with their names} -body {
     set settings [cell $covers [list [pad X [track 0] [row 6]] [pad X [track 2] [row 6]] \
         [pad Y [track 1] [row 2]] [pad Y [track 1] [row 11]]]]
     route::run $settings
-} -returnCodes error -match glob -result "iteration count $route::iteration_limit reached with nets X, Y still sharing * items"
+} -returnCodes error -match glob -result "no fewer conflicts in $route::stall_limit iterations, at iteration *, with nets X, Y still sharing * items"
 
 # A port gets a pin: three Metal1 rows on one Metal2 track, labelled at its middle
 test route-pin {a port's label sits on a Metal2 track and a Metal1 row} -body {
@@ -283,6 +284,43 @@ test route-pad-off-track {a pad 0.08 um off its track reaches a Via1 through a M
     lassign [route::run $settings] shapes
     list [layers $shapes] [painted_drc off_track [concat $shapes [dict get $settings fixed]]]
 } -result {{P {m1 m2 v1}} {}}
+
+# Fillers between two items of one net, in nm: the second item faces the first
+# along a given length, 90 nm away, with another net's metal optionally nearby
+proc filler {along {foreign {}}} {
+    route::prepare [cell {} [list [pad P [track 0] [row 6]] [pad P [track 2] [row 6]]]]
+    route::add_item ta {{m1 0 0 210 400}}
+    route::add_item tb [list [list m1 300 [expr {400 - $along}] 510 400]]
+    set route::near(ta) {tb close}
+    set route::near(tb) {ta close}
+    if {$foreign ne {}} {
+        route::add_item tw [list $foreign]
+        set route::owner(tw) W
+        lappend route::near(ta) tw close
+    }
+    route::fill P ta tb
+}
+set least_m1 [route::nm [place::get m1_width]]
+
+test route-fill-gap {a gap between facing sides is filled with the net's metal} -body {
+    filler 400
+} -result {{m1 210 0 300 400 ta tb}}
+
+test route-fill-at-width {sides facing along exactly a wire width are filled} -body {
+    filler $least_m1
+} -result [list [list m1 210 [expr {400 - $least_m1}] 300 400 ta tb]]
+
+test route-fill-under-width {sides facing along less than a wire width are not filled} -body {
+    filler [expr {$least_m1 - 5}]
+} -result {}
+
+test route-fill-foreign {a gap within the spacing of another net's metal is not filled} -body {
+    filler 400 {m1 230 520 280 700}
+} -result {}
+
+test route-fill-foreign-far {another net's metal at the spacing leaves the gap filled} -body {
+    filler 400 [list m1 230 [expr {400 + [route::nm $space]}] 280 700]
+} -result {{m1 210 0 300 400 ta tb}}
 
 # Relations of two rectangles, in nm, just past each limit and exactly at it
 set s [route::nm $space]

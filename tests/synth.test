@@ -533,12 +533,12 @@ test synth-cell-TILAT {TILAT places and routes, its copies joined on Metal3} -bo
     list $status [file exists $magfile] [expr {$status == 0 && [llength [rects $magfile metal3]] > 0}]
 } -result {0 1 1}
 
-# An order that reaches the iteration count gives way to the next: TGATE's first
-# two orders keep sharing wiring
+# An order that keeps sharing wiring gives way to the next: TGATE's first order
+# does not route
 test synth-order-fallback {a cell whose first order cannot route builds from a later one} -body {
     set out [file join $scratch fallback]
     lassign [synth TGATE $out cells $case_cells] status output
-    list $status [regexp {TGATE order of score \S+ at \S+ um: iteration count \d+ reached} $output] \
+    list $status [regexp {TGATE order of score \S+ at \S+ um: (iteration count \d+ reached|no fewer conflicts in \d+ iterations)} $output] \
         [regexp {TGATE routed in \d+ iterations} $output] [file exists [file join $out mag TGATE.mag]]
 } -result {0 1 1 1}
 
@@ -561,6 +561,18 @@ foreach cell $family {
     } -result {}
 }
 puts "synth.test: $family_clean of [llength $family] cells that need crossings build clean"
+
+# Cells a review of the router found that do not route; each is a listed miss
+foreach cell {XOR2TG AOI22M} {
+    test synth-probe-$cell "$cell builds clean in Magic's DRC" -body {
+        set out [file join $scratch probe]
+        lassign [synth $cell $out cells $case_cells] status output
+        if {$status} {
+            error [failure $output]
+        }
+        magic_drc [file join $out mag $cell.mag]
+    } -result {}
+}
 
 file delete -force $scratch
 cleanupTests

@@ -130,8 +130,9 @@ A cell without groups is one slice. In a cell with groups, each copy is a slice,
 devices in no copy form one more, and the slices meet at the middle of the tie stripes
 between them. A horizontal Metal2 wire never leaves its slice, because Metal2 is the
 block's first vertical layer and a wire the length of a cell would close every Metal2
-track above it. A net that joins slices climbs to Metal3 through a short Metal2 stub in
-each slice. A step costs three times as much on Metal2 as on Metal1 and six times on
+track above it, and its drawn width stays inside the slice too. A net that joins slices
+crosses between them on Metal1 where there is room, or climbs to Metal3 through a short
+Metal2 stub in each slice. Metal3 is allowed for such nets, not required. A step costs three times as much on Metal2 as on Metal1 and six times on
 Metal3, and each via costs 1 um of Metal1, so the upper layers are used only where a net
 must cross another.
 
