@@ -11,7 +11,7 @@ namespace eval place {
     # since its inner-band strap then stands between the nets
     variable strap_penalty 1.0
     # Score added for each pair of nets that must cross, about the width of a
-    # diffusion break, because a crossing takes Metal2 and often does not route
+    # diffusion break, because a crossing takes Metal2 and vias
     variable crossing_weight 2.0
     # Score added for each row end of a copy's slice that holds a signal: a supply
     # net at the slice boundary puts no drain next to the other copies

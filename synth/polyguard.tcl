@@ -65,7 +65,7 @@ proc synthesise {} {
         if {![string is double -strict $separation] || $separation <= 0} {
             error "POLYGUARD_SEPARATION = $separation: not a length in um"
         }
-        # Nets that reach more than one copy join the slices on Metal3
+        # Nets that reach more than one slice may cross between them on Metal3
         set reach [dict create]
         set index 0
         foreach copy $copies {
