@@ -434,6 +434,7 @@ proc route::neighbours {} {
     variable items
     variable near
     variable fixed
+    set rank {touch 0 close 1 neck 2 bad 3}
     set worst [dict create]
     foreach layer {m1 m2 m3 v1 v2} {
         set space [space $layer]
@@ -466,7 +467,8 @@ proc route::neighbours {} {
                     continue
                 }
                 set key [lsort [list $a $b]]
-                if {![dict exists $worst $key] || [dict get $worst $key] eq "touch"} {
+                if {![dict exists $worst $key]
+                        || [dict get $rank $relation] > [dict get $rank [dict get $worst $key]]} {
                     dict set worst $key $relation
                 }
             }
@@ -564,6 +566,7 @@ proc route::search {net sources goal} {
     variable place
     set distance [dict create]
     set previous [dict create]
+    set closed [dict create]
     set costs {}
     set queue {}
     if {$goal eq "pin"} {
@@ -597,10 +600,10 @@ proc route::search {net sources goal} {
         set queue [lrange $queue 1 end]
         set costs [lrange $costs 1 end]
         set cost [dict get $distance $node]
-        if {[dict exists $previous $node,done]} {
+        if {[dict exists $closed $node]} {
             continue
         }
-        dict set previous $node,done 1
+        dict set closed $node 1
 
         # A target ends the search
         set last {}
@@ -631,7 +634,7 @@ proc route::search {net sources goal} {
         }
         foreach link $adjacent($node) {
             lassign $link next step edge
-            if {[dict exists $previous $next,done]} {
+            if {[dict exists $closed $next]} {
                 continue
             }
             set extra [price $edge $net]
@@ -680,15 +683,17 @@ proc route::violation {net fresh} {
         dict set order $id [incr index]
     }
 
-    # Of two new items that clash, name the later one, so that a ban never
-    # takes away the first step out of a terminal, but never the target itself
+    # Each pair of new items is looked at once, from the later one. Of two new
+    # items that clash, name the later one, so that a ban never takes away the
+    # first step out of a terminal, but never the target itself.
     set fillers {}
     foreach id $fresh {
         if {![info exists near($id)]} {
             continue
         }
         foreach {other relation} $near($id) {
-            if {![dict exists $own $other]} {
+            if {![dict exists $own $other]
+                    || ([dict exists $order $other] && [dict get $order $other] > [dict get $order $id])} {
                 continue
             }
             set bad ""
@@ -701,11 +706,8 @@ proc route::violation {net fresh} {
                     continue
                 }
                 set bad $id
-                if {[dict exists $order $other] && [dict get $order $other] > [dict get $order $id]} {
+                if {$bad eq [lindex $fresh end] && [dict exists $order $other]} {
                     set bad $other
-                }
-                if {$bad eq [lindex $fresh end] && [dict exists $order $other] && $other ne $bad} {
-                    set bad [expr {$bad eq $id ? $other : $id}]
                 }
             }
             if {$bad ne ""} {
@@ -784,6 +786,14 @@ proc route::filled {a b own} {
             continue
         }
         set gap [gap $first $second]
+        if {$relation eq "close"} {
+            if {![held $own $layer $gap] && ![inside_corner $first $second $layer $own]} {
+                return 0
+            }
+            continue
+        }
+
+        # A neck is mended by a bar across both pieces, as a jog is joined
         lassign $gap gx1 gy1 gx2 gy2
         lassign $first ax1 ay1 ax2 ay2
         lassign $second bx1 by1 bx2 by2
@@ -795,26 +805,18 @@ proc route::filled {a b own} {
                 if {$kind ne $layer} {
                     continue
                 }
-                if {$relation eq "close"} {
-                    set covered [contains [list $x1 $y1 $x2 $y2] $gap]
-                } else {
-                    # A neck is mended by a bar across both pieces, as a jog is joined
-                    set across_x [expr {$x1 <= min($ax1, $bx1) && $x2 >= max($ax2, $bx2)
-                        && $y1 <= $gy1 && $y2 >= $gy2 && $y2 - $y1 >= $least}]
-                    set across_y [expr {$y1 <= min($ay1, $by1) && $y2 >= max($ay2, $by2)
-                        && $x1 <= $gx1 && $x2 >= $gx2 && $x2 - $x1 >= $least}]
-                    set covered [expr {$across_x || $across_y}]
-                }
-                if {$covered} {
+                set across_x [expr {$x1 <= min($ax1, $bx1) && $x2 >= max($ax2, $bx2)
+                    && $y1 <= $gy1 && $y2 >= $gy2 && $y2 - $y1 >= $least}]
+                set across_y [expr {$y1 <= min($ay1, $by1) && $y2 >= max($ay2, $by2)
+                    && $x1 <= $gx1 && $x2 >= $gx2 && $x2 - $x1 >= $least}]
+                if {$across_x || $across_y} {
+                    set covered 1
                     break
                 }
             }
             if {$covered} {
                 break
             }
-        }
-        if {!$covered && $relation eq "close" && [inside_corner $first $second $layer $own]} {
-            set covered 1
         }
         if {!$covered} {
             return 0
@@ -842,19 +844,17 @@ proc route::inside_corner {first second layer own} {
         # b above and right of a: corners at top left or bottom right of the gap
         set y1 $ay2
         set y2 $by1
-        set sides [list [list $x1 $y1 $x1 $y2 left] [list $x1 $y2 $x2 $y2 top] \
-            [list $x2 $y1 $x2 $y2 right] [list $x1 $y1 $x2 $y1 bottom]]
         set corners {{left top} {right bottom}}
     } elseif {$ay1 > $by2} {
         # b below and right of a: corners at bottom left or top right
         set y1 $by2
         set y2 $ay1
-        set sides [list [list $x1 $y1 $x1 $y2 left] [list $x1 $y2 $x2 $y2 top] \
-            [list $x2 $y1 $x2 $y2 right] [list $x1 $y1 $x2 $y1 bottom]]
         set corners {{left bottom} {right top}}
     } else {
         return 0
     }
+    set sides [list [list $x1 $y1 $x1 $y2 left] [list $x1 $y2 $x2 $y2 top] \
+        [list $x2 $y1 $x2 $y2 right] [list $x1 $y1 $x2 $y1 bottom]]
     foreach corner $corners {
         set held 1
         foreach side $sides {
@@ -1167,10 +1167,10 @@ proc route::run {settings} {
         set routes($net) {}
     }
 
-    # Every iteration routes every net again on the costs of the last; an item
-    # that stays shared grows dearer, so that the nets give way to each other
-    # A net that finds only paths with notches of its own stays out for one
-    # iteration, while the others move
+    # Every iteration routes every net again on the costs of the last. An item
+    # that stays shared grows dearer, so that the nets give way to each other,
+    # and a net that finds only paths with notches of its own stays out for one
+    # iteration while the others move.
     set present 0
     set best -1
     set stalled 0
