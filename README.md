@@ -122,14 +122,14 @@ violation left after detailed routing fails it.
 
 ## Run times
 
-The whole CI run was measured on 2026-12-23 on a clean clone of commit 7c001e8, held to
+The whole CI run was measured on 2026-12-23 on a clean clone of commit 3ec9430, held to
 two cores (`taskset -c 0,1`) with an empty HOME. The synthesiser times per cell were
 measured on the same commit, each run held to one core (`taskset -c 5`).
 
 | run | wall time |
 |---|---|
-| one Magic synthesiser run, GG2 / INV_X1 / INV_X4 / BUF_X2 / TAP, on one core | 0.49 / 0.39 / 0.52 / 0.51 / 0.30 s |
-| one Magic synthesiser run, TILAT (nine router iterations), on one core | 5.18 s |
-| `tclsh tests/all.tcl` (stage tests of `.ci/run`) | 139 s |
-| `signoff run signoff/polyguard.toml` | 19 s |
-| `.ci/run` in all | 165 s |
+| one Magic synthesiser run, GG2 / INV_X1 / INV_X4 / BUF_X2 / TAP, on one core | 0.53 / 0.40 / 0.52 / 0.48 / 0.33 s |
+| one Magic synthesiser run, TILAT (five router iterations), on one core | 3.93 s |
+| `tclsh tests/all.tcl` (stage tests of `.ci/run`) | 160 s |
+| `signoff run signoff/polyguard.toml` | 21 s |
+| `.ci/run` in all | 187 s |

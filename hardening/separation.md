@@ -56,6 +56,6 @@ bench `spacing` and judges the figures by the rows `separation_CELL`, `shared_is
 |---|---|---|---|---|---|
 | DUO, two inverters | 2.0 um | 2.025 um | 0 | 0 | `tests/synth.test`, test `synth-copies-duo-spacing`, run of 2026-12-22 |
 | DUO, two inverters | 3.0 um | 3.375 um | 0 | 0 | `tests/synth.test`, test `synth-copies-wider`, run of 2026-12-22 |
-| TILAT | 2.0 um | 2.070 um | 0 | 0 | sign-off bench `spacing` in `.ci/run` on a clean clone of commit 7c001e8, 2026-12-23 |
+| TILAT | 2.0 um | 2.070 um | 0 | 0 | sign-off bench `spacing` in `.ci/run` on a clean clone of commit 3ec9430, 2026-12-23 |
 
 In TILAT the nearest pair is a PMOS island of Q2 and one of Q3.
