@@ -32,7 +32,7 @@ A part marked not built yet stays on the pending list (``signoff/pending``) unti
      - A bench deck that carries its own struck copy of TILAT gets the clean cell in its place. Nothing is injected, every strike recovers and the rewired guard-gate fault passes.
      - high
      - ``command`` benches copy the subcircuit out of ``$SIGNOFF_NETLIST`` and add the source to that copy. Each run prints the charge integral and whether the struck node crossed VDD/2 (``unflipped`` must be 0).
-     - Not built yet (the ``tilat_strike`` bench, its planted fault and a test with the source removed, which must fail).
+     - Built. The sign-off bench ``tilat_strike`` (``benches/tilat_strike.tcl``) copies TILAT out of ``$SIGNOFF_NETLIST`` and strikes the copy. The sign-off fault ``tilat_guard_reads_nq1_twice`` must fail ``spec:tilat_recovery``. In ``tests/seu.test`` a copy of the bench with the source removed must report every strike unflipped.
    * - DR-5
      - The CI budget was set for 8 cores and doubled for 2, and it left out the sign-off's own checks, the faults and the tests, against a 60-minute limit.
      - high
@@ -52,7 +52,7 @@ A part marked not built yet stays on the pending list (``signoff/pending``) unti
      - The pulse's tail holds a struck node for about 1 ns, so a fixed 1 ns window calls a healthy latch upset near 0.45 pC. "Above the bound" is no number, and watching one output lets the rewired latch pass.
      - high
      - Observation time taken from Q. The bound is struck first and gives ``qupset = 3000`` with ``qupset_found = 0`` when nothing upsets. Crossings go in ``may_fail``, and a strike recovers only when all six nodes are within 10 % of their rails.
-     - Not built yet (``tilat_qcrit``).
+     - Built. ``tilat_qcrit`` strikes the bound first and bisects from the flip's lower end. Both benches read their crossing measures (``flip``, ``back``) from the bench's ``may_fail`` themselves, because the sign-off applies that key to decks only. ``tests/seu.test`` has search cases just past the bound and exactly at it, and the fault above is caught by the all-six-nodes rule.
    * - DR-9
      - A clock inverter shared by the copies of TIDFF opens all three master gates at once. A strike there while D differs writes every copy, and the voters cannot correct it.
      - high
@@ -82,7 +82,7 @@ A part marked not built yet stays on the pending list (``signoff/pending``) unti
      - One SEU bench holding every bisection took about 4 minutes a corner, and the fault ran all of it again.
      - medium
      - Split into ``tilat_strike``, which takes seconds and is named by the fault, and ``tilat_qcrit``, which runs the bound first and bisects on a log scale to 5 %.
-     - Not built yet (the ``tilat_strike`` and ``tilat_qcrit`` split).
+     - Built. ``tilat_strike`` is one ngspice session of 12 strikes a corner (about 4 s), and the fault runs only that bench. ``tilat_qcrit`` runs every node and state of a search round in one session, about 10 rounds a corner. Each bench prints its ngspice times into its ``command.log`` under ``build/signoff/polyguard/spec/``.
    * - DR-15
      - A fault built with plain ``make`` rebuilds, characterises and routes the whole library again in each of three copies.
      - high
