@@ -181,7 +181,6 @@ proc strike::deck {text name header runs path} {
     variable t_strike
     variable step
     variable max_step
-    variable band
     set description [cell $name]
     set vdd [header_vdd $header]
     set half [format %.6g [expr {$vdd / 2.0}]]

@@ -104,6 +104,25 @@ between them, in two rows of a small OpenROAD floorplan with the template's trac
 routes a netlist that reaches every signal pin. A pin with no access point or any
 violation left after detailed routing fails it.
 
+## Upset benches
+
+The sign-off runs two benches of the project on the extracted TILAT at tt and ss.
+`tilat_strike` strikes 300 fC at Q1 to Q3 and nQ1 to nQ3 in both stored states and counts
+the strikes that leave a storage node off its rail. `tilat_qcrit` searches the least charge
+at each node that drives it past VDD/2 (qflip) and that upsets the latch (qupset), up to
+3 pC. Both are Tcl scripts around ngspice that add the strike's current source to a copy
+of the cell taken from the netlist that the sign-off hands them. You can run them by hand
+on any netlist that holds TILAT, or on the kit's `sg13g2_dlhq_1`:
+
+```
+tclsh benches/tilat_strike.tcl --corner ss --netlist cells/TILAT/TILAT.sp
+tclsh benches/tilat_qcrit.tcl --cell sg13g2_dlhq_1 --corner tt
+```
+
+`--corner` takes the corner's supply, temperature and process from the locked limits and
+writes its own ngspice header. Decks and logs go to `build/bench/`. The method and the
+figures are in `doc/seu.md`.
+
 ## Repository
 
 | folder | contents |
@@ -113,9 +132,9 @@ violation left after detailed routing fails it.
 | `cells/CELL/` | netlist, cell description and groups |
 | `hardening/` | the separation rule and TILAT's sizing |
 | `checks/` | the spacing check (KLayout Python) |
-| `benches/` | the write bench that sized TILAT (`tclsh benches/tilat_write.tcl`) |
+| `benches/` | the SEU benches and their strike code, and the write bench that sized TILAT (`tclsh benches/tilat_write.tcl`) |
 | `lef/` | committed LEF abstracts and the site, written by `make views` |
-| `doc/` | template, design review |
+| `doc/` | template, SEU study, design review |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | tcltest files (`tclsh tests/all.tcl`), `cases/` and `faults/` |
 | `.ci/` | the CI entry `.ci/run` and its timed stage runner |
