@@ -141,14 +141,17 @@ figures are in `doc/seu.md`.
 
 ## Run times
 
-The whole CI run was measured on 2026-12-23 on a clean clone of commit 3ec9430, held to
-two cores (`taskset -c 0,1`) with an empty HOME. The synthesiser times per cell were
-measured on the same commit, each run held to one core (`taskset -c 5`).
+The whole CI run was measured on 2026-12-23 on a clean clone of commit 1a14a29, held to
+two cores (`taskset -c 0,1`) with an empty HOME, and the bench times are from its sign-off
+logs. The synthesiser times per cell were measured on commit 3ec9430, each run held to one
+core (`taskset -c 5`).
 
 | run | wall time |
 |---|---|
 | one Magic synthesiser run, GG2 / INV_X1 / INV_X4 / BUF_X2 / TAP, on one core | 0.53 / 0.40 / 0.52 / 0.48 / 0.33 s |
 | one Magic synthesiser run, TILAT (five router iterations), on one core | 3.93 s |
-| `tclsh tests/all.tcl` (stage tests of `.ci/run`) | 160 s |
-| `signoff run signoff/polyguard.toml` | 21 s |
-| `.ci/run` in all | 187 s |
+| `tclsh tests/all.tcl` (stage tests of `.ci/run`) | 170 s |
+| ngspice in `tilat_strike`, one corner | 5.4 s |
+| ngspice in `tilat_qcrit`, nine search rounds at tt | 31.5 s |
+| `signoff run signoff/polyguard.toml` | 68 s |
+| `.ci/run` in all | 244 s |
