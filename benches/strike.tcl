@@ -384,7 +384,6 @@ proc strike::run {text name header runs folder tag} {
 
 # One line per strike
 proc strike::describe {result} {
-    variable t_strike
     set text "strike [dict get $result node] stored [dict get $result state],\
         [format %.4g [expr {[dict get $result charge] * 1e15}]] fC:"
     if {[dict get $result flipped]} {
@@ -405,8 +404,8 @@ proc strike::describe {result} {
 
 # Least charge on a log scale at which test holds, for every key at once. test is a
 # command that takes a list of {key charge} pairs and returns a dict key -> 0 or 1.
-# Each key starts with a bracket {low high} where test is known 0 at low and 1 at high,
-# or low unknown where it was not run; the search ends when high/low is within ratio.
+# Each key starts with a bracket {low high known}: test is 1 at high, and 0 at low where
+# known is 1; an unknown low is run at the end. The search ends when high/low is within ratio.
 proc strike::bisect {test brackets ratio {lowest "the lowest charge of the search"}} {
     set open [dict keys $brackets]
     while {[llength $open]} {
