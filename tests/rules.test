@@ -202,6 +202,16 @@ test case-directive-only {a rule named only in a line without a message is missi
     rules::get Gat.b
 } -returnCodes error -match glob -result {rule Gat.b: not found in *}
 
+test case-two-parentheses {a message with a remark in parentheses is named from the last pair} -body {
+    load_case two_parentheses.tech
+    list [rules::get Slt.c] [rules::get Gat.a] [catch {rules::get "except pads"}] [catch {rules::get drawn}]
+} -result {30.0 0.13 1 1}
+
+test kit-slt-c {the kit's Metal7 Slt.c, whose message also holds "(except pads)"} -body {
+    rules::load_tech $kit_tech
+    list [rules::names_of {Metal7 maximum width without slots (except pads) < %d (Slt.c)}] [rules::get Slt.c]
+} -result {Slt.c 30.0}
+
 test case-garbled-value {a rule with a message and no number fails at load} -body {
     load_case garbled_value.tech
 } -returnCodes error -match glob -result {tech file *garbled_value.tech line 6: spacing rule has no number*}

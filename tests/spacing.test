@@ -176,13 +176,59 @@ test spacing-pin-label {a label on the Metal1 pin purpose names its net too} -bo
     figures [run_case pin_label $two "[nmos 0 0 Q1 pin][nmos 3.2 0 Q2 pin]"]
 } -result {0 2.200 0 1}
 
-test spacing-shared {an island with drains of copies 1 and 2 is counted} -body {
+# The shared island's drains are no distance apart, while Q3 lies 3.0 um off
+test spacing-shared {an island with drains of copies 1 and 2 is counted, at no distance} -body {
     figures [run_case shared $three "[nmos_pair 0 0 Q1 Q2][nmos 4.8 0 Q3]"]
-} -result {0 3.000 1 1}
+} -result {0 0.000 1 1}
+
+# Q1 at x 0 and Q2 at x 1.5 lie 0.5 um apart, each joined by Metal1 to its drain in
+# the shared island above them. The shared island joins Q1 and Q2 into one copy, and
+# their own islands must still be measured: six pairs, none guarded.
+test spacing-shared-apart {islands of two members that a shared island joins are still measured} -body {
+    set shapes "[nmos 0 0 Q1][nmos 1.5 0 Q2][nmos_pair 0 3 Q1 Q2][nmos 6 0 Q3]"
+    append shapes [box Metal1.drawing 0.07 0.17 0.33 3.43] [box Metal1.drawing 1.57 0.17 1.73 3.43]
+    set result [run_case shared_apart $three $shapes]
+    list {*}[figures $result] \
+        [regexp {unguarded pair 0\.500 um: NMOS \(0\.000 0\.000 1\.000 0\.600\) of Q1 and NMOS \(1\.500 } [lindex $result 1]]
+} -result {0 0.000 1 6 1}
+
+# Without the shared island the same pair gives 0.500
+test spacing-apart {the same two islands 0.5 um apart without the shared island} -body {
+    figures [run_case apart $three "[nmos 0 0 Q1][nmos 1.5 0 Q2][nmos 6 0 Q3]"]
+} -result {0 0.500 0 3}
 
 test spacing-unguarded {two NMOS islands with nothing between them are counted} -body {
     figures [run_case unguarded $two "[nmos 0 0 Q1][nmos 4 0 Q2]"]
 } -result {0 3.000 0 1}
+
+# Draw an ungated n+ island 1.0 x 0.6 um at x y holding a drain of net
+proc diode {x y net} {
+    append shapes [box Activ.drawing $x $y [expr {$x + 1.0}] [expr {$y + 0.6}]]
+    append shapes [box Cont.drawing [expr {$x + 0.42}] [expr {$y + 0.22}] [expr {$x + 0.58}] [expr {$y + 0.38}]]
+    append shapes [box Metal1.drawing [expr {$x + 0.37}] [expr {$y + 0.17}] [expr {$x + 0.63}] [expr {$y + 0.43}]]
+    append shapes [format "label Metal1.text %s %.3f %.3f\n" $net [expr {$x + 0.5}] [expr {$y + 0.3}]]
+}
+
+# Both collect charge in the substrate, so a p+ stripe must lie between them
+test spacing-ungated {an ungated n+ drain 2.0 um from an NMOS island of another copy is counted} -body {
+    figures [run_case ungated $two "[nmos 0 0 Q1][diode 3.0 0 Q2]"]
+} -result {0 2.000 0 1}
+
+test spacing-ungated-guarded {a p tie between the ungated n+ drain and the NMOS island guards them} -body {
+    figures [run_case ungated_guarded $two "[nmos 0 0 Q1][diode 3.0 0 Q2][tie p 1.8 -0.5 2.2 1.1]"]
+} -result {0 2.000 0 0}
+
+# The gap between islands at y 0 and y 1.0 runs from y 0 to 1.6, which a stripe from
+# y 0.5 does not span; one drawn from y -0.5 does. Both orders of the heights are run.
+foreach {order low high} {up 0 1.0 down 1.0 0} {
+    test spacing-heights-$order {a stripe that misses the lower island's side guards nothing} -body {
+        figures [run_case heights_$order $two "[nmos 0 $low Q1][nmos 4 $high Q2][tie p 2.2 0.5 2.8 1.7]"]
+    } -result {0 3.026 0 1}
+
+    test spacing-heights-$order-guarded {a stripe across both islands' sides guards them} -body {
+        figures [run_case heights_${order}_guarded $two "[nmos 0 $low Q1][nmos 4 $high Q2][tie p 2.2 -0.5 2.8 1.7]"]
+    } -result {0 3.026 0 0}
+}
 
 test spacing-guarded {a p tie across the gap guards the same pair} -body {
     figures [run_case guarded $two "[nmos 0 0 Q1][nmos 4 0 Q2][tie p 2.2 -0.5 2.8 1.1]"]
@@ -210,6 +256,25 @@ test spacing-metal2-label {a label on Metal2, joined through Via1, names the Met
     figures [run_case metal2_label $two $shapes]
 } -result {0 2.100 0 1}
 
+# A pin box is not drawn metal, and the contact below it is not Metal1
+test spacing-pin-box-over-contact {a label on a Metal1 pin box with no drawn Metal1, over a contact, fails} -body {
+    set shapes [nmos 0 0 Q1]
+    append shapes [box Activ.drawing 3 0 4 0.6] [box GatPoly.drawing 3.45 -0.18 3.58 0.78]
+    append shapes [box Cont.drawing 3.12 0.22 3.28 0.38] [box Metal1.pin 3.07 0.17 3.33 0.43]
+    append shapes "label Metal1.pin Q2 3.2 0.3\n"
+    lassign [run_case pin_box_over_contact $two $shapes] status output
+    list $status [string match "*label Q2 of group latch at (3.200, 0.300) sits on no Metal1 shape*" $output] \
+        [figure $output TCELL_min_sep_um]
+} -result {1 1 none}
+
+test spacing-bare-via1 {a Metal2 label on a bare Via1 over Metal1 fails} -body {
+    set shapes "[nmos 0 0 Q1][nmos 3.1 0 X][box Via1.drawing 3.23 0.23 3.37 0.37]"
+    append shapes "label Metal2.text Q2 3.3 0.3\n"
+    lassign [run_case bare_via1 $two $shapes] status output
+    list $status [string match "*label Q2 of group latch at (3.300, 0.300) sits on no Metal2 shape*" $output] \
+        [figure $output TCELL_min_sep_um]
+} -result {1 1 none}
+
 # Copy i of the master and of the slave share an island, so they are one copy
 test spacing-joined-groups {members of two groups that share islands form one copy} -body {
     set groups "group master {M1} {M2}\ngroup slave {S1} {S2}"
@@ -225,22 +290,23 @@ proc bridge {x1 x2} {
 }
 
 # X1 of master copy 1 shares an island with S2, which joins master copies 1 and 2
-# through slave copy 2: each of the three islands on that chain is counted
+# through slave copy 2: each of the three islands on that chain is counted, and the
+# islands of different members of one group are measured although one copy holds them
 test spacing-joined-shared {an island that joins two members of one group through another group is counted} -body {
     set groups "group master {M1 X1} {M2} {M3}\ngroup slave {S1} {S2} {S3}"
     figures [run_case joined_shared $groups \
         "[nmos_pair 0 0 M1 S1][nmos_pair 4 0 M2 S2][nmos_pair 8 0 X1 S2][nmos_pair 12 0 M3 S3][bridge 5.6 9.6]"]
-} -result {0 2.200 3 3}
+} -result {0 2.200 3 6}
 
 test spacing-two-cells {figures are given per cell and totals over both} -body {
-    set folder [make_case two_cells $three "[nmos_pair 0 0 Q1 Q2][nmos 4.8 0 Q3]"]
+    set folder [make_case two_cells $three "[nmos 0 0 Q1][nmos 3.3 0 Q2][nmos 6.6 0 Q3]"]
     write_file [file join $folder cells UCELL UCELL.groups] "$three\n"
     exec [python] $drawer [file join $folder gds UCELL.gds] UCELL << "[nmos_pair 0 0 Q1 Q2][nmos 4 0 Q3]"
     lassign [check two_cells $folder] status output
     list $status [figure $output TCELL_min_sep_um] [figure $output UCELL_min_sep_um] \
         [figure $output shared_islands] [figure $output unguarded_pairs] \
         [string match "*note: UCELL has sensitive groups*" $output] [string match "*note: TCELL*" $output]
-} -result {0 3.000 2.200 2 2 1 0}
+} -result {0 2.300 0.000 1 4 1 0}
 
 test spacing-netlist {a netlist that holds the cell lets the figures through} -body {
     set folder [make_case netlist $two "[nmos 0 0 Q1][nmos 3 0 Q2]"]

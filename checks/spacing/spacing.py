@@ -19,7 +19,9 @@ except ImportError:
 LAYER_FILE = Path("ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 DRAWN = ("Activ", "GatPoly", "pSD", "NWell", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")
 LABELLED = ("Metal1", "Metal2")
-GUARD = {"NMOS": "p tie", "PMOS": "n tie"}
+# n+ in the substrate and p+ in a well collect a strike's charge, gated or not
+COLLECTOR = {("n", False): "substrate", ("p", True): "well"}
+GUARD = {"substrate": "p tie", "well": "n tie"}
 
 
 class Failure(Exception):
@@ -202,6 +204,7 @@ class Island:
         else:
             self.kind = {("p", False): "p tie", ("n", True): "n tie"}.get(
                 (implant, in_well), f"{implant}-type diffusion {'inside' if in_well else 'outside'} NWell")
+        self.collector = COLLECTOR.get((implant, in_well), self.kind)
         self.nodes = set()
         self.nets = []
         self.copy = None
@@ -309,15 +312,19 @@ def extract_nets(layout, top, index):
     return l2n, deep, source_drain
 
 
-# Find the net under each label: text to [(metal, place, net id or None)]
+# Find the net under each label: text to [(metal, place, net id or None)]. A label
+# needs drawn metal of its own layer under it, because probe_net also returns the net
+# of a contact or via that only a pin box or another layer covers.
 def read_labels(top, index, l2n, deep, dbu):
     labels = {}
     for metal in LABELLED:
+        drawn = db.Region(top.begin_shapes_rec(index[f"{metal}.drawing"]))
         for purpose in ("pin", "text"):
             for shape in top.shapes(index[f"{metal}.{purpose}"]).each(db.Shapes.STexts):
                 text = shape.text
                 where = db.DPoint(text.x * dbu, text.y * dbu)
-                net = l2n.probe_net(deep[metal], where)
+                spot = db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))
+                net = l2n.probe_net(deep[metal], where) if not drawn.interacting(spot).is_empty() else None
                 labels.setdefault(text.string, []).append(
                     (metal, f"({where.x:.3f}, {where.y:.3f})", net.cluster_id if net else None))
     return labels
@@ -393,30 +400,46 @@ def measure(cell, gds, groups, layers):
     for island in owned:
         island.copy = copies.root(min(island.nodes))
 
-    # Count islands that hold two members of one group, directly or through their copy
+    # Count islands that hold two members of one group, directly or through their copy.
+    # Drains of two members in one island are no distance apart.
     def doubled(nodes):
         return len({group for group, _ in nodes}) < len(nodes)
 
-    shared = 0
+    shared, nearest = 0, None
     for island in owned:
         if doubled(island.nodes) or (len(island.nodes) > 1 and doubled(held[island.copy])):
             shared += 1
             say(f"{cell}: shared island {island.kind} {box_text(layout, island.box)} holds drains of "
                 + ", ".join(member_text(groups, node) for node in sorted(island.nodes)))
+        if doubled(island.nodes) and nearest is None:
+            nearest = (0.0, island, island)
 
-    # Measure islands of different copies pairwise
-    nearest, unguarded = None, 0
+    # Islands belong apart when they are of different copies or hold different members
+    # of one group. The second part matters where a shared island has joined two members
+    # into one copy, and their own islands must still be measured.
+    def apart(first, second):
+        if first.copy != second.copy:
+            return True
+        return any(group == other and member != other_member
+                   for group, member in first.nodes for other, other_member in second.nodes)
+
+    # Measure those pairs, and look for a tie stripe between two that collect alike
+    unguarded = 0
     for first, second in combinations(owned, 2):
-        if first.copy == second.copy:
+        if not apart(first, second):
             continue
         gap = distance(first.polygon, second.polygon)
         if nearest is None or gap < nearest[0]:
             nearest = (gap, first, second)
-        guard = ties.get(GUARD.get(first.kind))
-        if first.kind == second.kind and (guard is None or not guarded(first, second, guard)):
+        guard = ties.get(GUARD.get(first.collector))
+        if first.collector == second.collector and (guard is None or not guarded(first, second, guard)):
             unguarded += 1
             say(f"{cell}: unguarded pair {pair_text(layout, gap, first, second)}")
-    say(f"{cell}: nearest pair {pair_text(layout, nearest[0], nearest[1], nearest[2])}")
+    if nearest[1] is nearest[2]:
+        say(f"{cell}: nearest pair 0.000 um: shared island {nearest[1].kind} {box_text(layout, nearest[1].box)}"
+            f" of {' '.join(nearest[1].nets)}")
+    else:
+        say(f"{cell}: nearest pair {pair_text(layout, nearest[0], nearest[1], nearest[2])}")
     return nearest[0] * dbu, shared, unguarded
 
 
