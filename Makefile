@@ -46,6 +46,21 @@ build/mag/%.mag build/gds/%.gds build/lef/%.lef build/cdl/%.cdl: cells/$$*/$$*.s
 	  || { grep -h "polyguard:" build/log/$*.synth.log >&2; exit 1; }
 	@grep -h "^polyguard:" build/log/$*.synth.log
 
+# TILAT at the separation named in the folder, beside the library, and its
+# spacing figures; the library itself is always built at the locked row
+build/study/separation-%/spacing.txt: cells/TILAT/TILAT.sp cells/TILAT/TILAT.cell cells/TILAT/TILAT.groups $(SYNTH) $(TEMPLATE) checks/spacing/spacing.py | kit
+	@mkdir -p build/study/separation-$*/log
+	@echo "synth TILAT at separation $* um"
+	@POLYGUARD_CELL=TILAT POLYGUARD_KIT=$(KIT) POLYGUARD_OUT=build/study/separation-$* POLYGUARD_TEMPLATE=$(TEMPLATE) \
+	  POLYGUARD_SEPARATION="$*" \
+	  $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) synth/polyguard.tcl > build/study/separation-$*/log/TILAT.synth.log 2>&1 \
+	  || { grep -h "polyguard:" build/study/separation-$*/log/TILAT.synth.log >&2; exit 1; }
+	@grep -h "^polyguard:" build/study/separation-$*/log/TILAT.synth.log
+	@echo "spacing TILAT at separation $* um"
+	@$(PYTHON_EXE) checks/spacing/spacing.py --gds build/study/separation-$*/gds TILAT > $@.part
+	@mv $@.part $@
+	@cat $@
+
 build/lef/polyguard_site.lef: synth/site.tcl synth/rules.tcl synth/template.tcl $(TEMPLATE) | kit
 	$(TCLSH) synth/site.tcl $(TEMPLATE) $@
 

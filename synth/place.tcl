@@ -165,6 +165,7 @@ proc place::make_frame {lef_path} {
     set stripe_offset [snap_up [expr {[number psd_space] / 2.0 + $tie_grow}]]
     set stripe_width $band_need
     set to_stripe [expr {max([rule Act.b], [number psd_to_nactive] + $tie_grow)}]
+    set stripe_space [expr {max([rule Act.b], [number psd_space] + 2 * $tie_grow)}]
     set core_margin [snap_up [expr {max([rule Act.b] / 2.0, $pdiff_grow, [rule NW.c] - [rule NW.e])}]]
 
     # Tie reach: LU.d's number, or the grow of the deck's own check where it is shorter
@@ -187,7 +188,7 @@ proc place::make_frame {lef_path} {
         tie_reach $tie_reach tie_reach_source $tie_reach_source \
         gate_to_contact [rule Cnt.f] poly_space [rule Gat.b] poly_end [rule Gat.c] gate_overhang [rule Act.c] \
         diff_space [rule Act.b] nwell_enclose [rule NW.e] \
-        stripe_offset $stripe_offset stripe_width $stripe_width to_stripe $to_stripe \
+        stripe_offset $stripe_offset stripe_width $stripe_width to_stripe $to_stripe stripe_space $stripe_space \
         core_margin $core_margin pdiff_grow $pdiff_grow psd_space [number psd_space] \
         grid $grid \
         cut $cut landing $landing m2_landing $m2_landing m2_wire [rule M2.a] m1_width [rule M1.a] \
@@ -760,10 +761,13 @@ proc place::margins {policy} {
     return [get core_margin]
 }
 
-# Slices of the copies side by side. Each keeps its own islands, the islands of
-# neighbouring slices stay the separation apart, and a tie stripe stands midway
-# between them. Each slice shifts by less than a track pitch to put the most
-# port columns on Metal2 tracks. Returns the joined order, the stripes and the width.
+# Slices of the copies side by side. Each keeps its own islands, and the islands of
+# neighbouring slices stay the separation apart. A tie stripe stands beside each
+# slice where the gap holds two, so that each copy has a ring of its own and no
+# band runs a wide gap and a slice without a tie, and midway where it holds one.
+# Each slice shifts by less than a track pitch to put the most port columns on
+# Metal2 tracks. Returns the joined order, the stripes, the middle of each gap,
+# where neighbouring slices meet, and the width.
 proc place::compose {orders margin separation ports extra} {
     set stripe [get stripe_width]
     set to_stripe [get to_stripe]
@@ -772,6 +776,7 @@ proc place::compose {orders margin separation ports extra} {
     set xs {}
     set nodes {}
     set stripes {}
+    set meets {}
     set right {}
     foreach order $orders {
         set slice [dict get $order arrangement]
@@ -781,14 +786,21 @@ proc place::compose {orders margin separation ports extra} {
         set base [snap_up [expr {$right eq {} ? $margin - $low : $right + $gap - $low}]]
         set shift [align $slice $slice_xs $slice_nodes $base $ports]
 
-        # Tie stripe midway, Act.b and the implant rules clear on both sides
+        # Tie stripes in the gap, Act.b and the implant rules clear of the islands
         if {$right ne {}} {
             set left [expr {$shift + $low}]
-            set x0 [snap_down [expr {($right + $left - $stripe) / 2.0}]]
-            if {$x0 < $right + $to_stripe - 1e-9 || $x0 + $stripe > $left - $to_stripe + 1e-9} {
-                error "slices [um $right] and [um $left] um leave no room for a tie stripe"
+            set first [snap_up [expr {$right + $to_stripe}]]
+            set second [snap_down [expr {$left - $to_stripe - $stripe}]]
+            if {$second - $first - $stripe >= [get stripe_space] - 1e-9} {
+                lappend stripes $first $second
+            } else {
+                set x0 [snap_down [expr {($right + $left - $stripe) / 2.0}]]
+                if {$x0 < $right + $to_stripe - 1e-9 || $x0 + $stripe > $left - $to_stripe + 1e-9} {
+                    error "slices [um $right] and [um $left] um leave no room for a tie stripe"
+                }
+                lappend stripes $x0
             }
-            lappend stripes $x0
+            lappend meets [expr {[snap_down [expr {($right + $left - $stripe) / 2.0}]] + $stripe / 2.0}]
         }
 
         set count [llength $arrangement]
@@ -803,7 +815,7 @@ proc place::compose {orders margin separation ports extra} {
     }
     set site [get site]
     set width [expr {(ceil(($right + $margin) / $site - 1e-6) + $extra) * $site}]
-    return [dict create arrangement $arrangement xs $xs nodes $nodes stripes $stripes width $width]
+    return [dict create arrangement $arrangement xs $xs nodes $nodes stripes $stripes meets $meets width $width]
 }
 
 # Least shift from base, under one track pitch, that puts the most port columns on Metal2 tracks

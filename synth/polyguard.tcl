@@ -178,7 +178,7 @@ proc synthesise {} {
                 set place::shapes {}
                 if {[dict exists $order slices]} {
                     set joined [place::compose [dict get $order slices] $margin $separation $ports $extra]
-                    foreach key {arrangement xs nodes stripes width} {
+                    foreach key {arrangement xs nodes stripes meets width} {
                         set $key [dict get $joined $key]
                     }
                     set offset 0.0
@@ -191,6 +191,7 @@ proc synthesise {} {
                     set width [expr {(ceil($content / $site - 1e-6) + $extra) * $site}]
                     set offset [place::offset $arrangement $xs $nodes $strap $low $high $margin $width $ports]
                     set stripes {}
+                    set meets {}
                 }
                 # A slice too wide for the tie reach fails this order only
                 if {[catch {place::draw_frame $width $frame $stripes} result options]} {
@@ -211,12 +212,8 @@ proc synthesise {} {
                     lassign $terminal kind net row x low high
                     expr {$kind eq "gate" ? [list $x [place::snap [expr {($low + $high) / 2.0}]]] : [continue]}
                 }]
-                # Slices meet at the middle of the tie stripes between them
-                set bounds [list 0.0]
-                foreach x0 $stripes {
-                    lappend bounds [expr {$x0 + [place::get stripe_width] / 2.0}]
-                }
-                lappend bounds $width
+                # Slices meet in the middle of each gap
+                set bounds [concat 0.0 $meets $width]
                 set slices [lmap left [lrange $bounds 0 end-1] right [lrange $bounds 1 end] {list $left $right}]
                 if {![catch {route::run [place::route_settings $width $fixed $routed $ports $columns \
                         $pad_nodes $slices $across]} result options]} {

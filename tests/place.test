@@ -306,4 +306,54 @@ test place-compose-stripe-need {a separation below the stripe's need gives way t
     slice_gaps $slices 0.1
 } -result [list $stripe_need 1 $stripe_need 1]
 
+# Stripes inside each gap: the gap, how many, and whether each keeps to_stripe from
+# the islands and stripe_space from the other
+proc gap_stripes {orders separation} {
+    set composed [place::compose $orders [place::margins hardened] $separation {} 0]
+    set xs [dict get $composed xs]
+    set start 0
+    set islands {}
+    foreach order $orders {
+        lassign [place::extent [dict get $order arrangement] [dict get $order xs] \
+            [dict get $order nodes]] low high
+        set shift [expr {[lindex $xs $start] - [lindex [dict get $order xs] 0]}]
+        lappend islands [list [expr {$low + $shift}] [expr {$high + $shift}]]
+        incr start [llength [dict get $order arrangement]]
+    }
+    set width [place::get stripe_width]
+    set result {}
+    foreach left [lrange $islands 0 end-1] right [lrange $islands 1 end] meet [dict get $composed meets] {
+        set from [lindex $left 1]
+        set to [lindex $right 0]
+        set inside [lsort -real [lmap x0 [dict get $composed stripes] {
+            expr {$x0 > $from && $x0 < $to ? $x0 : [continue]}
+        }]]
+        set clear [expr {[lindex $inside 0] - $from >= [place::get to_stripe] - 1e-9
+            && $to - [lindex $inside end] - $width >= [place::get to_stripe] - 1e-9}]
+        if {[llength $inside] == 2} {
+            set clear [expr {$clear && [lindex $inside 1] - [lindex $inside 0] - $width
+                >= [place::get stripe_space] - 1e-9}]
+        }
+        lappend result [format %.3f [expr {$to - $from}]] [llength $inside] $clear \
+            [expr {$meet > $from && $meet < $to}]
+    }
+    return $result
+}
+
+set pair_need [format %.3f [expr {2 * [place::get to_stripe] + 2 * [place::get stripe_width] + [place::get stripe_space]}]]
+puts "place.test: two tie stripes in a gap need $pair_need um"
+
+test place-compose-two-stripes {a gap that holds two stripes gets one beside each slice} -body {
+    gap_stripes $slices 3.0
+} -result {3.000 2 1 1 3.000 2 1 1}
+
+test place-compose-pair-need {a gap just short of two stripes' need gets one} -body {
+    gap_stripes $slices [expr {$pair_need - [place::get grid]}]
+} -result [list [format %.3f [expr {$pair_need - [place::get grid]}]] 1 1 1 \
+    [format %.3f [expr {$pair_need - [place::get grid]}]] 1 1 1]
+
+test place-compose-pair-at-need {a gap of exactly two stripes' need gets two} -body {
+    gap_stripes $slices $pair_need
+} -result [list $pair_need 2 1 1 $pair_need 2 1 1]
+
 cleanupTests
