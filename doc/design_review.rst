@@ -27,7 +27,7 @@ A part marked not built yet stays on the pending list (``signoff/pending``) unti
      - Only ports carried labels, so the spacing check could not find nQ_i, the guard-gates' inner nets or the master nets of TIDFF, and measured part of each group.
      - high
      - A plain Metal1 label on every group net in the top cell. An island holding a labelled drain belongs to that copy, and a group net with no label, or one label on two pieces, is an error.
-     - Built. The synthesiser's writer puts a plain Metal1 label on every group net, and ``checks/spacing/spacing.py`` reads them. ``tests/spacing.test`` cases with no label and with one label on two pieces must fail. ``tests/synth.test`` case ``synth-copies-duo-spacing`` runs the check on a built two-copy cell, and the sign-off bench ``spacing`` runs it on the built TILAT.
+     - Built. The synthesiser's writer puts a plain Metal1 label on every group net, and ``checks/spacing/spacing.py`` reads them. ``tests/spacing.test`` cases with no label and with one label on two pieces must fail. ``tests/synth.test`` case ``synth-copies-duo-spacing`` runs the check on a built two-copy cell, and the sign-off bench ``spacing`` runs it on the built TILAT. The check also refuses a label with no drawn metal of its own layer under it, such as a label on a Metal1 pin box over a contact or a Metal2 label on a bare Via1 (``tests/spacing.test`` cases ``spacing-pin-box-over-contact`` and ``spacing-bare-via1``).
    * - DR-4
      - A bench deck that carries its own struck copy of TILAT gets the clean cell in its place. Nothing is injected, every strike recovers and the rewired guard-gate fault passes.
      - high
@@ -42,7 +42,7 @@ A part marked not built yet stays on the pending list (``signoff/pending``) unti
      - Driven as independent vectors, TILAT's nine inputs (three clock pairs and three data pins) reach states such as CLK1 = CLKN1, CLK1 unequal to CLK2 or D1 unequal to D2 that match no latch function, so logic and arcs fail.
      - medium
      - ``legal = "(CLK1 ^ CLKN1) & !(CLK1 ^ CLK2) & !(CLK2 ^ CLK3) & !(CLKN1 ^ CLKN2) & !(CLKN2 ^ CLKN3) & !(D1 ^ D2) & !(D2 ^ D3)"`` in the cell file and in the sign-off ``[[cell]]`` entry, so each copy's clock pair is complementary and the three copies see one clock and one data value.
-     - Partly built. TILAT's cell file and its sign-off ``[[cell]]`` carry the ``legal``. The logic check waits for the characteriser.
+     - Partly built. TILAT is built and routed, and its cell file and its sign-off ``[[cell]]`` carry the ``legal``. The logic check waits for the characteriser (``polyguard:logic:*`` in ``signoff/pending``).
    * - DR-7
      - LU.d has a value field of 0 with its 6.0 um only in the message, and pSD.b is in no loaded tech file, so the parser would read 0 or nothing.
      - medium
@@ -72,7 +72,7 @@ A part marked not built yet stays on the pending list (``signoff/pending``) unti
      - The 2.0 um separation lived both in the spec and in a template file, so the check's bar could move with the layout. The kit's Metal2 track offset is not the template's.
      - medium
      - The number has one home, the locked limits rows, which Make reads and hands to the synthesiser, and the check only measures. The block overlay sets the Metal2 offset to 0.24 um.
-     - Partly built. Make reads ``min`` of the locked row ``separation_CELL`` for a cell with a groups file and hands it to Magic as ``POLYGUARD_SEPARATION``, and a cell with groups and no separation stops (``tests/synth.test`` cases ``synth-copies-wider`` and ``synth-copies-no-separation``). The template records the Metal2 track offset 0.24 um. The block overlay is not built yet.
+     - Partly built. Make reads ``min`` of the locked row ``separation_CELL`` for a cell with a groups file and hands it to Magic as ``POLYGUARD_SEPARATION``, and a cell with groups and no separation stops (``tests/synth.test`` cases ``synth-copies-wider`` and ``synth-copies-no-separation``). The spacing fault is built: ``tilat_drains_too_close`` joins the slices half the separation apart, and the sign-off's faults check catches it by ``spec:separation_TILAT`` at 1.020 um. The template records the Metal2 track offset 0.24 um. The block overlay is not built yet.
    * - DR-13
      - Characterisation with 5 by 5 setup and hold tables found by bisection takes about 41 minutes a corner.
      - high
@@ -87,7 +87,7 @@ A part marked not built yet stays on the pending list (``signoff/pending``) unti
      - A fault built with plain ``make`` rebuilds, characterises and routes the whole library again in each of three copies.
      - high
      - Each fault's build remakes only the view it touches and names one check.
-     - Partly built. The first fault's build remakes one LEF (``make build/lef/GG2.lef``). TILAT's three faults are not built yet (``plan:fault`` rows).
+     - Built for the faults so far. Each of TILAT's three faults remakes TILAT alone (``make build/mag/TILAT.mag``, with ``build/gds/TILAT.gds`` for the separation fault) and names one check: ``spec:tilat_recovery``, ``spec:separation_TILAT`` and ``lvs:TILAT``. The LEF fault remakes one LEF. The faults check took 12 s for all four in the sign-off of ``.ci/run`` on a clean clone of commit 7e7ad71.
    * - DR-16
      - NAND2 gates into a NAND3 spread MAJ3's three delays by about 10 % from the NAND3's stack order alone, and no layout brings that under 3 %.
      - high
@@ -102,17 +102,17 @@ A part marked not built yet stays on the pending list (``signoff/pending``) unti
      - One strike on the unhardened BUF_X2 driving TIDFF's shared CLK pin clocks all three copies. With CLK low, Q1 to Q3 at 0 and D at 1, 300 fC holds CLK high for about 1 ns, every slave opens, all copies take 1 and MAJ3 votes 1. ``tidff_strike`` strikes only nodes inside TIDFF with CLK from the bench, so it cannot show this.
      - high
      - One clock pin per copy on TIDFF and one clock pair per copy on TILAT, fed by three separate clock trees from three block ports, and a bench that strikes a clock buffer.
-     - Partly built. TILAT's netlist has one clock pair per copy (``cells/TILAT/TILAT.sp``). TIDFF, the routed block's clock trees and a clock-buffer strike bench are not built yet.
+     - Partly built. TILAT has one clock pair per copy (``cells/TILAT/TILAT.sp``) and passes drc, lvs, pex and the spacing and strike benches. TIDFF, the routed block's clock trees and a clock-buffer strike bench are not built yet.
    * - DR-19
      - TILAT's Q pins are its storage nodes, so an external load slows the write (60 fF through about 5 kohm at the slow corner adds about 200 ps) while the setup and pulse-width tables have no load axis. Static timing passes and the guard-gates restore the old value.
      - medium
      - The specification fixes TILAT at 24 transistors, so it has no output inverter. Its Liberty gives each Q pin a ``max_capacitance``, with setup and pulse width characterised at that load and hold with none, and TIDFF, the register a block uses, drives each Q through an inverter in its slice. The benches keep striking the storage nodes.
-     - Not built yet (TILAT's Liberty, in the characterisation work). The note in ``cells/TILAT/TILAT.cell`` says this.
+     - Not built yet (TILAT's Liberty, in the characterisation work). The layout keeps 24 transistors and no output driver, and the note in ``cells/TILAT/TILAT.cell`` says how the Liberty must treat the Q pins.
    * - DR-20
      - The separation rule covers members of one group only, so a clock node CLKN_i listed with the master group can sit about 1 um from a slave node of another copy across one tie stripe. One particle pulls both low and the slave latches the wrong value, which single-node strikes cannot show.
      - high
      - List each CLKN_i in copy i of both the master and the slave group, so that placement and the spacing check hold it 2.0 um from the other copies of both latches.
-     - Partly built. The groups reader joins members of different groups that share a device into one copy, and each copy gets its own slice (``tests/groups.test`` case ``groups-copies-two-groups``). The spacing check treats islands of master copy 1 and slave copy 1 as one copy only where they share an island, which is the stricter reading. TIDFF's groups are not built yet.
+     - Partly built. The groups reader joins members of different groups that share a device into one copy, and each copy gets its own slice (``tests/groups.test`` case ``groups-copies-two-groups``). The spacing check treats islands of master copy 1 and slave copy 1 as one copy only where they share an island. It measures islands of different members of one group even where a shared island has joined them into one copy, and an island with drains of two members of one group counts as 0 um (``tests/spacing.test`` cases ``spacing-shared-apart`` and ``spacing-joined-shared``). TIDFF's groups are not built yet.
    * - DR-21
      - TILAT is characterised with exactly complementary clocks, but in a block CLKN arrives later through an inverter and wiring. A D change after CLK falls but before CLKN rises still writes through the PMOS halves of the transmission gates, while static timing against CLK passes.
      - medium
@@ -236,8 +236,8 @@ A part marked not built yet stays on the pending list (``signoff/pending``) unti
    * - DR-50
      - No tie stripe is added inside a slice, so a slice wider than about 5.1 um between stripes passes LU.d, and the run stopped. Two copies of six inverters stopped at 16.32 um with 6.385 um of reach.
      - medium
-     - Partly met. An order whose slice is too wide now fails alone and the next order is tried. A stripe inside a slice, at a break with supplies on both sides, is not built.
-     - ``plan:review:DR-50``.
+     - Partly met. An order whose slice is too wide now fails alone and the next order is tried. A gap between slices that holds two tie stripes gets one beside each slice, so a wide separation no longer leaves the band between two stripes past LU.d (TILAT at 5.0 um, ``hardening/separation.md``). A stripe inside a slice, at a break with supplies on both sides, is not built.
+     - ``plan:review:DR-50``; ``tests/place.test`` cases ``place-compose-two-stripes`` and ``place-compose-pair-need``.
    * - DR-51
      - MAJ3's groups as the plan gives them (the three input branches) leave the output inverter in no copy, and its input node meets all three copies, so the run stops with "belongs to no copy".
      - medium

@@ -31,12 +31,17 @@ the other copy. The rule is the project's own. The kit's layout rules set no suc
 Each copy is placed as its own slice with its own islands, so no island crosses a slice.
 The placement of a slice prefers a supply net at each end of its rows, which puts sources
 rather than drains next to the other copies. The slices are joined side by side with the
-islands of neighbouring slices at least the separation apart, and a vertical tie stripe
-stands midway between them. The stripes at the cell's sides and between the slices join
-the inner and outer tie bands, so each copy's NMOS sits in a closed p+ ring and its PMOS in
-a closed n+ ring. Devices that belong to no copy form one more slice, held the same
-distance from the copies. A net that reaches more than one slice may cross between them on
-Metal1 or on Metal3, never on horizontal Metal2, which stays inside its slice.
+islands of neighbouring slices at least the separation apart. Where the gap holds two
+vertical tie stripes, one stands beside each slice. Each stripe keeps Act.b and the pSD
+rules from the islands of its slice, and the two keep pSD.b and Act.b between them. For
+this kit a gap of 1.39 um holds two (printed by `tests/place.test`), so TILAT's 2.0 um
+gaps have two. A narrower gap gets one stripe midway. The stripes at the cell's sides and
+between the slices join the inner and outer tie bands, so each copy's NMOS sits in a
+closed p+ ring and its PMOS in a closed n+ ring. Two stripes to a gap also keep the inner
+bands within LU.d of a tie contact when the gaps are wide, which one stripe midway does
+not. Devices that belong to no copy form one more slice, held the same distance from the
+copies. A net that reaches more than one slice may cross between them on Metal1 or on
+Metal3, never on horizontal Metal2, which stays inside its slice.
 
 Each slice may shift by up to one Metal2 pitch to put its pins on tracks, so the islands
 of neighbouring slices can end up to 0.48 um farther apart than the separation.
@@ -46,16 +51,47 @@ of neighbouring slices can end up to 0.48 um farther apart than the separation.
 `checks/spacing/spacing.py` reads the GDS that Magic writes and the cell's groups file, and
 nothing from the synthesiser. It finds the diffusion islands, gates and nets from the kit's
 layers and labels, takes each island that holds a drain of a labelled group net as that
-net's copy, and prints the least distance between islands of different copies
-(`CELL_min_sep_um`), the islands shared by two copies (`shared_islands`) and the same-type
-pairs with no tie stripe between them (`unguarded_pairs`). The sign-off runs it as the
-bench `spacing` and judges the figures by the rows `separation_CELL`, `shared_islands` and
-`unguarded_pairs`.
+net's copy, and prints three figures. The sign-off runs it as the bench `spacing` and judges
+the figures by the rows `separation_CELL`, `shared_islands` and `unguarded_pairs`.
+
+| figure | what is counted |
+|---|---|
+| `CELL_min_sep_um` | least edge-to-edge distance between two islands of different copies, or of different members of one group; an island that holds drains of two members of one group counts as 0 |
+| `shared_islands` | islands that hold drains of two members of one group, directly or through the copy they join |
+| `unguarded_pairs` | pairs measured for the least distance that collect charge alike, with no tie stripe of the guarding type spanning the gap between them |
+
+Every n+ island outside an NWell collects charge from the substrate, and every p+ island
+inside one collects from the well, whether a gate crosses it or not. Two n+ islands need a
+p+ stripe between them and two p+ islands an n+ stripe. A label counts only where drawn
+metal of its own layer lies under it, because a pin box alone, or a contact or via under
+the label, is not the net's metal.
 
 | case | separation asked | least distance | shared islands | unguarded pairs | run |
 |---|---|---|---|---|---|
 | DUO, two inverters | 2.0 um | 2.025 um | 0 | 0 | `tests/synth.test`, test `synth-copies-duo-spacing`, run of 2026-12-22 |
 | DUO, two inverters | 3.0 um | 3.375 um | 0 | 0 | `tests/synth.test`, test `synth-copies-wider`, run of 2026-12-22 |
-| TILAT | 2.0 um | 2.070 um | 0 | 0 | sign-off bench `spacing` in `.ci/run` on a clean clone of commit 3ec9430, 2026-12-23 |
+| TILAT | 2.0 um | 2.070 um | 0 | 0 | sign-off bench `spacing` in `.ci/run` on a clean clone of commit 7e7ad71, 2026-12-23 |
+| TILAT | 5.0 um | 5.040 um | 0 | 0 | `make build/study/separation-5.0/spacing.txt` on commit 7e7ad71, 2026-12-23 |
 
-In TILAT the nearest pair is a PMOS island of Q2 and one of Q3.
+In TILAT the nearest pair is a PMOS island of Q2 and one of Q3 at both separations.
+
+## Wider separation
+
+Studies of charge sharing between neighbouring drains report minimum distances larger
+than 2.0 um, so TILAT was built once more at 5.0 um into `build/study/separation-5.0/`
+with the target below. The library itself is always built at the locked row.
+
+```
+make build/study/separation-5.0/spacing.txt
+```
+
+| separation asked | least distance | cell size | area | area / `sg13g2_dlhq_1` |
+|---|---|---|---|---|
+| 2.0 um (locked row) | 2.070 um | 17.76 x 5.46 um | 96.97 um2 | 3.14 |
+| 5.0 um | 5.040 um | 23.52 x 5.46 um | 128.42 um2 | 4.16 |
+
+The kit's `sg13g2_dlhq_1` is 8.16 x 3.78 um (30.8448 um2) in the kit's LEF. Each extra
+micron of separation widens the cell by about 1.9 um, because TILAT has two gaps. The
+5.0 um build was checked with Magic's DRC (`tests/magic_drc.tcl`, no errors) and with the
+spacing check; the sign-off's DRC, LVS and benches were not run on it. Both figures are
+from runs on commit 7e7ad71.
