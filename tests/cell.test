@@ -44,6 +44,60 @@ test cell-tap-sites {a tap cell keeps its sites line} -body {
     list [template::check_policy $path $description $lines] [dict get $description sites]
 } -result {tap 2}
 
+# Legal input states of each cell in its description and in the sign-off's [[cell]]
+# entries, which must agree because the sign-off reads only its own
+proc legal_mismatches {toml} {
+    global root
+    set handle [open $toml]
+    set text [read $handle]
+    close $handle
+    set entries [dict create]
+    set name ""
+    set inside 0
+    foreach line [split $text "\n"] {
+        if {[regexp {^\s*\[\[(\w+)\]\]\s*$} $line -> table]} {
+            set name ""
+            set inside [expr {$table eq "cell"}]
+        } elseif {$inside && [regexp {^\s*name\s*=\s*"([^"]*)"\s*$} $line -> name]} {
+            dict set entries $name ""
+        } elseif {$inside && [regexp {^\s*legal\s*=\s*"([^"]*)"\s*$} $line -> legal]} {
+            if {$name eq ""} {
+                error "$toml: legal before the name of its \[\[cell\]\] entry"
+            }
+            dict set entries $name $legal
+        } elseif {$inside && [regexp {^\s*legal\y} $line]} {
+            error "$toml: unread legal line '$line'"
+        }
+    }
+    set found {}
+    foreach path [lsort [glob [file join $root cells * *.cell]]] {
+        set cell [file rootname [file tail $path]]
+        set description [template::parse $path lines]
+        set own [expr {[dict exists $description legal] ? [dict get $description legal] : ""}]
+        set theirs [expr {[dict exists $entries $cell] ? [dict get $entries $cell] : ""}]
+        if {$own ne $theirs} {
+            lappend found $cell
+        }
+    }
+    return $found
+}
+
+test cell-legal-signoff {each cell's legal is the same in its description and its sign-off entry} -body {
+    legal_mismatches [file join $root signoff polyguard.toml]
+} -result {}
+
+test cell-legal-differs {a legal that differs, or one that only the sign-off has, is named} -body {
+    legal_mismatches [file join $cases legal other.toml]
+} -result {GG2 TILAT}
+
+test cell-legal-missing {a sign-off file that cannot be read fails} -body {
+    legal_mismatches [file join $cases legal nofile.toml]
+} -returnCodes error -match glob -result {couldn't open *nofile.toml*}
+
+test cell-legal-garbled {a legal line that is not read fails} -body {
+    legal_mismatches [file join $cases legal garbled.toml]
+} -returnCodes error -match glob -result {*garbled.toml: unread legal line*}
+
 # Each bad case names its line and its fault; the first line is # expect LINE TEXT
 foreach path [lsort [glob -directory $cases bad_*.cell]] {
     set handle [open $path]
