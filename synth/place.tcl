@@ -763,8 +763,9 @@ proc place::margins {policy} {
 
 # Slices of the copies side by side. Each keeps its own islands, and the islands of
 # neighbouring slices stay the separation apart. A tie stripe stands beside each
-# slice where the gap holds two, so that each copy has a ring of its own and no
-# band runs a wide gap and a slice without a tie, and midway where it holds one.
+# slice where the gap holds two, so that each copy has a ring of its own, with more
+# between them where the band across a wide gap would pass the tie reach, and one
+# stands midway where the gap holds one.
 # Each slice shifts by less than a track pitch to put the most port columns on
 # Metal2 tracks. Returns the joined order, the stripes, the middle of each gap,
 # where neighbouring slices meet, and the width.
@@ -792,7 +793,7 @@ proc place::compose {orders margin separation ports extra} {
             set first [snap_up [expr {$right + $to_stripe}]]
             set second [snap_down [expr {$left - $to_stripe - $stripe}]]
             if {$second - $first - $stripe >= [get stripe_space] - 1e-9} {
-                lappend stripes $first $second
+                lappend stripes {*}[gap_stripes $first $second]
             } else {
                 set x0 [snap_down [expr {($right + $left - $stripe) / 2.0}]]
                 if {$x0 < $right + $to_stripe - 1e-9 || $x0 + $stripe > $left - $to_stripe + 1e-9} {
@@ -816,6 +817,30 @@ proc place::compose {orders margin separation ports extra} {
     set site [get site]
     set width [expr {(ceil(($right + $margin) / $site - 1e-6) + $extra) * $site}]
     return [dict create arrangement $arrangement xs $xs nodes $nodes stripes $stripes meets $meets width $width]
+}
+
+# Stripes evenly spaced from first to second, as few as keep the band between
+# neighbours within the tie reach. The reach is taken from band contacts laid out
+# from the cell's left edge, as draw_frame will lay them.
+proc place::gap_stripes {first second} {
+    set stripe [get stripe_width]
+    set width [expr {$second + $stripe + [get site]}]
+    for {set count 2} {1} {incr count} {
+        set result [list $first]
+        for {set k 1} {$k < $count - 1} {incr k} {
+            lappend result [snap [expr {$first + $k * ($second - $first) / ($count - 1)}]]
+        }
+        lappend result $second
+        foreach a [lrange $result 0 end-1] b [lrange $result 1 end] {
+            if {$b - $a - $stripe < [get stripe_space] - 1e-9} {
+                error "rule [get tie_reach_source]: a gap from [um $first] to [um [expr {$second + $stripe}]] um\
+                    needs tie stripes closer than pSD.b and Act.b allow"
+            }
+        }
+        if {[lindex [ring_reach $width $result] 0] <= [get tie_reach] + 1e-9} {
+            return $result
+        }
+    }
 }
 
 # Least shift from base, under one track pitch, that puts the most port columns on Metal2 tracks

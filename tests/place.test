@@ -306,9 +306,9 @@ test place-compose-stripe-need {a separation below the stripe's need gives way t
     slice_gaps $slices 0.1
 } -result [list $stripe_need 1 $stripe_need 1]
 
-# Stripes inside each gap: the gap, how many, and whether each keeps to_stripe from
-# the islands and stripe_space from the other
-proc gap_stripes {orders separation} {
+# Stripes inside each gap: the gap, how many, whether each keeps to_stripe from the
+# islands and stripe_space from its neighbours, and whether the gap's middle lies inside
+proc stripes_in_gaps {orders separation} {
     set composed [place::compose $orders [place::margins hardened] $separation {} 0]
     set xs [dict get $composed xs]
     set start 0
@@ -330,9 +330,8 @@ proc gap_stripes {orders separation} {
         }]]
         set clear [expr {[lindex $inside 0] - $from >= [place::get to_stripe] - 1e-9
             && $to - [lindex $inside end] - $width >= [place::get to_stripe] - 1e-9}]
-        if {[llength $inside] == 2} {
-            set clear [expr {$clear && [lindex $inside 1] - [lindex $inside 0] - $width
-                >= [place::get stripe_space] - 1e-9}]
+        foreach a [lrange $inside 0 end-1] b [lrange $inside 1 end] {
+            set clear [expr {$clear && $b - $a - $width >= [place::get stripe_space] - 1e-9}]
         }
         lappend result [format %.3f [expr {$to - $from}]] [llength $inside] $clear \
             [expr {$meet > $from && $meet < $to}]
@@ -344,16 +343,37 @@ set pair_need [format %.3f [expr {2 * [place::get to_stripe] + 2 * [place::get s
 puts "place.test: two tie stripes in a gap need $pair_need um"
 
 test place-compose-two-stripes {a gap that holds two stripes gets one beside each slice} -body {
-    gap_stripes $slices 3.0
+    stripes_in_gaps $slices 3.0
 } -result {3.000 2 1 1 3.000 2 1 1}
 
 test place-compose-pair-need {a gap just short of two stripes' need gets one} -body {
-    gap_stripes $slices [expr {$pair_need - [place::get grid]}]
+    stripes_in_gaps $slices [expr {$pair_need - [place::get grid]}]
 } -result [list [format %.3f [expr {$pair_need - [place::get grid]}]] 1 1 1 \
     [format %.3f [expr {$pair_need - [place::get grid]}]] 1 1 1]
 
 test place-compose-pair-at-need {a gap of exactly two stripes' need gets two} -body {
-    gap_stripes $slices $pair_need
+    stripes_in_gaps $slices $pair_need
 } -result [list $pair_need 2 1 1 $pair_need 2 1 1]
+
+# The band between two stripes reaches a tie contact within max(up, down) plus half
+# its length, so past about 7.8 um a gap needs a third stripe
+test place-compose-wide-gap {a gap too wide for two stripes gets more, each clear} -body {
+    set composed [place::compose $slices [place::margins hardened] 8.0 {} 0]
+    set stripes [dict get $composed stripes]
+    set reach [lindex [place::ring_reach [dict get $composed width] \
+        [concat [place::get stripe_offset] $stripes [expr {[dict get $composed width] - [place::get stripe_offset] - [place::get stripe_width]}]]] 0]
+    list {*}[stripes_in_gaps $slices 8.0] [expr {$reach <= [place::get tie_reach] + 1e-9}]
+} -result {8.000 3 1 1 8.000 3 1 1 1}
+
+# By hand: the band's middle lies max(up, down) = 2.62 um from the outer band, and
+# stripes at 1.0 and 8.06 um each cover a band contact (1.20 and 8.40 um, 0.16 um
+# wide), so the reach is 2.62 + (8.06 - 1.0 - 0.30) / 2 = 6.00 um, exactly LU.d.
+# Another grid step of 0.005 um passes it.
+test place-gap-stripes-reach {two stripes keep the reach up to LU.d and need a third just past it} -body {
+    set frame [list [expr {[lindex [place::get pband] 1] - [place::get contact] / 2.0}] \
+        [expr {[place::get height] - [place::get contact] / 2.0 - [lindex [place::get nband] 0]}]]
+    list [format %.2f [tcl::mathfunc::max {*}$frame]] [place::get tie_reach] \
+        [llength [place::gap_stripes 1.0 8.06]] [llength [place::gap_stripes 1.0 8.065]]
+} -result {2.62 6.0 2 3}
 
 cleanupTests
