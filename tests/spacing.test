@@ -267,6 +267,20 @@ test spacing-pin-box-over-contact {a label on a Metal1 pin box with no drawn Met
         [figure $output TCELL_min_sep_um]
 } -result {1 1 none}
 
+# nmos draws its Metal1 pad from x 0.07 to 0.33 um
+test spacing-label-edge {a label on the edge of its Metal1 names the net} -body {
+    set shapes [string map {"label Metal1.text Q2 3.200 0.300" "label Metal1.text Q2 3.330 0.300"} \
+        "[nmos 0 0 Q1][nmos 3 0 Q2]"]
+    figures [run_case label_edge $two $shapes]
+} -result {0 2.000 0 1}
+
+test spacing-label-off-edge {a label 1 nm past the edge of its Metal1 fails} -body {
+    set shapes [string map {"label Metal1.text Q2 3.200 0.300" "label Metal1.text Q2 3.331 0.300"} \
+        "[nmos 0 0 Q1][nmos 3 0 Q2]"]
+    lassign [run_case label_off_edge $two $shapes] status output
+    list $status [string match "*label Q2 of group latch at (3.331, 0.300) sits on no Metal1 shape*" $output]
+} -result {1 1}
+
 test spacing-bare-via1 {a Metal2 label on a bare Via1 over Metal1 fails} -body {
     set shapes "[nmos 0 0 Q1][nmos 3.1 0 X][box Via1.drawing 3.23 0.23 3.37 0.37]"
     append shapes "label Metal2.text Q2 3.3 0.3\n"

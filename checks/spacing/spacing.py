@@ -313,8 +313,9 @@ def extract_nets(layout, top, index):
 
 
 # Find the net under each label: text to [(metal, place, net id or None)]. A label
-# needs drawn metal of its own layer under it, because probe_net also returns the net
-# of a contact or via that only a pin box or another layer covers.
+# needs drawn metal of its own layer under it or on its edge, because probe_net also
+# returns the net of a contact or via that only a pin box or another layer covers,
+# and of metal that only touches the label's point.
 def read_labels(top, index, l2n, deep, dbu):
     labels = {}
     for metal in LABELLED:
@@ -324,7 +325,7 @@ def read_labels(top, index, l2n, deep, dbu):
                 text = shape.text
                 where = db.DPoint(text.x * dbu, text.y * dbu)
                 spot = db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))
-                net = l2n.probe_net(deep[metal], where) if not drawn.interacting(spot).is_empty() else None
+                net = l2n.probe_net(deep[metal], where) if (drawn & spot).area() > 0 else None
                 labels.setdefault(text.string, []).append(
                     (metal, f"({where.x:.3f}, {where.y:.3f})", net.cluster_id if net else None))
     return labels
