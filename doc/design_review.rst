@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the failing cases found by reading the plan before work began (DR-1 to DR-17) and by a second reading of it (DR-18 to DR-21), in which nothing was simulated, and those measured on the first built cells (DR-22 to DR-25). DR-31 to DR-37 come from one reviewer who had no part in the bounded placement and maze router, and who built concrete cells through them. DR-38 to DR-46 come from a further reviewer who had no part in the rule reading and input checks of the input-checking work, and who probed them with edited decks and case cells. DR-47 to DR-56 come from one more reviewer who had no part in the slices of copies, the Metal2 straps between slices, the separation read by Make and the spacing check, and who ran case cells of their own through them; in those runs the separation held (DUO measured 0.975 to 3.375 um for separations of 0.1 to 3.0 um, each Magic-DRC clean). DR-57 and DR-58 were measured on TILAT and on cells that any library needs, and DR-59 to DR-62 come from one reviewer of the plan's change to routing inside a cell (Metal2 inside a slice, Metal3 between copies, PathFinder). DR-63 to DR-67 come from one more reviewer who had no part in the router that implements it, who ran cells of their own and the project's through it and checked the 37 that built with Magic's and KLayout's DRC and netgen LVS. Each row gives the case, its severity, the fix or the reason for none, and the test or sign-off item that shows the fix in the current release (template, rule reader, synthesiser core with its bounded placement and maze router, GG2, INV_X1, INV_X4, BUF_X2 and TAP).
+This table holds the failing cases found by reading the plan before work began (DR-1 to DR-17) and by a second reading of it (DR-18 to DR-21), in which nothing was simulated, and those measured on the first built cells (DR-22 to DR-25). DR-31 to DR-37 come from one reviewer who had no part in the bounded placement and maze router, and who built concrete cells through them. DR-38 to DR-46 come from a further reviewer who had no part in the rule reading and input checks of the input-checking work, and who probed them with edited decks and case cells. DR-47 to DR-56 come from one more reviewer who had no part in the slices of copies, the Metal2 straps between slices, the separation read by Make and the spacing check, and who ran case cells of their own through them; in those runs the separation held (DUO measured 0.975 to 3.375 um for separations of 0.1 to 3.0 um, each Magic-DRC clean). DR-57 and DR-58 were measured on TILAT and on cells that any library needs, and DR-59 to DR-62 come from one reviewer of the plan's change to routing inside a cell (Metal2 inside a slice, Metal3 between copies, PathFinder). DR-63 to DR-67 come from one more reviewer who had no part in the router that implements it, who ran cells of their own and the project's through it and checked the 37 that built with Magic's and KLayout's DRC and netgen LVS. DR-68 to DR-71 come from one reviewer who had no part in the tie stripes beside each slice or the spacing check's repairs of the TILAT sign-off work, and who built TILAT, DUO, VOTE and a cell of their own at separations from 0.5 to 12 um and drew spacing cases of their own; the builds they checked were clean in Magic's DRC and in the kit's KLayout deck without density and off-grid checks. Each row gives the case, its severity, the fix or the reason for none, and the test or sign-off item that shows the fix in the current release (template, rule reader, synthesiser core with its bounded placement and maze router, GG2, INV_X1, INV_X4, BUF_X2 and TAP).
 A part marked not built yet stays on the pending list (``signoff/pending``) until it is built. When later work changes the architecture, you read the change the same way and add its rows here.
 
 .. list-table::
@@ -236,8 +236,8 @@ A part marked not built yet stays on the pending list (``signoff/pending``) unti
    * - DR-50
      - No tie stripe is added inside a slice, so a slice wider than about 5.1 um between stripes passes LU.d, and the run stopped. Two copies of six inverters stopped at 16.32 um with 6.385 um of reach.
      - medium
-     - Partly met. An order whose slice is too wide now fails alone and the next order is tried. A gap between slices that holds two tie stripes gets one beside each slice, so a wide separation no longer leaves the band between two stripes past LU.d (TILAT at 5.0 um, ``hardening/separation.md``). A stripe inside a slice, at a break with supplies on both sides, is not built.
-     - ``plan:review:DR-50``; ``tests/place.test`` cases ``place-compose-two-stripes`` and ``place-compose-pair-need``.
+     - Partly met. An order whose slice is too wide now fails alone and the next order is tried. A gap between slices that holds two tie stripes gets one beside each slice, and more where the band across the gap would pass LU.d (DR-68), so a wide separation builds (TILAT at 5.0, 8.0 and 12.0 um). A stripe inside a slice, at a break with supplies on both sides, is not built.
+     - ``plan:review:DR-50``; ``tests/place.test`` cases ``place-compose-two-stripes``, ``place-compose-pair-need`` and ``place-compose-wide-gap``.
    * - DR-51
      - MAJ3's groups as the plan gives them (the three input branches) leave the output inverter in no copy, and its input node meets all three copies, so the run stops with "belongs to no copy".
      - medium
@@ -323,3 +323,23 @@ A part marked not built yet stays on the pending list (``signoff/pending``) unti
      - low
      - Open. The message is right, but a check before placement would save the run.
      - ``plan:review:DR-67``.
+   * - DR-68
+     - With two stripes to a gap, the inner band between them runs the whole gap without a tie. From a separation of about 7.8 um every order of TILAT, DUO and VOTE stopped with LU.d (TILAT at 8.0 um, 6.130 um from a tie contact), and the documents gave no such bound.
+     - medium
+     - A gap that two stripes cannot keep within the tie reach gets more, evenly spaced, as few as keep it (``place::gap_stripes``, which takes the reach from ``ring_reach``). TILAT at 8.0 and 12.0 um now builds, is clean in Magic's DRC and in the kit's KLayout deck, and keeps 0 shared islands and 0 unguarded pairs.
+     - ``tests/place.test`` cases ``place-compose-wide-gap`` and ``place-gap-stripes-reach`` (worked by hand at exactly LU.d and one grid step past it).
+   * - DR-69
+     - A label 1 nm past the edge of a Metal1 shape was taken as that shape's net, because the spacing check accepted metal that only touches the label's point.
+     - low
+     - A label counts only where drawn metal of its own layer overlaps a box of one database unit each way around it, so a label on the edge still counts and one outside does not. Magic writes on a 5 nm grid, so the synthesiser did not produce the case.
+     - ``tests/spacing.test`` cases ``spacing-label-edge`` and ``spacing-label-off-edge``.
+   * - DR-70
+     - Two ungated p+ islands outside NWell that hold drains of Q1 and Q2 are counted as an unguarded pair, although p+ in the substrate collects no charge and no stripe could guard it.
+     - low
+     - Kept. The count errs on the side of failing, and a group drain on such an island is a layout fault in itself.
+     - Reasoned and probed by the reviewer; no test, because no built cell draws such an island.
+   * - DR-71
+     - The spacing check measures pairs of islands inside one copy only where they hold different members of one group. If a faulty island joins master copy 1 with slave copy 2, an island holding only S1 and one holding only M2 are no longer measured.
+     - low
+     - Kept. The joining island is counted in ``shared_islands``, whose row fails the cell in that case. Found by reading, not run.
+     - ``tests/spacing.test`` case ``spacing-joined-shared`` (a chain of this kind is counted as shared).

@@ -216,11 +216,12 @@ that begin with `#`. The synthesiser uses three keys:
 
 The keys `function`, `three_state`, `nearest` and `legal` describe the cell for the
 characteriser, which is not built yet. The synthesiser only checks that each key is known,
-given once and followed by a value, and never reads what the value says, so an error in
-it does not stop a build. The sign-off does not read the cell description either. It takes
+given once and followed by a value, and never reads what the value says, so an error in it
+does not stop a build. The sign-off does not read the cell description either. It takes
 the legal input states of a cell from `legal` in the cell's `[[cell]]` entry of
-`signoff/polyguard.toml` (TILAT's entry repeats the line of `TILAT.cell`), and the function
-from the Liberty and Verilog views once they exist.
+`signoff/polyguard.toml` (TILAT's entry repeats the line of `TILAT.cell`, and
+`tests/cell.test` fails when the two differ), and the function from the Liberty and
+Verilog views once they exist.
 
 ### Groups
 

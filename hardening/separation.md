@@ -37,11 +37,12 @@ rules from the islands of its slice, and the two keep pSD.b and Act.b between th
 this kit a gap of 1.39 um holds two (printed by `tests/place.test`), so TILAT's 2.0 um
 gaps have two. A narrower gap gets one stripe midway. The stripes at the cell's sides and
 between the slices join the inner and outer tie bands, so each copy's NMOS sits in a
-closed p+ ring and its PMOS in a closed n+ ring. Two stripes to a gap also keep the inner
-bands within LU.d of a tie contact when the gaps are wide, which one stripe midway does
-not. Devices that belong to no copy form one more slice, held the same distance from the
-copies. A net that reaches more than one slice may cross between them on Metal1 or on
-Metal3, never on horizontal Metal2, which stays inside its slice.
+closed p+ ring and its PMOS in a closed n+ ring. The inner band between two stripes has no
+tie contact of its own, so a gap whose band would pass LU.d between them gets more
+stripes, evenly spaced. For this kit that happens from about 7.8 um. Devices that belong
+to no copy form one more slice, held the same distance from the copies. A net that reaches
+more than one slice may cross between them on Metal1 or on Metal3, never on horizontal
+Metal2, which stays inside its slice.
 
 Each slice may shift by up to one Metal2 pitch to put its pins on tracks, so the islands
 of neighbouring slices can end up to 0.48 um farther apart than the separation.
@@ -92,6 +93,8 @@ make build/study/separation-5.0/spacing.txt
 
 The kit's `sg13g2_dlhq_1` is 8.16 x 3.78 um (30.8448 um2) in the kit's LEF. Each extra
 micron of separation widens the cell by about 1.9 um, because TILAT has two gaps. The
-5.0 um build was checked with Magic's DRC (`tests/magic_drc.tcl`, no errors) and with the
-spacing check; the sign-off's DRC, LVS and benches were not run on it. Both figures are
-from runs on commit 7e7ad71.
+5.0 um build was checked with Magic's DRC (`tests/magic_drc.tcl`) and with the kit's
+KLayout deck (`run_drc.py` with `--no_density --no_offgrid`), each with no errors, and with
+the spacing check. The sign-off's DRC, LVS and benches were not run on it. The figures are
+from runs on commit 7e7ad71, and the 5.0 um layout is the same after the change for wide
+gaps (DR-68 of `doc/design_review.rst`), which adds stripes only past about 7.8 um.
