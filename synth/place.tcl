@@ -764,11 +764,10 @@ proc place::margins {policy} {
 # Slices of the copies side by side. Each keeps its own islands, and the islands of
 # neighbouring slices stay the separation apart. A tie stripe stands beside each
 # slice where the gap holds two, so that each copy has a ring of its own, with more
-# between them where the band across a wide gap would pass the tie reach, and one
-# stands midway where the gap holds one.
-# Each slice shifts by less than a track pitch to put the most port columns on
-# Metal2 tracks. Returns the joined order, the stripes, the middle of each gap,
-# where neighbouring slices meet, and the width.
+# between them where the band across a wide gap would pass the tie reach. A gap
+# that holds one gets it midway. Each slice shifts by less than a track pitch to put
+# the most port columns on Metal2 tracks. Returns the joined order, the stripes, the
+# middle of each gap, where neighbouring slices meet, and the width.
 proc place::compose {orders margin separation ports extra} {
     set stripe [get stripe_width]
     set to_stripe [get to_stripe]
@@ -792,16 +791,15 @@ proc place::compose {orders margin separation ports extra} {
             set left [expr {$shift + $low}]
             set first [snap_up [expr {$right + $to_stripe}]]
             set second [snap_down [expr {$left - $to_stripe - $stripe}]]
+            set x0 [snap_down [expr {($right + $left - $stripe) / 2.0}]]
             if {$second - $first - $stripe >= [get stripe_space] - 1e-9} {
                 lappend stripes {*}[gap_stripes $first $second]
+            } elseif {$x0 < $right + $to_stripe - 1e-9 || $x0 + $stripe > $left - $to_stripe + 1e-9} {
+                error "slices [um $right] and [um $left] um leave no room for a tie stripe"
             } else {
-                set x0 [snap_down [expr {($right + $left - $stripe) / 2.0}]]
-                if {$x0 < $right + $to_stripe - 1e-9 || $x0 + $stripe > $left - $to_stripe + 1e-9} {
-                    error "slices [um $right] and [um $left] um leave no room for a tie stripe"
-                }
                 lappend stripes $x0
             }
-            lappend meets [expr {[snap_down [expr {($right + $left - $stripe) / 2.0}]] + $stripe / 2.0}]
+            lappend meets [expr {$x0 + $stripe / 2.0}]
         }
 
         set count [llength $arrangement]
