@@ -271,10 +271,8 @@ proc inverter_order {index w ng} {
 }
 set slices [list [inverter_order 1 0.74 1] [inverter_order 2 1.48 2] [inverter_order 3 0.54 1]]
 
-# Gap between neighbouring islands, each slice's own extent moved as its first
-# column moved, and whether the stripe between them keeps to_stripe on both sides
-proc slice_gaps {orders separation} {
-    set composed [place::compose $orders [place::margins hardened] $separation {} 0]
+# Each slice's own extent, moved as its first column moved in the composed cell
+proc slice_extents {orders composed} {
     set xs [dict get $composed xs]
     set start 0
     set islands {}
@@ -285,6 +283,14 @@ proc slice_gaps {orders separation} {
         lappend islands [list [expr {$low + $shift}] [expr {$high + $shift}]]
         incr start [llength [dict get $order arrangement]]
     }
+    return $islands
+}
+
+# Gap between neighbouring islands, and whether the stripe between them keeps
+# to_stripe on both sides
+proc slice_gaps {orders separation} {
+    set composed [place::compose $orders [place::margins hardened] $separation {} 0]
+    set islands [slice_extents $orders $composed]
     set clear [expr {[place::get to_stripe] - 1e-9}]
     set result {}
     foreach left [lrange $islands 0 end-1] right [lrange $islands 1 end] x0 [dict get $composed stripes] {
@@ -310,16 +316,7 @@ test place-compose-stripe-need {a separation below the stripe's need gives way t
 # islands and stripe_space from its neighbours, and whether the gap's middle lies inside
 proc stripes_in_gaps {orders separation} {
     set composed [place::compose $orders [place::margins hardened] $separation {} 0]
-    set xs [dict get $composed xs]
-    set start 0
-    set islands {}
-    foreach order $orders {
-        lassign [place::extent [dict get $order arrangement] [dict get $order xs] \
-            [dict get $order nodes]] low high
-        set shift [expr {[lindex $xs $start] - [lindex [dict get $order xs] 0]}]
-        lappend islands [list [expr {$low + $shift}] [expr {$high + $shift}]]
-        incr start [llength [dict get $order arrangement]]
-    }
+    set islands [slice_extents $orders $composed]
     set width [place::get stripe_width]
     set result {}
     foreach left [lrange $islands 0 end-1] right [lrange $islands 1 end] meet [dict get $composed meets] {
