@@ -267,7 +267,7 @@ test spacing-pin-box-over-contact {a label on a Metal1 pin box with no drawn Met
         [figure $output TCELL_min_sep_um]
 } -result {1 1 none}
 
-# nmos draws its Metal1 pad from x 0.07 to 0.33 um
+# nmos draws its Metal1 pad from 0.07 to 0.33 um right of its x, here 3.07 to 3.33 um
 test spacing-label-edge {a label on the edge of its Metal1 names the net} -body {
     set shapes [string map {"label Metal1.text Q2 3.200 0.300" "label Metal1.text Q2 3.330 0.300"} \
         "[nmos 0 0 Q1][nmos 3 0 Q2]"]
