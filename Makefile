@@ -20,7 +20,7 @@ separation = $(shell awk -v row='separation_$(1)' '/^[ \t]*\[/ {found = 0} /^[ \
 
 VIEWS := $(foreach cell,$(CELLS),build/mag/$(cell).mag build/gds/$(cell).gds build/lef/$(cell).lef build/cdl/$(cell).cdl)
 
-.PHONY: all library views test unit signoff clean kit
+.PHONY: all library views test unit signoff cases clean kit
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
 
@@ -61,6 +61,24 @@ build/study/separation-%/spacing.txt: cells/TILAT/TILAT.sp cells/TILAT/TILAT.cel
 	@mv $@.part $@
 	@cat $@
 
+# Dense cases of the synthesiser, built beside the library for the kit's DRC
+# and LVS in signoff/cases.toml; a case that does not build fails its checks there
+CASES      := LOGIC24 DFF
+CASE_VIEWS := $(foreach cell,$(CASES),build/cases/mag/$(cell).mag build/cases/lef/$(cell).lef)
+
+build/cases/mag/%.mag build/cases/gds/%.gds build/cases/lef/%.lef build/cases/cdl/%.cdl: tests/cases/synth/$$*/$$*.sp tests/cases/synth/$$*/$$*.cell $(SYNTH) $(TEMPLATE) | kit
+	@mkdir -p build/cases/log
+	@echo "synth $* (case)"
+	@POLYGUARD_CELL=$* POLYGUARD_CELLS=tests/cases/synth POLYGUARD_KIT=$(KIT) POLYGUARD_OUT=build/cases \
+	  POLYGUARD_TEMPLATE=$(TEMPLATE) \
+	  $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) synth/polyguard.tcl > build/cases/log/$*.synth.log 2>&1 \
+	  || { grep -h "polyguard:" build/cases/log/$*.synth.log >&2; exit 1; }
+	@grep -h "^polyguard:" build/cases/log/$*.synth.log
+
+cases: build/lef/polyguard_site.lef
+	-@$(MAKE) --no-print-directory -k $(CASE_VIEWS)
+	signoff run signoff/cases.toml --only drc,lvs
+
 build/lef/polyguard_site.lef: synth/site.tcl synth/rules.tcl synth/template.tcl $(TEMPLATE) | kit
 	$(TCLSH) synth/site.tcl $(TEMPLATE) $@
 
@@ -79,6 +97,7 @@ test: kit
 	$(STAGE) library 120 $(MAKE) --no-print-directory library
 	$(STAGE) tests 360 $(TCLSH) tests/all.tcl
 	$(STAGE) pending 10 cat signoff/pending
+	$(STAGE) cases 240 $(MAKE) --no-print-directory cases
 	$(STAGE) signoff 2400 signoff run signoff/polyguard.toml
 
 clean:

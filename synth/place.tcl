@@ -7,6 +7,8 @@ namespace eval place {
     variable span_weight 0.5
     # Orders handed to the router, best first, before the cell grows a site
     variable route_tries 4
+    # Sites a cell may grow, one at a time, each into its most crowded column gap
+    variable site_limit 2
     # Score added for each row of a core cell with no supply contact at an end,
     # since its inner-band strap then stands between the nets
     variable strap_penalty 1.0
@@ -245,11 +247,14 @@ proc place::flips {device} {
 }
 
 # Units of placement: an NMOS and a PMOS on one pair of diffusion nets (a
-# transmission gate), or else on one gate, share columns; any other device stands alone
+# transmission gate), or else on one gate, share columns; any other device stands alone.
+# Devices are taken by name, so that the order of the netlist's lines changes nothing.
 proc place::units {devices} {
     set nmos {}
     set pmos {}
-    foreach device $devices {
+    set named [lsort -dictionary -index 0 [lmap device $devices {list [dict get $device name] $device}]]
+    foreach entry $named {
+        set device [lindex $entry 1]
         if {[dict get $device type] eq "n"} {
             lappend nmos $device
         } else {
@@ -635,6 +640,73 @@ proc place::iota {count} {
         lappend list $i
     }
     return $list
+}
+
+# Gate centres with one more site in each listed gap; gap k lies between
+# columns k and k + 1
+proc place::widen {xs gaps} {
+    set site [get site]
+    set result {}
+    for {set k 0} {$k < [llength $xs]} {incr k} {
+        set shift 0
+        foreach gap $gaps {
+            if {$gap < $k} {
+                incr shift
+            }
+        }
+        lappend result [snap [expr {[lindex $xs $k] + $shift * $site}]]
+    }
+    return $result
+}
+
+# The column gap that holds the most conflicts: {set gap count}, or nothing
+# where no slice has two columns. Each set lists the column centres of slices
+# that grow alike, the copies of a group, and counts their conflicts together.
+# A conflict counts in every gap that holds it, else in the nearest gaps. Ties
+# go to the first set, then to the leftmost gap.
+proc place::crowded_gap {sets conflicts} {
+    set gaps {}
+    set s 0
+    foreach slices $sets {
+        foreach xs $slices {
+            for {set k 0} {$k + 1 < [llength $xs]} {incr k} {
+                lappend gaps [list $s $k [lindex $xs $k] [lindex $xs [expr {$k + 1}]]]
+            }
+        }
+        incr s
+    }
+    if {![llength $gaps]} {
+        return {}
+    }
+    set counts [dict create]
+    foreach gap $gaps {
+        dict set counts [lrange $gap 0 1] 0
+    }
+    foreach x $conflicts {
+        set nearest {}
+        set least {}
+        foreach gap $gaps {
+            lassign $gap set k low high
+            set distance [expr {max(0.0, $low - $x, $x - $high)}]
+            if {$least eq {} || $distance < $least - 1e-9} {
+                set least $distance
+                set nearest [list [list $set $k]]
+            } elseif {abs($distance - $least) <= 1e-9} {
+                lappend nearest [list $set $k]
+            }
+        }
+        foreach key [lsort -unique $nearest] {
+            dict incr counts $key
+        }
+    }
+    set best {}
+    foreach key [lsort -integer -index 0 [lsort -integer -index 1 [dict keys $counts]]] {
+        set count [dict get $counts $key]
+        if {$best eq {} || $count > [lindex $best 2]} {
+            set best [list {*}$key $count]
+        }
+    }
+    return $best
 }
 
 # Gate centres and node kinds for one arrangement
@@ -1205,6 +1277,17 @@ proc place::metal {terminals width strap} {
             if {[llength [dict get $straps $net]] == 1 && $reach > [get tie_reach]} {
                 dict lappend straps $net [expr {$chosen == $first ? $last : $first}]
             }
+
+            # Close what the straps leave of the band past LU.d, from the left: the
+            # contact that reaches the first such point and lies furthest right
+            set reach [get tie_reach]
+            while {[set open [band_gap [dict get $straps $net] $width $reach]] ne {}} {
+                set pick [lindex [lmap x $xs {expr {abs($x - $open) <= $reach + 1e-9 ? $x : [continue]}}] end]
+                if {$pick eq {} || $pick in [dict get $straps $net]} {
+                    break
+                }
+                dict lappend straps $net $pick
+            }
         }
     }
     foreach terminal $terminals {
@@ -1254,6 +1337,23 @@ proc place::metal {terminals width strap} {
     return [list $fixed $routed]
 }
 
+# Leftmost point of a band from 0 to width further than reach from every strap, or nothing
+proc place::band_gap {straps width reach} {
+    set straps [lsort -real $straps]
+    if {[lindex $straps 0] > $reach + 1e-9} {
+        return 0.0
+    }
+    foreach a [lrange $straps 0 end-1] b [lrange $straps 1 end] {
+        if {$b - $a > 2 * $reach + 1e-9} {
+            return [expr {$a + $reach}]
+        }
+    }
+    if {$width - [lindex $straps end] > $reach + 1e-9} {
+        return [expr {[lindex $straps end] + $reach}]
+    }
+    return {}
+}
+
 # Shift of the devices inside the cell that puts the most port columns on Metal2
 # tracks, nearest the centre among equals
 proc place::offset {arrangement xs nodes strap low high margin width ports} {
@@ -1293,6 +1393,60 @@ proc place::rows {} {
         lappend result [snap [expr {$k * [get m1pitch]}]]
     }
     return $result
+}
+
+# Draw one order of a cell with a site more in each of its grown gaps, and as
+# many more at its edge, and return the router's settings with the width, the
+# shift of the devices and the column centres of each slice
+proc place::draw_order {order gaps extra margin separation ports frame strap across} {
+    variable shapes
+    set shapes {}
+    set site [get site]
+    if {[dict exists $order slices]} {
+        set parts [lmap slice [dict get $order slices] slice_gaps $gaps {
+            dict replace $slice xs [widen [dict get $slice xs] $slice_gaps]
+        }]
+        set joined [compose $parts $margin $separation $ports $extra]
+        foreach key {arrangement xs nodes stripes meets width} {
+            set $key [dict get $joined $key]
+        }
+        set offset 0.0
+        set first 0
+        set columns_of {}
+        foreach part $parts {
+            set count [llength [dict get $part arrangement]]
+            lappend columns_of [lrange $xs $first [expr {$first + $count - 1}]]
+            incr first $count
+        }
+    } else {
+        set arrangement [dict get $order arrangement]
+        set xs [widen [dict get $order xs] [lindex $gaps 0]]
+        set nodes [dict get $order nodes]
+        lassign [extent $arrangement $xs $nodes] low high
+        set content [expr {$high - $low + 2 * $margin}]
+        set width [expr {(ceil($content / $site - 1e-6) + $extra) * $site}]
+        set offset [offset $arrangement $xs $nodes $strap $low $high $margin $width $ports]
+        set stripes {}
+        set meets {}
+        set columns_of [list $xs]
+    }
+    draw_frame $width $frame $stripes
+    lassign [draw_devices $arrangement $xs $nodes $offset] terminals islands
+    draw_islands $islands $width $frame $margin
+    lassign [metal $terminals $width $strap] fixed routed
+    set columns [lsort -real -unique [lmap terminal $terminals {lindex $terminal 3}]]
+
+    # Pad centres, so that a pad off the Metal1 tracks is reached
+    set pad_nodes [lmap terminal $terminals {
+        lassign $terminal kind net row x low high
+        expr {$kind eq "gate" ? [list $x [snap [expr {($low + $high) / 2.0}]]] : [continue]}
+    }]
+
+    # Slices meet in the middle of each gap
+    set bounds [concat 0.0 $meets $width]
+    set slices [lmap left [lrange $bounds 0 end-1] right [lrange $bounds 1 end] {list $left $right}]
+    return [dict create width $width offset $offset columns_of $columns_of \
+        settings [route_settings $width $fixed $routed $ports $columns $pad_nodes $slices $across]]
 }
 
 # Router settings of a drawn cell; a cell without copies is one slice

@@ -16,6 +16,7 @@ proc setting {name {default ""}} {
 }
 
 proc synthesise {} {
+    set started [::tcl::clock::milliseconds]
     set cell [setting POLYGUARD_CELL]
     set cell_dir [setting POLYGUARD_CELLS cells]
     set out [setting POLYGUARD_OUT build]
@@ -144,6 +145,7 @@ proc synthesise {} {
             }
         }
         set margin [place::margins $frame]
+        set kinds [lmap copy $copies {expr {[llength [dict get $copy nets]] ? "copy" : "rest"}}]
         if {[llength $copies]} {
             set slices {}
             foreach copy $copies {
@@ -171,69 +173,84 @@ proc synthesise {} {
                 (limit [dict get $placement limit])"
         }
 
-        # Route the best orders in turn at the least width, then with one more site
+        # Route the best orders in turn at the least width. Each order that fails
+        # then grows a site in the column gap that held the most conflicts, in
+        # every copy alike, and all are tried again.
+        set orders [dict get $placement orders]
+        set grown [lmap order $orders {expr {[dict exists $order slices]
+            ? [lmap slice [dict get $order slices] {list}] : [list {}]}}]
+        set edge [lmap order $orders {expr 0}]
+        set alive [lmap order $orders {expr 1}]
         set routed_ok 0
-        foreach extra {0 1} {
-            foreach order [dict get $placement orders] {
-                set place::shapes {}
-                if {[dict exists $order slices]} {
-                    set joined [place::compose [dict get $order slices] $margin $separation $ports $extra]
-                    foreach key {arrangement xs nodes stripes meets width} {
-                        set $key [dict get $joined $key]
-                    }
-                    set offset 0.0
-                } else {
-                    set arrangement [dict get $order arrangement]
-                    set xs [dict get $order xs]
-                    set nodes [dict get $order nodes]
-                    lassign [place::extent $arrangement $xs $nodes] low high
-                    set content [expr {$high - $low + 2 * $margin}]
-                    set width [expr {(ceil($content / $site - 1e-6) + $extra) * $site}]
-                    set offset [place::offset $arrangement $xs $nodes $strap $low $high $margin $width $ports]
-                    set stripes {}
-                    set meets {}
-                }
-                # A slice too wide for the tie reach fails this order only
-                if {[catch {place::draw_frame $width $frame $stripes} result options]} {
-                    if {![llength $copies]} {
-                        return -options $options $result
-                    }
-                    puts "polyguard: $cell order of score [format %.2f [dict get $order score]] at\
-                        [format %.2f $width] um: $result"
+        for {set round 0} {$round <= $place::site_limit && !$routed_ok} {incr round} {
+            for {set index 0} {$index < [llength $orders]} {incr index} {
+                if {![lindex $alive $index]} {
                     continue
                 }
-                lassign [place::draw_devices $arrangement $xs $nodes $offset] terminals islands
-                place::draw_islands $islands $width $frame $margin
-                lassign [place::metal $terminals $width $strap] fixed routed
-                set columns [lsort -real -unique [lmap terminal $terminals {lindex $terminal 3}]]
-
-                # Pad centres, so that a pad off the Metal1 tracks is reached
-                set pad_nodes [lmap terminal $terminals {
-                    lassign $terminal kind net row x low high
-                    expr {$kind eq "gate" ? [list $x [place::snap [expr {($low + $high) / 2.0}]]] : [continue]}
-                }]
-                # Slices meet in the middle of each gap
-                set bounds [concat 0.0 $meets $width]
-                set slices [lmap left [lrange $bounds 0 end-1] right [lrange $bounds 1 end] {list $left $right}]
-                if {![catch {route::run [place::route_settings $width $fixed $routed $ports $columns \
-                        $pad_nodes $slices $across]} result options]} {
+                set order [lindex $orders $index]
+                set gaps [lindex $grown $index]
+                set extra [lindex $edge $index]
+                set label "$cell order of score [format %.2f [dict get $order score]]"
+                if {[catch {place::draw_order $order $gaps $extra $margin $separation $ports $frame \
+                        $strap $across} drawn options]} {
+                    # A slice too wide for the tie reach fails this order only
+                    if {![llength $copies]} {
+                        return -options $options $drawn
+                    }
+                    puts "polyguard: $label: $drawn"
+                    set result $drawn
+                    lset alive $index 0
+                    continue
+                }
+                foreach key {width offset columns_of} {
+                    set $key [dict get $drawn $key]
+                }
+                append label " at [format %.2f $width] um"
+                if {![catch {route::run [dict get $drawn settings]} result options]} {
                     set routed_ok 1
                     break
                 }
-                puts "polyguard: $cell order of score [format %.2f [dict get $order score]] at\
-                    [format %.2f $width] um: $result"
-            }
-            if {$routed_ok} {
-                break
+                puts "polyguard: $label: $result"
+
+                # Grow where the last iteration left its conflicts; the copies grow as one
+                set conflicts [lmap x $route::crowded {expr {$x - $offset}}]
+                if {[dict exists $order slices]} {
+                    set groups [concat [list [lsearch -all -exact $kinds copy]] \
+                        [lmap slice [lsearch -all -exact $kinds rest] {list $slice}]]
+                } else {
+                    set groups {{0}}
+                }
+                set sets [lmap group $groups {lmap slice $group {lindex $columns_of $slice}}]
+                set crowded [place::crowded_gap $sets $conflicts]
+                if {$crowded eq {}} {
+                    lset edge $index [expr {$extra + 1}]
+                    continue
+                }
+                lassign $crowded set gap count
+                if {$count == 0} {
+                    lset alive $index 0
+                    continue
+                }
+                foreach slice [lindex $groups $set] {
+                    lset gaps $slice [concat [lindex $gaps $slice] $gap]
+                }
+                lset grown $index $gaps
+                set where [expr {![dict exists $order slices] ? "" : $set == 0 ? " of every copy"
+                    : " of the slice of devices in no copy"}]
+                puts "polyguard: $cell grows a site between columns $gap and [expr {$gap + 1}]$where,\
+                    which held $count of [llength $conflicts] shared items"
             }
         }
         if {!$routed_ok} {
             return -options $options $result
         }
         puts "polyguard: $cell placed with [dict get $order breaks] diffusion breaks"
-        lassign $result wires labels iterations
+        lassign $result wires labels iterations opened
         foreach wire $wires {
             place::add {*}$wire
+        }
+        if {$opened} {
+            puts "polyguard: $cell opened Metal3 to every net at iteration $opened"
         }
         puts "polyguard: $cell routed in $iterations iterations"
     }
@@ -255,6 +272,7 @@ proc synthesise {} {
             error "$path was not written"
         }
     }
+    puts "polyguard: $cell synthesised in [format %.1f [expr {([::tcl::clock::milliseconds] - $started) / 1000.0}]] s"
 }
 
 if {[catch synthesise message]} {

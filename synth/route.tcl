@@ -1,10 +1,12 @@
 # Negotiated router on the Metal1, Metal2 and Metal3 tracks
 
 namespace eval route {
-    # Iterations of negotiated congestion before an order gives way, and the
-    # iterations in a row without fewer conflicts after which it gives way sooner
-    variable iteration_limit 30
-    variable stall_limit 10
+    # Iterations of negotiated congestion before an order gives way, the
+    # iterations in a row without fewer conflicts after which it gives way
+    # sooner, and the iterations in a row that may end with the same items shared
+    variable iteration_limit 80
+    variable stall_limit 8
+    variable frozen_limit 3
     # Searches one connection may repeat after its own wiring closed a notch
     variable retry_limit 12
     # Step costs in nm of Metal1: a via, and the weights of Metal2 and Metal3
@@ -12,9 +14,10 @@ namespace eval route {
     variable metal2_weight 3
     variable metal3_weight 6
     # Cost of an item shared with another net, its growth per iteration, and the
-    # cost an item keeps for every iteration that ended with it shared
+    # cost an item keeps for every iteration that ended with it shared. A present
+    # cost that doubles freezes the nets before they find each other's paths.
     variable present_cost 500
-    variable present_growth 2.0
+    variable present_growth 1.4
     variable history_cost 3000
 
     # Grid, items and routing state of the cell in hand
@@ -24,8 +27,10 @@ namespace eval route {
     variable track_rows {}
     variable tracks {}
     variable present 0
+    variable metal3_open 0
+    variable crowded {}
     variable state {items draw near owner fixed reserved blocked adjacent banned tree routes
-        pressure pins history pin_span up_of down_of place across raised cover ends mends fixed_of}
+        pressure pins history pin_span up_of down_of place across raised cover ends mends fixed_of special}
     foreach name $state {
         variable $name
     }
@@ -187,11 +192,12 @@ proc route::inside {rect} {
     return 1
 }
 
+# An edge between two nodes; each side keeps whether the other is a Metal1 node
 proc route::link {a b cost edge} {
     variable adjacent
     variable ends
-    lappend adjacent($a) [list $b $cost $edge]
-    lappend adjacent($b) [list $a $cost $edge]
+    lappend adjacent($a) [list $b $cost $edge [string match n,* $b]]
+    lappend adjacent($b) [list $a $cost $edge [string match n,* $a]]
     set ends($edge) [list $a $b]
 }
 
@@ -426,6 +432,13 @@ proc route::prepare {settings} {
             set reserved($other) $fixed($id)
         }
     }
+
+    # Items that some net may not take, so that the search looks no further for the rest
+    foreach name {blocked reserved raised cover} {
+        foreach id [array names $name] {
+            set special($id) 1
+        }
+    }
     return [array size items]
 }
 
@@ -482,7 +495,8 @@ proc route::neighbours {} {
 }
 
 # Whether a net may ever take an item: not kept clear, not banned, not another
-# net's fixed metal, Metal3 only for a net between slices, and clear of its own pin
+# net's fixed metal, Metal3 only for a net between slices or once it is opened,
+# and clear of its own pin
 proc route::allowed {id net} {
     variable blocked
     variable banned
@@ -490,13 +504,14 @@ proc route::allowed {id net} {
     variable raised
     variable across
     variable cover
+    variable metal3_open
     if {[info exists blocked($id)] || [info exists banned($net,$id)]} {
         return 0
     }
     if {[info exists reserved($id)] && $reserved($id) ne $net} {
         return 0
     }
-    if {[info exists raised($id)] && ![info exists across($net)]} {
+    if {[info exists raised($id)] && !$metal3_open && ![info exists across($net)]} {
         return 0
     }
     return [expr {![info exists cover($id)] || ![covered $id $net]}]
@@ -559,16 +574,32 @@ proc route::usable {id net} {
 }
 
 # Cheapest path from the sources to a target node, or to a pin when the goal is
-# "pin"; a bound from the targets' box steers the search
+# "pin"; a bound from the targets' box steers the search. The costs of price are
+# worked out inline, since the search asks for millions of them.
 proc route::search {net sources goal} {
     variable adjacent
     variable items
     variable place
-    set distance [dict create]
-    set previous [dict create]
-    set closed [dict create]
+    variable pressure
+    variable history
+    variable present
+    variable history_cost
+    variable blocked
+    variable banned
+    variable reserved
+    variable raised
+    variable across
+    variable cover
+    variable metal3_open
+    variable special
+    set between [expr {$metal3_open || [info exists across($net)]}]
+    set bans [llength [array names banned $net,*]]
+    array set distance {}
+    array set previous {}
+    array set closed {}
     set costs {}
     set queue {}
+    set head 0
     if {$goal eq "pin"} {
         set bound {}
     } else {
@@ -579,31 +610,31 @@ proc route::search {net sources goal} {
             lappend xs $x
             lappend ys $y
         }
-        set bound [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
-            [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+        lassign [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+            [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]] x1 y1 x2 y2
+        set bound 1
     }
 
     foreach node $sources {
         if {[string match n,* $node] && [price $node $net] < 0} {
             continue
         }
-        if {![dict exists $distance $node]} {
-            dict set distance $node 0
-            dict set previous $node {}
+        if {![info exists distance($node)]} {
+            set distance($node) 0
+            set previous($node) {}
             lappend costs 0
             lappend queue $node
         }
     }
 
-    while {[llength $queue]} {
-        set node [lindex $queue 0]
-        set queue [lrange $queue 1 end]
-        set costs [lrange $costs 1 end]
-        set cost [dict get $distance $node]
-        if {[dict exists $closed $node]} {
+    while {$head < [llength $queue]} {
+        set node [lindex $queue $head]
+        incr head
+        if {[info exists closed($node)]} {
             continue
         }
-        dict set closed $node 1
+        set closed($node) 1
+        set cost $distance($node)
 
         # A target ends the search
         set last {}
@@ -617,7 +648,7 @@ proc route::search {net sources goal} {
             set path {}
             set step $node
             while {$step ne {}} {
-                lassign [dict get $previous $step] before edge
+                lassign $previous($step) before edge
                 if {[string match n,* $step]} {
                     lappend path $step
                 }
@@ -633,37 +664,54 @@ proc route::search {net sources goal} {
             continue
         }
         foreach link $adjacent($node) {
-            lassign $link next step edge
-            if {[dict exists $closed $next]} {
+            lassign $link next step edge is_node
+            if {[info exists closed($next)]} {
                 continue
             }
-            set extra [price $edge $net]
-            if {$extra < 0} {
-                continue
-            }
-            if {[string match n,* $next]} {
-                set more [price $next $net]
-                if {$more < 0} {
-                    continue
+
+            # Price of the edge, and of the node it leads to
+            set total [expr {$cost + $step}]
+            set refused 0
+            foreach id [expr {$is_node ? [list $edge $next] : [list $edge]}] {
+                if {[info exists special($id)] && ([info exists blocked($id)]
+                        || ([info exists reserved($id)] && $reserved($id) ne $net)
+                        || (!$between && [info exists raised($id)])
+                        || ([info exists cover($id)] && [covered $id $net]))} {
+                    set refused 1
+                    break
                 }
-                set extra [expr {$extra + $more}]
+                if {$bans && [info exists banned($net,$id)]} {
+                    set refused 1
+                    break
+                }
+                if {[info exists pressure($id)]} {
+                    set others [dict size $pressure($id)]
+                    if {[dict exists $pressure($id) $net]} {
+                        incr others -1
+                    }
+                    set total [expr {$total + $others * $present}]
+                }
+                if {[info exists history($id)]} {
+                    set total [expr {$total + $history($id) * $history_cost}]
+                }
             }
-            set total [expr {$cost + $step + $extra}]
-            if {[dict exists $distance $next] && [dict get $distance $next] <= $total} {
+            if {$refused} {
                 continue
             }
-            dict set distance $next $total
-            dict set previous $next [list $node $edge]
+            if {[info exists distance($next)] && $distance($next) <= $total} {
+                continue
+            }
+            set distance($next) $total
+            set previous($next) [list $node $edge]
             set estimate $total
             if {$bound ne {}} {
                 lassign $place($next) x y
-                lassign $bound x1 y1 x2 y2
                 set estimate [expr {$total + max(0, $x1 - $x, $x - $x2) + max(0, $y1 - $y, $y - $y2)}]
             }
             set at [lsearch -bisect -integer $costs $estimate]
             incr at
-            set costs [linsert $costs $at $estimate]
-            set queue [linsert $queue $at $next]
+            set costs [linsert $costs[set costs {}] $at $estimate]
+            set queue [linsert $queue[set queue {}] $at $next]
         }
     }
     return {}
@@ -1107,14 +1155,26 @@ proc route::shared {} {
     return $result
 }
 
-# Access nodes of a terminal: Metal1 nodes whose square joins it cleanly
+# Access nodes of a terminal: Metal1 nodes whose square joins it cleanly,
+# looked for only on the columns and rows that reach it
 proc route::access_nodes {rect} {
     variable items
+    variable columns
+    variable rows
+    lassign $rect x1 y1 x2 y2
+    set half [expr {[setting wire_m1] / 2}]
     set nodes {}
-    foreach id [array names items n,*] {
-        set square [lrange [lindex $items($id) 0] 1 4]
-        if {[relation $square $rect [space m1] [least m1]] eq "touch"} {
-            lappend nodes $id
+    for {set c [expr {max(0, [lsearch -bisect -integer $columns [expr {$x1 - $half}]])}]} \
+            {$c < [llength $columns] && [lindex $columns $c] <= $x2 + $half} {incr c} {
+        for {set r [expr {max(0, [lsearch -bisect -integer $rows [expr {$y1 - $half}]])}]} \
+                {$r < [llength $rows] && [lindex $rows $r] <= $y2 + $half} {incr r} {
+            if {![info exists items(n,$c,$r)]} {
+                continue
+            }
+            set square [lrange [lindex $items(n,$c,$r) 0] 1 4]
+            if {[relation $square $rect [space m1] [least m1]] eq "touch"} {
+                lappend nodes n,$c,$r
+            }
         }
     }
     return [lsort -dictionary $nodes]
@@ -1124,6 +1184,9 @@ proc route::access_nodes {rect} {
 proc route::run {settings} {
     variable iteration_limit
     variable stall_limit
+    variable frozen_limit
+    variable metal3_open
+    variable crowded
     variable present
     variable present_cost
     variable present_growth
@@ -1132,6 +1195,7 @@ proc route::run {settings} {
     variable owner
     variable pins
     prepare $settings
+    set crowded {}
 
     # Terminals by net, widest nets first
     set terminals [dict create]
@@ -1167,16 +1231,26 @@ proc route::run {settings} {
         set routes($net) {}
     }
 
-    # Every iteration routes every net again on the costs of the last. An item
+    # Every iteration routes the nets again on the costs of the last. An item
     # that stays shared grows dearer, so that the nets give way to each other,
     # and a net that finds only paths with notches of its own stays out for one
-    # iteration while the others move.
+    # iteration while the others move. Once no more than a quarter of the nets
+    # clash, only those are routed again. In a cell of one slice Metal3 opens to
+    # every net when the nets stop settling on Metal1 and Metal2, or when one of
+    # them has no path there at all.
     set present 0
     set best -1
     set stalled 0
+    set same 0
+    set last {}
+    set metal3_open 0
+    set may_open [expr {[llength [setting slices]] == 1}]
+    set opened 0
+    set again $nets
     for {set iteration 1} {$iteration <= $iteration_limit} {incr iteration} {
         set stuck {}
-        foreach net $nets {
+        set walled {}
+        foreach net $again {
             rip_up $net
             set is_port [expr {$net in $ports}]
             set result [route_net $net [dict get $terminals $net] $is_port 1]
@@ -1188,28 +1262,55 @@ proc route::run {settings} {
                 }
             }
             if {$result eq "none"} {
-                error "net $net: no route"
+                if {!$may_open || $metal3_open} {
+                    error "net $net: no route"
+                }
+                set walled $net
+                break
             }
             if {$result eq "stuck"} {
                 rip_up $net
                 lappend stuck $net
             }
         }
+        if {$walled ne ""} {
+            set metal3_open 1
+            set opened $iteration
+            set again $nets
+            continue
+        }
         set shared [shared]
         set conflicts [expr {[dict size $shared] + [llength $stuck]}]
         if {$conflicts == 0} {
             break
         }
+
+        # Give way, or open Metal3, when the count stops falling or the same items stay shared
+        set now [list [lsort [dict keys $shared]] [lsort $stuck]]
+        set same [expr {$now eq $last ? $same + 1 : 1}]
+        set last $now
         if {$best < 0 || $conflicts < $best} {
             set best $conflicts
             set stalled 0
-        } elseif {[incr stalled] >= $stall_limit} {
-            break
+        } else {
+            incr stalled
+        }
+        if {$stalled >= $stall_limit || $same >= $frozen_limit} {
+            if {!$may_open || $metal3_open} {
+                break
+            }
+            set metal3_open 1
+            set opened $iteration
+            set best -1
+            set stalled 0
+            set same 0
         }
         dict for {id users} $shared {
             incr history($id)
         }
         set present [expr {$iteration == 1 ? $present_cost : int(round($present * $present_growth))}]
+        set clashing [lsort -unique [concat $stuck {*}[dict values $shared]]]
+        set again [expr {4 * [llength $clashing] <= [llength $nets] ? $clashing : $nets}]
     }
     set problems {}
     if {[dict size $shared]} {
@@ -1220,8 +1321,12 @@ proc route::run {settings} {
         lappend problems "nets [join [lsort $stuck] {, }] with no path free of notches"
     }
     if {[llength $problems]} {
+        set crowded [lmap id [dict keys $shared] {centre $id}]
         if {$stalled >= $stall_limit} {
             error "no fewer conflicts in $stall_limit iterations, at iteration $iteration, with [join $problems { and }]"
+        }
+        if {$same >= $frozen_limit} {
+            error "the same conflicts in $frozen_limit iterations, at iteration $iteration, with [join $problems { and }]"
         }
         error "iteration count $iteration_limit reached with [join $problems { and }]"
     }
@@ -1240,7 +1345,20 @@ proc route::run {settings} {
             minimum_area $net $layer
         }
     }
-    return [list [shapes] [labels] $iteration]
+    return [list [shapes] [labels] $iteration $opened]
+}
+
+# Middle of an item along x, in microns
+proc route::centre {id} {
+    variable items
+    set low {}
+    set high {}
+    foreach rect $items($id) {
+        lassign $rect layer x1 y1 x2 y2
+        lappend low $x1
+        lappend high $x2
+    }
+    return [um [expr {([tcl::mathfunc::min {*}$low] + [tcl::mathfunc::max {*}$high]) / 2.0}]]
 }
 
 # Take items once routing is settled

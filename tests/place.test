@@ -49,10 +49,10 @@ test place-flips-even {an even chain with equal ends has one orientation} -body 
 } -result {0 {0 1}}
 
 # Units
-test place-units-gate {NMOS and PMOS on one gate share a unit} -body {
+test place-units-gate {NMOS and PMOS on one gate share a unit, in the order of their names} -body {
     set units [place::units [devices_of [file join $root cells GG2 GG2.sp]]]
     lmap unit $units {list [dict get [lindex $unit 0] name] [dict get [lindex $unit 1] name]}
-} -result {{XMN2 XMP2} {XMN1 XMP1}}
+} -result {{XMN1 XMP1} {XMN2 XMP2}}
 
 test place-units-diffusion {a transmission gate pairs by its diffusion nets} -body {
     set units [place::units [list [device n XN Q CLK D 0.74] [device p XP D CLKN Q 1.12]]]
@@ -120,6 +120,104 @@ test place-search-both-orders {the better of two unequal orders is kept in both 
     set reversed [best_order [concat $second $first]]
     list [expr {$given eq $reversed}] [lindex $given 2]
 } -result {1 1}
+
+# The same devices in another order of lines give the same columns
+proc columns_by_name {devices} {
+    set counts [place::terminal_counts $devices {D GATE Q VDD VSS}]
+    set best [lindex [dict get [place::arrange [place::units $devices] $counts 1] orders] 0]
+    set result {}
+    foreach column [dict get $best arrangement] xs [dict get $best xs] {
+        lappend result [lmap item $column {expr {$item eq {} ? "-" : [dict get [lindex $item 0] name]}}] $xs
+    }
+    return $result
+}
+
+test place-line-order {DLATCH's devices in reversed and shuffled line order place alike} -body {
+    set devices [devices_of [file join $root tests cases synth DLATCH DLATCH.sp]]
+    set shuffled {}
+    foreach k {7 2 11 0 5 9 3 10 1 6 4 8} {
+        lappend shuffled [lindex $devices $k]
+    }
+    set given [columns_by_name $devices]
+    list [expr {[columns_by_name [lreverse $devices]] eq $given}] [expr {[columns_by_name $shuffled] eq $given}]
+} -result {1 1}
+
+# Net spans of an order: the distance from each signal net's leftmost column to
+# its rightmost, worked out here from the columns, for both orders of two inverters
+proc spans_by_hand {columns} {
+    set positions [dict create]
+    foreach column $columns {
+        lassign $column kind net x
+        if {![place::is_supply $net]} {
+            dict lappend positions $net $x
+        }
+    }
+    set total 0.0
+    dict for {net xs} $positions {
+        set sorted [lsort -real $xs]
+        set total [expr {$total + [lindex $sorted end] - [lindex $sorted 0]}]
+    }
+    return $total
+}
+
+test place-score-span {the span term adds each net's extent, with the units in either order} -body {
+    set devices [concat $first $second]
+    set counts [place::terminal_counts $devices {A Y VDD VSS}]
+    set units [place::units $devices]
+    lmap choice {{{0 0 0} {1 0 0}} {{1 0 0} {0 0 0}}} {
+        set arrangement [place::columns_of $units $choice]
+        lassign [place::measure $arrangement $counts 0] xs nodes
+        set hand [spans_by_hand [place::net_columns $arrangement $xs $nodes 0]]
+        set span [lindex [place::score $units $choice $counts 0] 3]
+        list [expr {$hand > 0}] [expr {abs($span - $hand) < 1e-9}]
+    }
+} -result {{1 1} {1 1}}
+
+# Grown sites: one site more in a gap moves every column right of it
+test place-widen {a site in gap 1 moves the columns right of it by one site} -body {
+    set site [place::get site]
+    place::widen [list 0.0 0.5 1.0 1.5] {1}
+} -result [list 0.0 0.5 [expr {1.0 + [place::get site]}] [expr {1.5 + [place::get site]}]]
+
+test place-widen-twice {two sites in one gap move the columns right of it by two} -body {
+    lmap x [place::widen [list 0.0 0.5] {0 0}] {format %.3f $x}
+} -result [list 0.000 [format %.3f [expr {0.5 + 2 * [place::get site]}]]]
+
+set columns {{0.0 1.0 2.0 3.0 4.0}}
+
+test place-crowded-one-gap {the gap that holds the conflicts is the one that grows} -body {
+    place::crowded_gap [list $columns] {2.2 2.5 2.8 0.5}
+} -result {0 2 3}
+
+test place-crowded-mirrored {the mirrored case grows the mirrored gap} -body {
+    place::crowded_gap [list $columns] [lmap x {2.2 2.5 2.8 0.5} {expr {4.0 - $x}}]
+} -result {0 1 3}
+
+test place-crowded-column {a conflict on a column counts in both gaps beside it} -body {
+    list [place::crowded_gap [list $columns] {1.0 0.5 3.5}] [place::crowded_gap [list $columns] {1.0 1.5 3.5}]
+} -result {{0 0 2} {0 1 2}}
+
+test place-crowded-outside {a conflict past the last column counts in the last gap} -body {
+    place::crowded_gap [list $columns] {0.5 4.4 4.6}
+} -result {0 3 2}
+
+test place-crowded-tie {of gaps with equal counts the leftmost grows} -body {
+    list [place::crowded_gap [list $columns] {3.5 0.5}] [place::crowded_gap [list $columns] {0.5 3.5}]
+} -result {{0 0 1} {0 0 1}}
+
+test place-crowded-copies {conflicts in one copy's gap grow that gap in every copy} -body {
+    set copies [list {0.0 1.0 2.0} {5.0 6.0 7.0}]
+    list [place::crowded_gap [list $copies] {6.5 6.7}] [place::crowded_gap [list $copies] {0.5 6.5 6.7 1.5}]
+} -result {{0 1 2} {0 1 3}}
+
+test place-crowded-sets {the slice of devices in no copy grows on its own} -body {
+    set copies [list {0.0 1.0 2.0} {5.0 6.0 7.0}]
+    place::crowded_gap [list $copies {{10.0 11.0 12.0}}] {0.5 11.5 11.6}
+} -result {1 1 2}
+
+test place-crowded-none {a slice of one column has no gap} -body {
+    place::crowded_gap {{{1.0}}} {1.0}
+} -result {}
 
 test place-no-devices {a slice with nothing to place is an error} -body {
     place::arrange {} {} 0
@@ -230,6 +328,37 @@ test place-strap-lu {a band longer than LU.d from its strap gets a second strap}
     set far [expr {0.33 + [rules::get LU.d] + 0.5}]
     straps [list {diff VSS 0 0.33 0.6 1.1} [list diff VSS 0 $far 0.6 1.1]] [expr {$far + 0.5}]
 } -result [list 0.330 [format %.3f [expr {0.33 + [rules::get LU.d] + 0.5}]]]
+
+# Band points past LU.d from every strap
+test place-band-gap-covered {straps LU.d apart from each other and the ends leave no gap} -body {
+    set reach [rules::get LU.d]
+    list [place::band_gap [list $reach [expr {3 * $reach}]] [expr {4 * $reach}] $reach] \
+        [place::band_gap [list [expr {3 * $reach}] $reach] [expr {4 * $reach}] $reach]
+} -result {{} {}}
+
+test place-band-gap-between {straps one grid step more than twice LU.d apart leave the middle open} -body {
+    set reach [rules::get LU.d]
+    set grid [place::get grid]
+    set right [expr {3 * $reach + $grid}]
+    list [place::band_gap [list $reach $right] [expr {$right + $reach}] $reach] \
+        [place::band_gap [list $right $reach] [expr {$right + $reach}] $reach]
+} -result [list [expr {2 * [rules::get LU.d]}] [expr {2 * [rules::get LU.d]}]]
+
+test place-band-gap-ends {a strap one grid step past LU.d from an end leaves that end open} -body {
+    set reach [rules::get LU.d]
+    set grid [place::get grid]
+    list [place::band_gap [list [expr {$reach + $grid}]] [expr {2 * $reach}] $reach] \
+        [format %.3f [place::band_gap [list 0.5] [expr {0.5 + $reach + $grid}] $reach]]
+} -result [list 0.0 [format %.3f [expr {0.5 + [rules::get LU.d]}]]]
+
+test place-strap-middle {a band whose end straps lie more than twice LU.d apart gets one between} -body {
+    set reach [rules::get LU.d]
+    set right [expr {0.33 + 2 * $reach + 1.0}]
+    set middle [expr {0.33 + $reach}]
+    straps [list {diff VSS 0 0.33 0.6 1.1} [list diff VSS 0 $middle 0.6 1.1] [list diff VSS 0 $right 0.6 1.1]] \
+        [expr {$right + 0.33}]
+} -result [list 0.330 [format %.3f [expr {0.33 + [rules::get LU.d]}]] \
+    [format %.3f [expr {0.33 + 2 * [rules::get LU.d] + 1.0}]]]
 
 test place-supply-on-pmos {VSS on a PMOS diffusion is refused} -body {
     place::metal {{diff VSS 1 0.33 3.9 4.9}} 1.44 1

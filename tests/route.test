@@ -4,7 +4,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [pwd]
-foreach part {rules template place route} {
+foreach part {rules template netlist place route} {
     source [file join $root synth $part.tcl]
 }
 set kit ihp-sg13g2
@@ -120,14 +120,16 @@ test route-negotiate {a net in another's only way gives way, and both route} -bo
     list $iterations [layers $shapes] [expr {[least_gap [concat $shapes [dict get $blocking fixed]]] >= $space - 1e-9}]
 } -result {2 {X m1 Y m1} 1}
 
-# A copy of the router with another iteration count; the next test loads the router again
-proc router_with_count {count} {
+# A copy of the router with other counts or costs; the next test loads the router again
+proc router_with {args} {
     global root
     set handle [open [file join $root synth route.tcl]]
     set text [read $handle]
     close $handle
-    if {![regsub {variable iteration_limit \d+} $text "variable iteration_limit $count" text]} {
-        error "synth/route.tcl holds no iteration_limit"
+    foreach {name value} $args {
+        if {![regsub "variable $name \[0-9.\]+" $text "variable $name $value" text]} {
+            error "synth/route.tcl holds no $name"
+        }
     }
     set path [file join $root build tmp route_test route.tcl]
     file mkdir [file dirname $path]
@@ -135,6 +137,10 @@ proc router_with_count {count} {
     puts -nonewline $handle $text
     close $handle
     source $path
+}
+
+proc router_with_count {count} {
+    router_with iteration_limit $count
 }
 
 test route-count-short {one iteration short of what the case needs stops naming the shared nets} -setup {
@@ -154,13 +160,94 @@ test route-count-enough {the same case with the count raised by one routes} -set
     source [file join $root synth route.tcl]
 } -result {2 {X m1 Y m1}}
 
-# X and Y each need the other's only way, so they share it until the count of
-# iterations without fewer conflicts ends the order
+# X and Y each need the other's only way, so they share the same items until
+# the count of iterations that end alike ends the order
 test route-shared-stop {nets that cannot give way stop the run with their names} -body {
     set settings [cell $covers [list [pad X [track 0] [row 6]] [pad X [track 2] [row 6]] \
         [pad Y [track 1] [row 2]] [pad Y [track 1] [row 11]]]]
     route::run $settings
-} -returnCodes error -match glob -result "no fewer conflicts in $route::stall_limit iterations, at iteration *, with nets X, Y still sharing * items"
+} -returnCodes error -match glob -result "the same conflicts in $route::frozen_limit iterations, at iteration *, with nets X, Y still sharing * items"
+
+# A net whose every path leaves a notch with its own wiring is stuck; stuck nets
+# count as conflicts as shared items do. route_net is wrapped so that net Y
+# reports stuck in the iterations listed.
+proc stuck_in {iterations body} {
+    rename route::route_net route::real_route_net
+    set ::calls 0
+    proc route::route_net {net terminals is_port pin_first} [string map [list @ITERATIONS@ $iterations] {
+        if {$net eq "Y" && $pin_first} {
+            incr ::calls
+            if {$::calls in {@ITERATIONS@}} {
+                return stuck
+            }
+        }
+        return [real_route_net $net $terminals $is_port $pin_first]
+    }]
+    set status [catch {uplevel 1 $body} result]
+    rename route::route_net {}
+    rename route::real_route_net route::route_net
+    return -code $status $result
+}
+set apart [cell {} [list [pad X [track 0] [row 3]] [pad X [track 2] [row 3]] \
+    [pad Y [track 0] [row 9]] [pad Y [track 2] [row 9]]]]
+
+test route-stuck-once {a net stuck in the first iteration only routes in the second} -body {
+    stuck_in 1 {
+        lassign [route::run $apart] shapes labels iterations
+    }
+    list $iterations [layers $shapes]
+} -result {2 {X m1 Y m1}}
+
+test route-stuck-always {a net stuck in every iteration, with nothing shared, stops the run naming it} -body {
+    stuck_in [lmap k [place::iota 100] {expr {$k + 1}}] {
+        route::run $apart
+    }
+} -returnCodes error -match glob -result "the same conflicts in $route::frozen_limit iterations, at iteration *, with nets Y with no path free of notches"
+
+# Router settings of a case cell's best order at its least width, drawn as the
+# synthesiser draws a core cell
+proc case_settings {cell} {
+    global root
+    set path [file join $root tests cases synth $cell $cell.sp]
+    set netlist [netlist::read $path [rules::get Gat.a] {} [template::get max_gate_length] \
+        [place::get height] [place::get grid]]
+    set devices [dict get $netlist devices]
+    set ports [dict get $netlist ports]
+    set placement [place::arrange [place::units $devices] [place::terminal_counts $devices $ports] 1]
+    set signals [lmap port $ports {expr {[place::is_supply $port] ? [continue] : $port}}]
+    set drawn [place::draw_order [lindex [dict get $placement orders] 0] {{}} 0 [place::margins core] 0.0 \
+        $signals core 1 {}]
+    return [dict get $drawn settings]
+}
+
+# LOGIC24's best order needs many iterations of negotiation. A present cost
+# that doubles freezes its nets, which then settle only once Metal3 opens.
+puts "route.test: routing LOGIC24's best order"
+set logic24 [case_settings LOGIC24]
+set logic24_iterations 0
+
+test route-schedule-slow {with the present cost growing slowly LOGIC24's best order routes on Metal1 and Metal2} -body {
+    lassign [route::run $logic24] shapes labels iterations opened
+    set logic24_iterations $iterations
+    list [expr {$iterations > $route::stall_limit}] $opened [expr {"m3" in [concat {*}[dict values [layers $shapes]]]}]
+} -result {1 0 0}
+
+test route-schedule-doubling {with the present cost doubling LOGIC24's nets settle only once Metal3 opens} -setup {
+    router_with present_growth 2.0
+} -body {
+    lassign [route::run $logic24] shapes labels iterations opened
+    expr {$opened > 0}
+} -cleanup {
+    source [file join $root synth route.tcl]
+} -result 1
+
+test route-schedule-count-short {one iteration short of what LOGIC24 needs stops naming the nets still sharing} -setup {
+    router_with_count [expr {$logic24_iterations - 1}]
+} -body {
+    route::run $logic24
+} -cleanup {
+    source [file join $root synth route.tcl]
+} -returnCodes error -match glob -result "iteration count [expr {$logic24_iterations - 1}] reached with nets * still sharing * items"
 
 # A port gets a pin: three Metal1 rows on one Metal2 track, labelled at its middle
 test route-pin {a port's label sits on a Metal2 track and a Metal1 row} -body {
@@ -275,6 +362,30 @@ test route-metal3-between-copies {a net between copies takes Metal3 through stac
 test route-metal3-only-between-copies {a net of one copy may not take Metal3, so the wall stops it} -body {
     route::run [cell [list $wall] [list [pad P [track 1] [row 6]] [pad P [track 4] [row 6]]] {} $sites $halves]
 } -returnCodes error -result {net P: no route}
+
+# Metal2 of another net on the two tracks beside the wall closes every way but Metal3
+set half_m2 [expr {[place::get m2_wire] / 2}]
+set closed [list $wall]
+foreach k {2 3} {
+    lappend closed [list m2 [expr {[track $k] - $half_m2}] [row 1] [expr {[track $k] + $half_m2}] [row 12] B]
+}
+
+test route-metal3-in-slice {in a cell of one slice a net with no way on Metal1 and Metal2 takes Metal3} -body {
+    set settings [cell $closed [list [pad P [track 1] [row 6]] [pad P [track 4] [row 6]]] {} $sites]
+    lassign [route::run $settings] shapes labels iterations opened
+    list [layers $shapes] $opened [painted_drc metal3_in_slice [concat $shapes [dict get $settings fixed]]]
+} -result {{P {m1 m2 m3 v1 v2}} 1 {}}
+
+test route-metal3-closed-in-copy {in a cell of copies the same net inside one slice has no route} -body {
+    set halves_left [list [list 0.0 [expr {[track 5] + 0.24}]] [list [expr {[track 5] + 0.24}] [expr {2 * $middle}]]]
+    route::run [cell $closed [list [pad P [track 1] [row 6]] [pad P [track 4] [row 6]]] {} $sites $halves_left]
+} -returnCodes error -result {net P: no route}
+
+test route-metal3-unused {a net that crosses the wall on Metal2 in a cell of one slice draws no Metal3} -body {
+    set settings [cell [list $wall] [list [pad P [track 1] [row 6]] [pad P [track 4] [row 6]]] {} $sites]
+    lassign [route::run $settings] shapes labels iterations opened
+    list [layers $shapes] $opened
+} -result {{P {m1 m2 v1}} 0}
 
 # A pad 0.08 um right of track 1 on a column of its own
 set off [expr {[track 1] + 0.08}]
