@@ -63,7 +63,7 @@ build/study/separation-%/spacing.txt: cells/TILAT/TILAT.sp cells/TILAT/TILAT.cel
 
 # Dense cases of the synthesiser, built beside the library for the kit's DRC
 # and LVS in signoff/cases.toml; a case that does not build fails its checks there
-CASES      := LOGIC24 DFF
+CASES      := LOGIC24 DFF DFFTG
 CASE_VIEWS := $(foreach cell,$(CASES),build/cases/mag/$(cell).mag build/cases/lef/$(cell).lef)
 
 build/cases/mag/%.mag build/cases/gds/%.gds build/cases/lef/%.lef build/cases/cdl/%.cdl: tests/cases/synth/$$*/$$*.sp tests/cases/synth/$$*/$$*.cell $(SYNTH) $(TEMPLATE) | kit

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the failing cases found by reading the plan before work began (DR-1 to DR-17) and by a second reading of it (DR-18 to DR-21), in which nothing was simulated, and those measured on the first built cells (DR-22 to DR-25). DR-31 to DR-37 come from one reviewer who had no part in the bounded placement and maze router, and who built concrete cells through them. DR-38 to DR-46 come from a further reviewer who had no part in the rule reading and input checks of the input-checking work, and who probed them with edited decks and case cells. DR-47 to DR-56 come from one more reviewer who had no part in the slices of copies, the Metal2 straps between slices, the separation read by Make and the spacing check, and who ran case cells of their own through them; in those runs the separation held (DUO measured 0.975 to 3.375 um for separations of 0.1 to 3.0 um, each Magic-DRC clean). DR-57 and DR-58 were measured on TILAT and on cells that any library needs, and DR-59 to DR-62 come from one reviewer of the plan's change to routing inside a cell (Metal2 inside a slice, Metal3 between copies, PathFinder). DR-63 to DR-67 come from one more reviewer who had no part in the router that implements it, who ran cells of their own and the project's through it and checked the 37 that built with Magic's and KLayout's DRC and netgen LVS. DR-68 to DR-71 come from one reviewer who had no part in the tie stripes beside each slice or the spacing check's repairs of the TILAT sign-off work, and who built TILAT, DUO, VOTE and a cell of their own at separations from 0.5 to 12 um and drew spacing cases of their own; the builds they checked were clean in Magic's DRC and in the kit's KLayout deck without density and off-grid checks. Each row gives the case, its severity, the fix or the reason for none, and the test or sign-off item that shows the fix in the current release (template, rule reader, synthesiser core with its bounded placement and maze router, GG2, INV_X1, INV_X4, BUF_X2 and TAP).
+This table holds the failing cases found by reading the plan before work began (DR-1 to DR-17) and by a second reading of it (DR-18 to DR-21), in which nothing was simulated, and those measured on the first built cells (DR-22 to DR-25). DR-31 to DR-37 come from one reviewer who had no part in the bounded placement and maze router, and who built concrete cells through them. DR-38 to DR-46 come from a further reviewer who had no part in the rule reading and input checks of the input-checking work, and who probed them with edited decks and case cells. DR-47 to DR-56 come from one more reviewer who had no part in the slices of copies, the Metal2 straps between slices, the separation read by Make and the spacing check, and who ran case cells of their own through them; in those runs the separation held (DUO measured 0.975 to 3.375 um for separations of 0.1 to 3.0 um, each Magic-DRC clean). DR-57 and DR-58 were measured on TILAT and on cells that any library needs, and DR-59 to DR-62 come from one reviewer of the plan's change to routing inside a cell (Metal2 inside a slice, Metal3 between copies, PathFinder). DR-63 to DR-67 come from one more reviewer who had no part in the router that implements it, who ran cells of their own and the project's through it and checked the 37 that built with Magic's and KLayout's DRC and netgen LVS. DR-68 to DR-71 come from one reviewer who had no part in the tie stripes beside each slice or the spacing check's repairs of the TILAT sign-off work, and who built TILAT, DUO, VOTE and a cell of their own at separations from 0.5 to 12 um and drew spacing cases of their own; the builds they checked were clean in Magic's DRC and in the kit's KLayout deck without density and off-grid checks. DR-72, DR-74, DR-79, DR-80, DR-81, DR-83 and DR-86 are rows of the plan's review that the router work for dense cells answers in part or in full, DR-87 and DR-88 are changes that survived the project's tests at that review, and DR-89 was found while building the dense cases. Each row gives the case, its severity, the fix or the reason for none, and the test or sign-off item that shows the fix in the current release (template, rule reader, synthesiser core with its bounded placement and maze router, GG2, INV_X1, INV_X4, BUF_X2 and TAP).
 A part marked not built yet stays on the pending list (``signoff/pending``) until it is built. When later work changes the architecture, you read the change the same way and add its rows here.
 
 .. list-table::
@@ -301,12 +301,12 @@ A part marked not built yet stays on the pending list (``signoff/pending``) unti
    * - DR-63
      - Ordinary cells of 8 to 28 transistors stopped: an XOR2 of transmission gates, an AOI22 at 0.30 um, XOR3, a half adder, a full adder and a D flip-flop. A Via1's Metal1 (0.24 um tall) beside a 0.21 um wire at an L-turn leaves a 0.125 by 0.015 um slot that the kit's deck flags, and the router banned the item after it, which was the terminal's only way in, so the net found no path in every iteration.
      - high
-     - Partly met. A gap closer than the spacing between two items of one net, facing along at least a wire width and clear of other nets, is filled with metal of that net, and a filler that comes near another net's wiring counts as shared. The target of a path is never the item banned, and a net that finds only notched paths sits out one iteration while the others move. The half adder now routes. The XOR2 of transmission gates and the thin AOI22 still stop, and the 18- to 28-transistor cells (not kept as cases) too.
-     - ``tests/route.test`` cases ``route-fill-*``; ``tests/synth.test`` cases ``synth-family-*``, and ``synth-probe-XOR2TG`` and ``synth-probe-AOI22M``, listed misses.
+     - Met. A gap closer than the spacing between two items of one net, facing along at least a wire width and clear of other nets, is filled with metal of that net, and a filler that comes near another net's wiring counts as shared. The target of a path is never the item banned, and a net that finds only notched paths sits out one iteration while the others move. The half adder routed with that. The thin AOI22 routes since the slower present cost (DR-72), and the XOR2 of transmission gates once it grows a site in its crowded gap (DR-79).
+     - ``tests/route.test`` cases ``route-fill-*``; ``tests/synth.test`` cases ``synth-family-*``, ``synth-probe-XOR2TG`` and ``synth-probe-AOI22M``.
    * - DR-64
      - A cell that fails took longer than the 60 s budget to say so: a D flip-flop 101 s and XOR3 59 s on one core, because a stuck net kept every order running all 30 iterations at both widths.
      - high
-     - An order now also gives way after 10 iterations in a row without fewer conflicts, and the net's own fixed metal is looked up by net. Measured on one core after the change, the D flip-flop fails in 56 s, a full adder in 53 s and XOR3 in 31 s.
+     - An order now also gives way after a count of iterations in a row without fewer conflicts (10 then, 8 since DR-72, beside 3 that end with the same items shared), and the net's own fixed metal is looked up by net. Measured on one core after the change of that time, the D flip-flop failed in 56 s, a full adder in 53 s and XOR3 in 31 s.
      - ``tests/route.test`` case ``route-shared-stop``. The failing cells were timed by hand on one core and are not kept as cases, because each takes most of a minute.
    * - DR-65
      - The nets between copies of TRI, TN3, TAOI, VOTE and PAIR crossed between slices on Metal1 and drew no Metal3, while the template described a climb to Metal3 in every copy.
@@ -343,3 +343,53 @@ A part marked not built yet stays on the pending list (``signoff/pending``) unti
      - low
      - Kept. The joining island is counted in ``shared_islands``, whose row fails the cell in that case. Found by reading, not run.
      - ``tests/spacing.test`` case ``spacing-joined-shared`` (a chain of this kind is counted as shared).
+   * - DR-72
+     - A 24-device logic cell that the earlier router built stopped in every order in 25 s with 2 to 27 items shared, because a present cost that doubles every iteration froze the nets. With 1.4 times an iteration it built at 12.96 um in 12.9 s, while D flip-flops of 22 and 24 devices still stopped with 8 to 26 shared items.
+     - high
+     - Met. The present cost grows 1.4 times an iteration beside a history cost, an order gives way after 8 iterations without fewer conflicts or 3 that end with the same items shared (at most 80), and once a quarter of the nets or fewer clash only those are routed again. Growth of 1.3, 1.4, 1.6 and 2.0 was compared on 18 own cases (``doc/template.md``). LOGIC24, written afresh for this row, routes its best order on Metal1 and Metal2 in 14 iterations and builds clean.
+     - ``tests/route.test`` cases ``route-schedule-slow``, ``route-schedule-doubling`` and ``route-schedule-count-short``; ``tests/synth.test`` case ``synth-dense-LOGIC24``; ``cases:drc`` and ``cases:lvs`` in ``signoff/cases.toml``.
+   * - DR-74
+     - The same netlist with its device lines reordered scored its orders differently, so a cell built or failed by the order it was written in.
+     - medium
+     - Met. The placement takes the devices by name, so units, the order search and its ties never see the order of lines.
+     - ``tests/place.test`` case ``place-line-order`` (DLATCH reversed and shuffled) and ``tests/synth.test`` case ``synth-line-order`` (the same ``.mag`` from two orders of lines).
+   * - DR-79
+     - A grown site went to the cell's edge, and conflicts were counted per gap, so a site landed in one copy only: in MAJ3 it would widen one branch's series node, and in TIDFF one slave slice would grow and skew its Q. Copies were also ordered each on their own.
+     - medium
+     - Partly met. An order that gives way grows one site in the column gap that held the most shared items of its last iteration. A shared item on a column counts in both gaps beside it, and ties go to the leftmost gap. In a cell of copies the counts of all copies are added and the site goes into the same gap of every copy. The copies of a group are still ordered each on their own (identical copies take one order), which comes with TIDFF.
+     - ``tests/place.test`` cases ``place-crowded-*`` and ``place-widen*``; ``tests/synth.test`` case ``synth-grown-site`` (XOR2TG).
+   * - DR-80
+     - Nothing bounded the sites grown, and the synthesis line assumed every cell small.
+     - medium
+     - Partly met. At most ``route_tries`` (4) orders are routed, each at the least width and with up to ``site_limit`` (2) grown sites, so an order list is routed at most 12 times. TIDFF, the line of its own in the budget, is not built yet.
+     - ``synth/place.tcl`` counts ``route_tries`` and ``site_limit``; the README's synthesis times.
+   * - DR-81
+     - D flip-flops of 22 and 24 devices in one slice still stopped at every width up to six sites wider, because only nets between slices could use Metal3.
+     - high
+     - Met. In a cell without groups Metal3 is closed at first and opens to every net when the nets stop settling on Metal1 and Metal2, or when a net has no path there, at the highest step cost. DFFTG, a flip-flop of 24 devices written afresh in the kit's transmission-gate style, builds clean with Metal3 (110 rectangles) in 41.6 s on one core. XOR2 and MAJ3, which earlier routed a later order on Metal1 and Metal2, now open Metal3 in their best order (listed misses).
+     - ``tests/route.test`` cases ``route-metal3-in-slice`` and ``route-metal3-unused``; ``tests/synth.test`` cases ``synth-dense-DFFTG`` and ``synth-no-metal3-*``; ``plan:test:synth-no-metal3-XOR2`` and ``plan:test:synth-no-metal3-MAJ3``.
+   * - DR-83
+     - With Metal3 open inside slices, one TIDFF copy's storage node could detour on Metal3 and gain about 0.75 fF that the other copies lack.
+     - medium
+     - Met. In a cell of copies only the nets that reach more than one slice may take Metal3.
+     - ``tests/route.test`` cases ``route-metal3-closed-in-copy`` and ``route-metal3-only-between-copies``; ``match_tidff`` once TIDFF is built.
+   * - DR-86
+     - The synthesis line gave 4 CPU-minutes while each of 14 cells could take 60 s.
+     - medium
+     - Partly met. Every library cell built so far synthesises within 15 s on one core (README). Of the dense cases, LOGIC24 and DFF do, and DFFTG takes 41.6 s because all four of its orders leave Q and out_low sharing items at its left end until a site grows there. TIDFF is not built yet.
+     - The README's synthesis times; ``plan:limit:synth-DFFTG``.
+   * - DR-87
+     - Leaving the stuck nets out of the conflict count in ``synth/route.tcl`` (``conflicts`` set from the shared items alone) passed every test of the project.
+     - medium
+     - Tests added. A net stuck in the first iteration only must route in the second, and one stuck in every iteration, with nothing shared, must stop the run naming it.
+     - ``tests/route.test`` cases ``route-stuck-once`` and ``route-stuck-always``, each failing with that change applied.
+   * - DR-88
+     - A ``max`` for the ``min`` of the span term of the order score in ``synth/place.tcl`` passed every test of the project and made the listed AOI22M case route.
+     - medium
+     - Tests added. The span is worked out by hand from the net columns, for two inverters in both orders, and must equal the score's span term.
+     - ``tests/place.test`` case ``place-score-span``, failing with that change applied.
+   * - DR-89
+     - A core cell wider than twice LU.d, whose supply contacts each lie within LU.d of a strap, was still left with the middle of its inner band past LU.d: DFF at 14.88 um had straps near both ends and failed LU.d and LU.d1 in Magic's DRC.
+     - medium
+     - Met. Wherever the straps leave a band point past LU.d, the supply contact within reach that lies furthest right gets a strap too. DFF now builds clean in Magic's DRC and the kit's deck, with one strap inside.
+     - ``tests/place.test`` cases ``place-band-gap-*`` (a grid step past the limit in both orders) and ``place-strap-middle``; ``tests/synth.test`` case ``synth-dense-DFF``.

@@ -30,7 +30,7 @@ namespace eval route {
     variable metal3_open 0
     variable crowded {}
     variable state {items draw near owner fixed reserved blocked adjacent banned tree routes
-        pressure pins history pin_span up_of down_of place across raised cover ends mends fixed_of special}
+        pressure pins history pin_span up_of down_of place across raised cover ends mends fixed_of}
     foreach name $state {
         variable $name
     }
@@ -433,12 +433,6 @@ proc route::prepare {settings} {
         }
     }
 
-    # Items that some net may not take, so that the search looks no further for the rest
-    foreach name {blocked reserved raised cover} {
-        foreach id [array names $name] {
-            set special($id) 1
-        }
-    }
     return [array size items]
 }
 
@@ -574,26 +568,11 @@ proc route::usable {id net} {
 }
 
 # Cheapest path from the sources to a target node, or to a pin when the goal is
-# "pin"; a bound from the targets' box steers the search. The costs of price are
-# worked out inline, since the search asks for millions of them.
+# "pin"; a bound from the targets' box steers the search
 proc route::search {net sources goal} {
     variable adjacent
     variable items
     variable place
-    variable pressure
-    variable history
-    variable present
-    variable history_cost
-    variable blocked
-    variable banned
-    variable reserved
-    variable raised
-    variable across
-    variable cover
-    variable metal3_open
-    variable special
-    set between [expr {$metal3_open || [info exists across($net)]}]
-    set bans [llength [array names banned $net,*]]
     array set distance {}
     array set previous {}
     array set closed {}
@@ -669,35 +648,18 @@ proc route::search {net sources goal} {
                 continue
             }
 
-            # Price of the edge, and of the node it leads to
-            set total [expr {$cost + $step}]
-            set refused 0
-            foreach id [expr {$is_node ? [list $edge $next] : [list $edge]}] {
-                if {[info exists special($id)] && ([info exists blocked($id)]
-                        || ([info exists reserved($id)] && $reserved($id) ne $net)
-                        || (!$between && [info exists raised($id)])
-                        || ([info exists cover($id)] && [covered $id $net]))} {
-                    set refused 1
-                    break
-                }
-                if {$bans && [info exists banned($net,$id)]} {
-                    set refused 1
-                    break
-                }
-                if {[info exists pressure($id)]} {
-                    set others [dict size $pressure($id)]
-                    if {[dict exists $pressure($id) $net]} {
-                        incr others -1
-                    }
-                    set total [expr {$total + $others * $present}]
-                }
-                if {[info exists history($id)]} {
-                    set total [expr {$total + $history($id) * $history_cost}]
-                }
-            }
-            if {$refused} {
+            set extra [price $edge $net]
+            if {$extra < 0} {
                 continue
             }
+            if {$is_node} {
+                set more [price $next $net]
+                if {$more < 0} {
+                    continue
+                }
+                set extra [expr {$extra + $more}]
+            }
+            set total [expr {$cost + $step + $extra}]
             if {[info exists distance($next)] && $distance($next) <= $total} {
                 continue
             }

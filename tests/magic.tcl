@@ -25,6 +25,32 @@ proc synth {cell out args} {
     return [list $status $output]
 }
 
+# The error line of a synthesiser run, or its last line
+proc failure {output} {
+    set lines [regexp -all -inline -line {^polyguard: ERROR: .*$} $output]
+    if {[llength $lines] == 0} {
+        return [lindex [split [string trim $output] "\n"] end]
+    }
+    return [lindex $lines end]
+}
+
+# Build a cell once for every test of a file that reads it, into the file's
+# scratch folder; returns {status output magfile}
+set builds [dict create]
+proc built {cell cells} {
+    global builds scratch
+    set key [list $cell $cells]
+    if {![dict exists $builds $key]} {
+        set out [file join $scratch once [dict size $builds]]
+        set started [clock milliseconds]
+        lassign [synth $cell $out cells $cells] status output
+        set seconds [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]]
+        puts "[file tail [info script]]: $cell synthesised in $seconds s"
+        dict set builds $key [list $status $output [file join $out mag $cell.mag]]
+    }
+    return [dict get $builds $key]
+}
+
 # Copy the kit's Magic files and change rule values: RULE OLD NEW, repeated
 proc edited_kit {folder args} {
     global kit_magic

@@ -131,15 +131,6 @@ proc gg2_case {name edits} {
     return $cells
 }
 
-# Last error line of a synthesiser run
-proc failure {output} {
-    set lines [regexp -all -inline -line {^polyguard: ERROR: .*$} $output]
-    if {[llength $lines] == 0} {
-        return [lindex [split [string trim $output] "\n"] end]
-    }
-    return [lindex $lines end]
-}
-
 # Build a GG2 case with the tests' template; returns {status output}
 proc gg2_run {name edits} {
     global scratch template
@@ -356,15 +347,16 @@ test synth-failed-rerun {a run that stops removes the views of the run before it
     list $before $status [glob -nocomplain -directory $out */GG2.*]
 } -result {4 1 {}}
 
-# Case cells: nets that must cross, unequal finger counts, copies and a majority gate
 set case_cells [file join $root tests cases synth]
+
+# Case cells: nets that must cross, unequal finger counts, copies and a majority gate
 foreach {cell expected} {CHAIN 0 CHAIN_NG 0 MAJ3 0 NAND3_WIDE 0 INV4_WIDE 0 CHAIN7 0} {
     test synth-case-$cell "$cell places and routes" -body {
-        lassign [synth $cell [file join $scratch cases] cells $case_cells] status output
+        lassign [built $cell $case_cells] status output magfile
         if {$status} {
             puts [lindex [split [string trim $output] "\n"] end]
         }
-        list $status [file exists [file join $scratch cases mag $cell.mag]]
+        list $status [file exists $magfile]
     } -result {0 1}
 }
 
@@ -536,10 +528,9 @@ test synth-cell-TILAT {TILAT places and routes, its copies joined on Metal3} -bo
 # An order that keeps sharing wiring gives way to the next: TGATE's first order
 # does not route
 test synth-order-fallback {a cell whose first order cannot route builds from a later one} -body {
-    set out [file join $scratch fallback]
-    lassign [synth TGATE $out cells $case_cells] status output
+    lassign [built TGATE $case_cells] status output magfile
     list $status [regexp {TGATE order of score \S+ at \S+ um: (iteration count \d+ reached|no fewer conflicts in \d+ iterations|the same conflicts in \d+ iterations)} $output] \
-        [regexp {TGATE routed in \d+ iterations} $output] [file exists [file join $out mag TGATE.mag]]
+        [regexp {TGATE routed in \d+ iterations} $output] [file exists $magfile]
 } -result {0 1 1 1}
 
 # Cells that need crossings, sized like the kit's _1 cells: each is built and
@@ -548,12 +539,11 @@ set family {NAND2 NOR2 AOI21 OAI21 MUX2 XOR2 DLATCH}
 set family_clean 0
 foreach cell $family {
     test synth-family-$cell "$cell builds clean in Magic's DRC" -body {
-        set out [file join $scratch family]
-        lassign [synth $cell $out cells $case_cells] status output
+        lassign [built $cell $case_cells] status output magfile
         if {$status} {
             error [failure $output]
         }
-        set result [magic_drc [file join $out mag $cell.mag]]
+        set result [magic_drc $magfile]
         if {$result eq {}} {
             incr family_clean
         }
@@ -561,90 +551,6 @@ foreach cell $family {
     } -result {}
 }
 puts "synth.test: $family_clean of [llength $family] cells that need crossings build clean"
-
-# Cells a review of the router found that did not route, before the slower
-# present cost and the grown site
-foreach cell {XOR2TG AOI22M} {
-    test synth-probe-$cell "$cell builds clean in Magic's DRC" -body {
-        set out [file join $scratch probe]
-        lassign [synth $cell $out cells $case_cells] status output
-        if {$status} {
-            error [failure $output]
-        }
-        magic_drc [file join $out mag $cell.mag]
-    } -result {}
-}
-
-# XOR2TG's orders stop at the least width and grow where their conflicts lie
-test synth-grown-site {a cell whose orders fail at the least width grows a site in a column gap} -body {
-    set out [file join $scratch grown]
-    lassign [synth XOR2TG $out cells $case_cells] status output
-    list $status [regexp {XOR2TG grows a site between columns \d+ and \d+, which held \d+ of \d+ shared items} $output] \
-        [regexp {XOR2TG routed in \d+ iterations} $output]
-} -result {0 1 1}
-
-# Cells that routed on Metal1 and Metal2 before Metal3 opened inside a slice;
-# XOR2 and MAJ3 now open it in their best order, where they took a later order
-foreach {cell folder} {NAND2 cases NOR2 cases AOI21 cases OAI21 cases MUX2 cases DLATCH cases TGATE cases
-        CHAIN7 cases XOR2 cases MAJ3 cases GG2 cells INV_X1 cells INV_X4 cells BUF_X2 cells} {
-    test synth-no-metal3-$cell "$cell draws no Metal3" -body {
-        set out [file join $scratch metal3]
-        set cells [expr {$folder eq "cases" ? $case_cells : [file join $root cells]}]
-        lassign [synth $cell $out cells $cells] status output
-        if {$status} {
-            error [failure $output]
-        }
-        llength [rects [file join $out mag $cell.mag] metal3]
-    } -result 0
-}
-
-# One netlist in two orders of its device lines builds the same layout
-proc reordered {cell folder order} {
-    global case_cells
-    set lines [split [string trim [read [set handle [open [file join $case_cells $cell $cell.sp]]]]] "\n"]
-    close $handle
-    set devices [lsearch -all -inline -regexp $lines {^X}]
-    set others [lsearch -all -inline -not -regexp $lines {^X}]
-    set moved [lmap k $order {lindex $devices $k}]
-    file mkdir [file join $folder $cell]
-    file copy -force [file join $case_cells $cell $cell.cell] [file join $folder $cell]
-    set handle [open [file join $folder $cell $cell.sp] w]
-    puts $handle [join [concat [lrange $others 0 end-1] $moved [lrange $others end end]] "\n"]
-    close $handle
-}
-
-proc layout_text {magfile} {
-    set handle [open $magfile]
-    set text [read $handle]
-    close $handle
-    return [regsub -line {^timestamp .*$} $text ""]
-}
-
-test synth-line-order {DLATCH with its device lines reversed builds the same .mag} -body {
-    set given [file join $scratch order_given]
-    set turned [file join $scratch order_turned]
-    reordered DLATCH [file join $given cells] {0 1 2 3 4 5 6 7 8 9 10 11}
-    reordered DLATCH [file join $turned cells] {11 10 9 8 7 6 5 4 3 2 1 0}
-    lassign [synth DLATCH $given cells [file join $given cells]] first
-    lassign [synth DLATCH $turned cells [file join $turned cells]] second
-    list $first $second [expr {[layout_text [file join $given mag DLATCH.mag]]
-        eq [layout_text [file join $turned mag DLATCH.mag]]}]
-} -result {0 0 1}
-
-# Dense cells, sized like the kit's _1 cells: each is built and run through
-# Magic's DRC, with its synthesis time; a cell that fails is a listed miss
-foreach cell {LOGIC24 DFF} {
-    test synth-dense-$cell "$cell builds clean in Magic's DRC" -body {
-        set out [file join $scratch dense]
-        set started [clock milliseconds]
-        lassign [synth $cell $out cells $case_cells] status output
-        puts "synth.test: $cell synthesised in [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
-        if {$status} {
-            error [failure $output]
-        }
-        magic_drc [file join $out mag $cell.mag]
-    } -result {}
-}
 
 file delete -force $scratch
 cleanupTests

@@ -189,10 +189,28 @@ Set `KIT` to build for another kit folder under `$PDK_ROOT`. The template is dra
 
 The template and its numbers, and the way the router uses Metal1 to Metal3, are described
 in `doc/template.md`. A run prints how many column orders its placement scored (at most the
-`order_limit` of `synth/place.tcl`) and how many iterations its router needed (at most the
-`iteration_limit` of `synth/route.tcl`). An order that does not route within the count
-gives way to the next, and a cell that routes in none stops the run, naming the nets that
-still share wiring.
+`order_limit` of `synth/place.tcl`), how many iterations its router needed (at most the
+`iteration_limit` of `synth/route.tcl`) and its own time. An order that does not route
+gives way to the next. When every order has given way, each grows one site in the column
+gap that held the most shared wiring and all are tried again, up to the `site_limit` of
+`synth/place.tcl`, and the run prints each such site:
+
+```
+polyguard: XOR2TG grows a site between columns 1 and 2, which held 21 of 21 shared items
+```
+
+A cell that routes in none stops the run, naming the nets that still share wiring. In a
+cell without groups the router opens Metal3 to every net when Metal1 and Metal2 leave the
+nets unsettled, and says so (`opened Metal3 to every net at iteration 25`). Since Metal3 in
+a cell is listed as OBS in its LEF and blocks the block's router there, a cell that draws
+Metal3 is worth a look at a wider order. The placement takes the devices by name, so you
+can reorder the lines of a netlist without changing the layout.
+
+The dense cases LOGIC24, DFF and DFFTG in `tests/cases/synth/` are built beside the
+library by `make cases`, which then runs the kit's DRC and LVS on them through
+`signoff/cases.toml`. They are no part of the library. Each was checked once in ngspice
+with the deck beside it, run from its folder (`ngspice -b DFF_check.sp`, which prints a
+pass or fail line for each sample and a total).
 
 ## Writing a new cell
 

@@ -124,7 +124,7 @@ short Metal1 jog along a Metal1 track.
 | Metal1 | both | Metal1 tracks and device columns | every net |
 | Metal2 | vertical | Metal2 tracks | every net |
 | Metal2 | horizontal | Metal1 tracks, inside one slice | every net |
-| Metal3 | horizontal | Metal1 tracks (y = 0.42 k) | nets that reach more than one slice |
+| Metal3 | horizontal | Metal1 tracks (y = 0.42 k) | in a cell of copies, nets that reach more than one slice; in a cell without groups, every net once Metal1 and Metal2 stop settling |
 
 A cell without groups is one slice. In a cell with groups, each copy is a slice, the
 devices in no copy form one more, and the slices meet at the middle of the tie stripes
@@ -148,14 +148,40 @@ Via2, is therefore never a piece below the area rule.
 | Metal2 of Via1 and Via2 | 0.26 by 0.56 | M2.b, M2.d, Via1 and Via2 landings |
 | Metal3 of Via2 | 0.72 by 0.20 | M3.b, M3.d, Via2 landing |
 
-The router negotiates congestion in the manner of PathFinder. Each net is routed as a
-tree by a shortest-path search, and in the first iteration the nets may share wires. Every
-later iteration routes every net again, with a cost on each wire that another net holds or
-comes too close to, and a cost that grows on wires that stayed shared. Two wires closer
-than their layer's spacing count as shared. The run ends when nothing is shared. An order
-that still shares wiring after 30 iterations gives way to the next order, and after the
-last order the cell grows by one site. A cell with no legal route stops the run, names the
-nets that still share wiring and writes no views.
+The router negotiates congestion in the manner of PathFinder (McMurchie and Ebeling,
+1995). Each net is routed as a tree by a shortest-path search, and in the first iteration
+the nets may share wires. Every later iteration routes the nets again on two costs for each
+wire that another net holds or comes too close to: a present cost of 0.5 um of Metal1 per
+other net, which grows 1.4 times an iteration, and a history cost of 3 um for every
+iteration that the wire ended shared. Two wires closer than their layer's spacing count as
+shared. The run ends when nothing is shared. Once no more than a quarter of the nets still
+clash, only those are routed again, since the others have settled and a full pass costs
+four times as much.
+
+The present cost grows slowly because a cost that doubles every iteration freezes the nets
+before they have found each other's paths. LOGIC24's best order, with the present cost
+doubling, settled only once Metal3 opened (at iteration 23, routed in 24); growing 1.4
+times an iteration it routes on Metal1 and Metal2 in 14 iterations (`tests/route.test`,
+cases `route-schedule-*`). Growth of 1.3 and 1.6 each left the thin AOI22 (AOI22M)
+unrouted in runs on the project's cases on commit f2745dd with the other rules of this
+section.
+
+An order gives way when 8 iterations in a row bring no fewer conflicts, when 3 iterations
+in a row end with the same wires shared, or at 80 iterations. In a cell without groups,
+Metal3 is closed at first and opens to every net when the nets stop settling, or when one
+of them has no path on Metal1 and Metal2 at all. The order then goes on with Metal3 at the
+highest step cost, under the same rules. In a cell of copies only the nets between slices
+may use Metal3, because a storage node that detours on Metal3 in one copy loads that copy
+alone.
+
+The best orders are tried in turn at the least width (at most `route_tries`, 4). An order
+that gives way grows one site, inserted in the column gap that held the most shared wires
+in its last iteration, and every order is tried again, up to `site_limit` (2) sites. A
+shared wire on a column counts in both gaps beside it, and one outside every gap counts in
+the nearest. Of equal gaps the leftmost grows. In a cell of copies the counts of all copies
+are added and the site goes into the same gap of every copy, so the copies stay alike. A
+cell with no legal route stops the run, names the nets that still share wiring and writes
+no views.
 
 The LEF lists all Metal2 and Metal3 under OBS, pins included, so the block's router
 treats it as blockage and reaches each pin on Metal1.
@@ -167,4 +193,9 @@ once, on a Metal2 track where a finger lies on one, so no Metal1 is needed to jo
 A core cell straps only one supply contact of each row to its inner band, because a
 strap from the rail to the band leaves too little room for a Metal1 wire between the
 VSS and VDD straps. The placement therefore prefers orders with a supply contact at a
-row end.
+row end. A band point further than LU.d from every strap gets one more, at the supply
+contact within reach that lies furthest right. A cell wider than twice LU.d (12 um) such
+as DFF therefore has a strap inside.
+
+The order of the columns never depends on the order of lines in the netlist, because the
+devices are taken by name.
