@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the failing cases found by reading the plan before work began (DR-1 to DR-17) and by a second reading of it (DR-18 to DR-21), in which nothing was simulated, and those measured on the first built cells (DR-22 to DR-25). DR-31 to DR-37 come from one reviewer who had no part in the bounded placement and maze router, and who built concrete cells through them. DR-38 to DR-46 come from a further reviewer who had no part in the rule reading and input checks of the input-checking work, and who probed them with edited decks and case cells. DR-47 to DR-56 come from one more reviewer who had no part in the slices of copies, the Metal2 straps between slices, the separation read by Make and the spacing check, and who ran case cells of their own through them; in those runs the separation held (DUO measured 0.975 to 3.375 um for separations of 0.1 to 3.0 um, each Magic-DRC clean). DR-57 and DR-58 were measured on TILAT and on cells that any library needs, and DR-59 to DR-62 come from one reviewer of the plan's change to routing inside a cell (Metal2 inside a slice, Metal3 between copies, PathFinder). DR-63 to DR-67 come from one more reviewer who had no part in the router that implements it, who ran cells of their own and the project's through it and checked the 37 that built with Magic's and KLayout's DRC and netgen LVS. DR-68 to DR-71 come from one reviewer who had no part in the tie stripes beside each slice or the spacing check's repairs of the TILAT sign-off work, and who built TILAT, DUO, VOTE and a cell of their own at separations from 0.5 to 12 um and drew spacing cases of their own; the builds they checked were clean in Magic's DRC and in the kit's KLayout deck without density and off-grid checks. DR-72, DR-74, DR-79, DR-80, DR-81, DR-83 and DR-86 are rows of the plan's review that the router work for dense cells answers in part or in full, DR-87 and DR-88 are changes that survived the project's tests at that review, and DR-89 was found while building the dense cases. Each row gives the case, its severity, the fix or the reason for none, and the test or sign-off item that shows the fix in the current release (template, rule reader, synthesiser core with its bounded placement and maze router, GG2, INV_X1, INV_X4, BUF_X2 and TAP).
+This table holds the failing cases found by reading the plan before work began (DR-1 to DR-17) and by a second reading of it (DR-18 to DR-21), in which nothing was simulated, and those measured on the first built cells (DR-22 to DR-25). DR-31 to DR-37 come from one reviewer who had no part in the bounded placement and maze router, and who built concrete cells through them. DR-38 to DR-46 come from a further reviewer who had no part in the rule reading and input checks of the input-checking work, and who probed them with edited decks and case cells. DR-47 to DR-56 come from one more reviewer who had no part in the slices of copies, the Metal2 straps between slices, the separation read by Make and the spacing check, and who ran case cells of their own through them; in those runs the separation held (DUO measured 0.975 to 3.375 um for separations of 0.1 to 3.0 um, each Magic-DRC clean). DR-57 and DR-58 were measured on TILAT and on cells that any library needs, and DR-59 to DR-62 come from one reviewer of the plan's change to routing inside a cell (Metal2 inside a slice, Metal3 between copies, PathFinder). DR-63 to DR-67 come from one more reviewer who had no part in the router that implements it, who ran cells of their own and the project's through it and checked the 37 that built with Magic's and KLayout's DRC and netgen LVS. DR-68 to DR-71 come from one reviewer who had no part in the tie stripes beside each slice or the spacing check's repairs of the TILAT sign-off work, and who built TILAT, DUO, VOTE and a cell of their own at separations from 0.5 to 12 um and drew spacing cases of their own; the builds they checked were clean in Magic's DRC and in the kit's KLayout deck without density and off-grid checks. DR-72, DR-74, DR-79, DR-80, DR-81, DR-83 and DR-86 are rows of the plan's review that the router work for dense cells answers in part or in full, DR-87 and DR-88 are changes that survived the project's tests at that review, DR-89 was found while building the dense cases. DR-90 to DR-99 come from one more reviewer who had no part in that work, who built eight cells of their own through it (a full adder, XOR3, a half adder, an AOI222, a 4:1 multiplexer, a flip-flop of clocked inverters, a 16-device series stack and a cell of two groups), checked them with Magic's DRC and the kit's DRC and LVS, probed line order, grown sites, Metal3 and the stop rules, and tried 58 changes to the new code against the tests. Each row gives the case, its severity, the fix or the reason for none, and the test or sign-off item that shows the fix in the current release (template, rule reader, synthesiser core with its bounded placement and maze router, GG2, INV_X1, INV_X4, BUF_X2 and TAP).
 A part marked not built yet stays on the pending list (``signoff/pending``) until it is built. When later work changes the architecture, you read the change the same way and add its rows here.
 
 .. list-table::
@@ -393,3 +393,53 @@ A part marked not built yet stays on the pending list (``signoff/pending``) unti
      - medium
      - Met. Wherever the straps leave a band point past LU.d, the supply contact within reach that lies furthest right gets a strap too. DFF now builds clean in Magic's DRC and the kit's deck, with one strap inside.
      - ``tests/place.test`` cases ``place-band-gap-*`` (a grid step past the limit in both orders) and ``place-strap-middle``; ``tests/synth.test`` case ``synth-dense-DFF``.
+   * - DR-90
+     - SERIES16 (one VSS contact at one end of a 13.44 um NMOS row) was written with an LU.d1 error: the strap repair found the band's far end past LU.d, but its only contact was already a strap, so the loop ended without a word. Magic's DRC and the kit's deck both flagged it.
+     - high
+     - Met. A band point that no supply contact can reach within LU.d now stops the run, naming LU.d, the band and the point, and nothing is written. Building such a cell needs a tie stripe inside it (DR-50).
+     - ``tests/place.test`` cases ``place-strap-reach-at`` and ``place-strap-reach-past`` (at LU.d and one grid step past it); ``tests/dense.test`` case ``synth-series16``.
+   * - DR-91
+     - Cells that routed on Metal1 and Metal2 at f2745dd now draw Metal3: HADD (9.12 um, 14 rectangles), AOI222 (6.72 um against 7.20, 14 rectangles), XOR2 (8.16 um against 7.68, 21 rectangles) and MAJ3 (21 rectangles). With the present cost doubling and the rest unchanged, HADD and MAJ3 route without Metal3, while LOGIC24 draws 66 rectangles and DFF 7.
+     - medium
+     - Kept. A second schedule on Metal1 and Metal2 for every order before Metal3 opens, tried by the reviewer, left XOR2 and AOI222 on Metal3 and took DFF to 27.4 s and a full adder to 38.3 s, past the synthesis limit.
+     - ``tests/dense.test`` cases ``synth-no-metal3-*``; listed misses ``plan:test:synth-no-metal3-XOR2``, ``-MAJ3``, ``-HADD`` and ``-AOI222``.
+   * - DR-92
+     - TGATE grew from 2.88 to 3.36 um (17 % more area): both its orders give way with the same conflicts in 3 iterations, and a cell of one column can grow only at its edge. With the present cost doubling its second order routes at 2.88 um.
+     - medium
+     - Kept with DR-91. A frozen count of 5 instead of 3 changed no width among 14 cases in a run with the router of afb7b07 (HADD took 18 iterations instead of 16).
+     - ``tests/dense.test`` case ``synth-width-TGATE``, a listed miss.
+   * - DR-93
+     - Conflicts on or past a slice's outer column count in its edge gap, where a site cannot help: XOR3 (20 devices) fails after 12 attempts in 71.0 s, and 11 of its 12 sites went between columns 0 and 1. XOR3 failed at f2745dd too.
+     - medium
+     - Open. A conflict on an outer column could count for the cell's edge, or a gap that holds as many conflicts after growing could give way to the next.
+     - ``plan:review:DR-93``.
+   * - DR-94
+     - The counts bound the router's work, not its time: MUX4 (26 devices) took 25.9 to 31.4 s and FADD (28) 12.4 to 17.6 s on one core, and DFF 10.6 to 20.0 s over the reviewer's runs.
+     - medium
+     - Open. Limits stay counts, as the plan has them, and each run prints its time. The README gives the library's times.
+     - ``plan:review:DR-94``; ``plan:limit:synth-DFFTG``.
+   * - DR-95
+     - In a cell of copies, all copies grew as one set, so a conflict at the only column of a copy of one group grew a gap of another group's copies about 6.2 um away (TWOGROUP, a probe with groups ``out`` and ``gate``).
+     - low
+     - Partly met. The copies of the same groups grow as one, and copies of other groups on their own. A conflict still counts in the nearest gap of any slice of its set, not only in the slice that holds it.
+     - ``tests/place.test`` cases ``place-grow-groups``, ``place-grow-copies`` and ``place-grow-rest``; ``plan:review:DR-95``.
+   * - DR-96
+     - Net names with the characters of a glob pattern (``mid[0]``) kept their bans from one connection to the next, since the bans were cleared by a glob on the name: MUX2 with such names stopped in three orders with "no path free of notches" and built at 7.68 um where plain names give 8.16 um.
+     - low
+     - Met. Bans are kept in a dictionary per net and cleared by its name.
+     - ``tests/dense.test`` case ``synth-net-brackets`` (the same ``.mag`` with bracketed and plain names).
+   * - DR-97
+     - An order whose failure leaves no shared item (no route even with Metal3 open, or nets with no path free of notches only) is dropped and never grows a site, where f2745dd gave it one more site at the edge.
+     - low
+     - Kept. No cell was found where this costs area: HADD builds at 9.12 um either way.
+     - Found by reading and one probe, not kept as a case.
+   * - DR-98
+     - A failed order's message did not say whether Metal3 had been open: DFF's failing orders opened it at iteration 16 and stopped at 20.
+     - low
+     - Met. The message ends with the iteration from which Metal3 was open.
+     - ``tests/route.test`` case ``route-shared-stop``.
+   * - DR-99
+     - Of 58 changes to the new code, 26 passed the tests at that review: in ``synth/route.tcl`` the counts (stall 8 to 9, frozen 3 to 4, limit 80 to 60), the search ignoring the pin cover, ``allowed`` ignoring ``metal3_open``, the quarter rule, the frozen count and comparison, ``best`` and ``again`` not reset when Metal3 opens, ``crowded`` not reset, zero or left-edge middles; in ``synth/place.tcl`` the tie order, ``lsort -unique`` on the nearest gaps, grown gaps ignored for slices, ``site_limit`` 2 to 1, and a dropped 0 floor, which is equivalent; in ``synth/polyguard.tcl`` one round fewer, the offset, the copies and the rest slice growing, a failure with no conflicts, the Metal3 message and an order whose drawing fails.
+     - medium
+     - Tests added. The reviewer's changes to ``synth/route.tcl`` and ``synth/place.tcl`` were run again against ``tests/route.test`` and ``tests/place.test`` with them: the stall count, the frozen count and comparison, ``allowed`` ignoring ``metal3_open``, the middles and their reset, the tie order, the unique nearest gap and grown gaps of slices now fail them. These still pass them and stand as named: the limit of 80 to 60, the quarter rule skipped or halved, the frozen count starting at 0, ``best`` and ``again`` not reset when Metal3 opens, ``site_limit`` 2 to 1 (the rounds test counts with the limit it reads) and the equivalent 0 floor. The search calls ``price`` again, so its change no longer applies. The ``synth/polyguard.tcl`` changes were not run again: the offset and the growth of copies, groups and the rest slice now sit in ``place::grow`` with tests of their own, the rounds are counted by ``synth-rounds`` and the Metal3 message is read by ``synth-dense-metal3``. A failure with no conflicts and an order whose drawing fails stand as named.
+     - ``tests/route.test`` cases ``route-shared-stop``, ``route-crowded``, ``route-crowded-reset`` and ``route-centre``; ``tests/place.test`` cases ``place-crowded-copies-alike``, ``place-crowded-set-first``, ``place-grow-*`` and ``place-draw-order-grown``; ``tests/dense.test`` cases ``synth-rounds`` and ``synth-dense-metal3``.

@@ -186,7 +186,9 @@ proc groups::copies {groups netlist path} {
         if {[llength $names] == 0} {
             error "$path: copy {$nets} holds no device: no source or drain touches its nets"
         }
-        lappend result [dict create nets $nets devices $names]
+        set kinds [lsort -integer -unique [lmap key $keys {lindex [split $key ,] 0}]]
+        lappend result [dict create nets $nets devices $names groups [lmap index $kinds {
+            dict get [lindex $groups $index] name}]]
     }
 
     # Devices that no group net reaches form a slice of their own
@@ -198,7 +200,7 @@ proc groups::copies {groups netlist path} {
         }
     }
     if {[llength $rest]} {
-        lappend result [dict create nets {} devices $rest]
+        lappend result [dict create nets {} devices $rest groups {}]
     }
     return $result
 }

@@ -709,6 +709,40 @@ proc place::crowded_gap {sets conflicts} {
     return $best
 }
 
+# Grown gaps of an order after a failed route: each slice's list of gaps with
+# one more where the conflicts were most, which slices grew, the gap and its
+# count; nothing where no slice has two columns. Kinds name each slice of a cell
+# of copies, "copy" and the copy's groups, or "rest" for the devices in no copy,
+# and are empty for a cell of one slice. The copies of the same groups grow as
+# one. Conflicts are cell x, columns of a slice are relative to offset.
+proc place::grow {gaps kinds columns_of offset conflicts} {
+    set conflicts [lmap x $conflicts {expr {$x - $offset}}]
+    set groups {}
+    if {[llength $kinds]} {
+        foreach kind [lsort -unique [lsearch -all -inline -not -exact $kinds rest]] {
+            lappend groups [lsearch -all -exact $kinds $kind]
+        }
+        foreach slice [lsearch -all -exact $kinds rest] {
+            lappend groups [list $slice]
+        }
+        set groups [lsort -integer -index 0 $groups]
+    } else {
+        set groups {{0}}
+    }
+    set sets [lmap group $groups {lmap slice $group {lindex $columns_of $slice}}]
+    set crowded [crowded_gap $sets $conflicts]
+    if {$crowded eq {}} {
+        return {}
+    }
+    lassign $crowded set gap count
+    foreach slice [lindex $groups $set] {
+        lset gaps $slice [concat [lindex $gaps $slice] $gap]
+    }
+    set where [expr {![llength $kinds] ? "" : [lindex $kinds [lindex $groups $set 0]] ne "rest" ? " of every copy"
+        : " of the slice of devices in no copy"}]
+    return [list $gaps $where $gap $count]
+}
+
 # Gate centres and node kinds for one arrangement
 proc place::measure {arrangement counts strap} {
     set contact [get contact]
@@ -1284,7 +1318,8 @@ proc place::metal {terminals width strap} {
             while {[set open [band_gap [dict get $straps $net] $width $reach]] ne {}} {
                 set pick [lindex [lmap x $xs {expr {abs($x - $open) <= $reach + 1e-9 ? $x : [continue]}}] end]
                 if {$pick eq {} || $pick in [dict get $straps $net]} {
-                    break
+                    error "rule [get tie_reach_source]: the $net band of a core cell [um $width] um wide is\
+                        further than [um $reach] um from every $net contact at [um $open] um"
                 }
                 dict lappend straps $net $pick
             }

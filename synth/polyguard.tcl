@@ -145,7 +145,7 @@ proc synthesise {} {
             }
         }
         set margin [place::margins $frame]
-        set kinds [lmap copy $copies {expr {[llength [dict get $copy nets]] ? "copy" : "rest"}}]
+        set kinds [lmap copy $copies {expr {[llength [dict get $copy nets]] ? [list copy {*}[dict get $copy groups]] : "rest"}}]
         if {[llength $copies]} {
             set slices {}
             foreach copy $copies {
@@ -212,33 +212,23 @@ proc synthesise {} {
                 }
                 puts "polyguard: $label: $result"
 
-                # Grow where the last iteration left its conflicts; the copies grow as one
-                set conflicts [lmap x $route::crowded {expr {$x - $offset}}]
-                if {[dict exists $order slices]} {
-                    set groups [concat [list [lsearch -all -exact $kinds copy]] \
-                        [lmap slice [lsearch -all -exact $kinds rest] {list $slice}]]
-                } else {
-                    set groups {{0}}
+                # Grow where the last iteration left its conflicts
+                if {$round == $place::site_limit} {
+                    continue
                 }
-                set sets [lmap group $groups {lmap slice $group {lindex $columns_of $slice}}]
-                set crowded [place::crowded_gap $sets $conflicts]
-                if {$crowded eq {}} {
+                set growth [place::grow $gaps $kinds $columns_of $offset $route::crowded]
+                if {$growth eq {}} {
                     lset edge $index [expr {$extra + 1}]
                     continue
                 }
-                lassign $crowded set gap count
+                lassign $growth gaps where gap count
                 if {$count == 0} {
                     lset alive $index 0
                     continue
                 }
-                foreach slice [lindex $groups $set] {
-                    lset gaps $slice [concat [lindex $gaps $slice] $gap]
-                }
                 lset grown $index $gaps
-                set where [expr {![dict exists $order slices] ? "" : $set == 0 ? " of every copy"
-                    : " of the slice of devices in no copy"}]
                 puts "polyguard: $cell grows a site between columns $gap and [expr {$gap + 1}]$where,\
-                    which held $count of [llength $conflicts] shared items"
+                    which held $count of [llength $route::crowded] shared items"
             }
         }
         if {!$routed_ok} {

@@ -499,7 +499,7 @@ proc route::allowed {id net} {
     variable across
     variable cover
     variable metal3_open
-    if {[info exists blocked($id)] || [info exists banned($net,$id)]} {
+    if {[info exists blocked($id)] || ([info exists banned($net)] && [dict exists $banned($net) $id])} {
         return 0
     }
     if {[info exists reserved($id)] && $reserved($id) ne $net} {
@@ -1004,8 +1004,9 @@ proc route::connect {net sources goal} {
     variable banned
     variable retry_limit
 
-    # Bans hold for one connection: an item that clashed with one path may serve the next
-    array unset banned $net,*
+    # Bans hold for one connection: an item that clashed with one path may serve the next.
+    # They are kept by net, since a net name may hold the characters of a glob pattern.
+    unset -nocomplain banned($net)
     for {set try 0} {$try <= $retry_limit} {incr try} {
         set found [search $net $sources $goal]
         if {$found eq {}} {
@@ -1016,7 +1017,7 @@ proc route::connect {net sources goal} {
         if {$bad eq ""} {
             return [list ok $path $fillers]
         }
-        set banned($net,$bad) 1
+        dict set banned($net) $bad 1
     }
     return stuck
 }
@@ -1284,13 +1285,17 @@ proc route::run {settings} {
     }
     if {[llength $problems]} {
         set crowded [lmap id [dict keys $shared] {centre $id}]
+        set problems [join $problems { and }]
+        if {$opened} {
+            append problems ", Metal3 open from iteration $opened"
+        }
         if {$stalled >= $stall_limit} {
-            error "no fewer conflicts in $stall_limit iterations, at iteration $iteration, with [join $problems { and }]"
+            error "no fewer conflicts in $stall_limit iterations, at iteration $iteration, with $problems"
         }
         if {$same >= $frozen_limit} {
-            error "the same conflicts in $frozen_limit iterations, at iteration $iteration, with [join $problems { and }]"
+            error "the same conflicts in $frozen_limit iterations, at iteration $iteration, with $problems"
         }
-        error "iteration count $iteration_limit reached with [join $problems { and }]"
+        error "iteration count $iteration_limit reached with $problems"
     }
 
     # Settle the wiring, then lengthen pins and grow pieces under their minimum area

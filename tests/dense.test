@@ -5,6 +5,7 @@ namespace import ::tcltest::*
 
 set root [pwd]
 source [file join $root tests magic.tcl]
+source [file join $root synth place.tcl]
 set scratch [file join $root build tmp dense_test]
 file delete -force $scratch
 file mkdir $scratch
@@ -30,9 +31,11 @@ test synth-grown-site {a cell whose orders fail at the least width grows a site 
 } -result {0 1 1}
 
 # Cells that routed on Metal1 and Metal2 before Metal3 opened inside a slice;
-# XOR2 and MAJ3 now open it in their best order, where they took a later order
+# XOR2, MAJ3, HADD and AOI222 now open it in their best order, where a present
+# cost that doubled routed them without it
 foreach {cell folder} {NAND2 cases NOR2 cases AOI21 cases OAI21 cases MUX2 cases DLATCH cases TGATE cases
-        CHAIN7 cases XOR2 cases MAJ3 cases GG2 cells INV_X1 cells INV_X4 cells BUF_X2 cells} {
+        CHAIN7 cases XOR2 cases MAJ3 cases HADD cases AOI222 cases GG2 cells INV_X1 cells INV_X4 cells
+        BUF_X2 cells} {
     test synth-no-metal3-$cell "$cell draws no Metal3" -body {
         lassign [built $cell [expr {$folder eq "cases" ? $case_cells : [file join $root cells]}]] status output magfile
         if {$status} {
@@ -75,6 +78,68 @@ test synth-line-order {DLATCH with its device lines reversed builds the same .ma
         eq [layout_text [file join $turned mag DLATCH.mag]]}]
 } -result {0 0 1}
 
+# TGATE, one column wide, routed its second order at 2.88 um while the
+# present cost doubled; growing 1.4 times both orders give way and it grows
+test synth-width-TGATE {TGATE builds 2.88 um wide} -body {
+    lassign [built TGATE $case_cells] status output
+    regexp {TGATE (\S+) x} $output -> width
+    set width
+} -result 2.88
+
+# Orders and grown sites are counted: with one iteration each order of MUX2
+# gives way in every round, and grows a site in every round but the last
+test synth-rounds {orders give way at most route_tries times in each of site_limit + 1 rounds} -body {
+    set copy [file join $scratch one_iteration]
+    file delete -force $copy
+    file copy [file join $root synth] $copy
+    set path [file join $copy route.tcl]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![regsub {variable iteration_limit \d+} $text {variable iteration_limit 1} text]} {
+        error "synth/route.tcl holds no iteration_limit"
+    }
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    lassign [synth MUX2 [file join $scratch rounds] cells $case_cells synth $copy] status output
+    set orders [llength [lsort -unique [regexp -all -inline {order of score \S+} $output]]]
+    set failed [llength [regexp -all -inline -line {MUX2 order of score .*: iteration count 1 reached} $output]]
+    set grown [llength [regexp -all -inline -line {MUX2 grows a site} $output]]
+    list $status [expr {$orders <= $place::route_tries}] [expr {$failed == $orders * ($place::site_limit + 1)}] \
+        [expr {$grown == $orders * $place::site_limit}]
+} -result {1 1 1 1}
+
+# Net names that hold the characters of a glob pattern route as any other
+proc renamed {cell folder map} {
+    global case_cells
+    file mkdir [file join $folder $cell]
+    file copy -force [file join $case_cells $cell $cell.cell] [file join $folder $cell]
+    set handle [open [file join $case_cells $cell $cell.sp]]
+    set text [read $handle]
+    close $handle
+    set handle [open [file join $folder $cell $cell.sp] w]
+    puts -nonewline $handle [string map $map $text]
+    close $handle
+}
+
+test synth-net-brackets {MUX2 with brackets in its inner net names builds as with plain names} -body {
+    set brackets [file join $scratch brackets]
+    set plain [file join $scratch plain]
+    renamed MUX2 [file join $brackets cells] {middle {mid[0]} zero_low {zl[1]} one_low {ol[2]}}
+    renamed MUX2 [file join $plain cells] {middle mid_0_ zero_low zl_1_ one_low ol_2_}
+    lassign [synth MUX2 $brackets cells [file join $brackets cells]] first
+    lassign [synth MUX2 $plain cells [file join $plain cells]] second
+    list $first $second [expr {[layout_text [file join $brackets mag MUX2.mag]]
+        eq [layout_text [file join $plain mag MUX2.mag]]}]
+} -result {0 0 1}
+
+# A core cell whose only VSS contact leaves its band past LU.d stops before writing
+test synth-series16 {SERIES16, whose one VSS contact cannot tie its band, stops naming LU.d} -body {
+    lassign [built SERIES16 $case_cells] status output magfile
+    list $status [regexp {ERROR: rule LU.d: the VSS band of a core cell \S+ um wide} $output] [file exists $magfile]
+} -result {1 1 0}
+
 # Dense cells, sized like the kit's _1 cells: each is built and run through
 # Magic's DRC; a cell that fails is a listed miss
 foreach cell {LOGIC24 DFF DFFTG} {
@@ -86,6 +151,11 @@ foreach cell {LOGIC24 DFF DFFTG} {
         magic_drc $magfile
     } -result {}
 }
+
+test synth-dense-metal3 {DFFTG routes once Metal3 opens, and says when} -body {
+    lassign [built DFFTG $case_cells] status output magfile
+    list [regexp {DFFTG opened Metal3 to every net at iteration \d+} $output] [expr {[llength [rects $magfile metal3]] > 0}]
+} -result {1 1}
 
 file delete -force $scratch
 cleanupTests

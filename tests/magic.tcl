@@ -8,7 +8,7 @@ set kit_magic [file join $::env(PDK_ROOT) $kit libs.tech magic]
 proc synth {cell out args} {
     global root kit kit_magic
     set options [dict merge [dict create rc [file join $kit_magic $kit.magicrc] kit $kit cells cells \
-        template [file join $root template polyguard.tmpl]] $args]
+        template [file join $root template polyguard.tmpl] synth [file join $root synth]] $args]
     set env_saved [array get ::env]
     set ::env(POLYGUARD_CELL) $cell
     set ::env(POLYGUARD_KIT) [dict get $options kit]
@@ -19,7 +19,7 @@ proc synth {cell out args} {
         set ::env(POLYGUARD_SEPARATION) [dict get $options separation]
     }
     set status [catch {exec magic -dnull -noconsole -rcfile [dict get $options rc] \
-        [file join $root synth polyguard.tcl] 2>@1} output]
+        [file join [dict get $options synth] polyguard.tcl] 2>@1} output]
     array unset ::env POLYGUARD_*
     array set ::env $env_saved
     return [list $status $output]

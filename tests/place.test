@@ -219,6 +219,64 @@ test place-crowded-none {a slice of one column has no gap} -body {
     place::crowded_gap {{{1.0}}} {1.0}
 } -result {}
 
+test place-crowded-copies-alike {a conflict as far from the same gap of two copies counts once} -body {
+    place::crowded_gap [list {{0.0 1.0} {4.0 5.0}}] {2.5 4.5}
+} -result {0 0 2}
+
+test place-crowded-set-first {of equal counts the first set grows, whatever its gap} -body {
+    set sets [list {{0.0 1.0 2.0}} {{10.0 11.0 12.0}}]
+    list [place::crowded_gap $sets {1.5 10.5}] [place::crowded_gap $sets {10.5 1.5}]
+} -result {{0 1 1} {0 1 1}}
+
+# The grown gaps of an order after a failed route
+test place-grow-offset {conflicts in cell x are taken relative to the devices' shift} -body {
+    place::grow {{}} {} {{0.0 1.0 2.0 3.0}} 0.5 {2.0 2.2}
+} -result {1 {} 1 2}
+
+test place-grow-copies {a gap of one copy grows in every copy, and not in the other slice} -body {
+    place::grow {{} {} {}} {{copy latch} {copy latch} rest} {{0.0 1.0 2.0} {5.0 6.0 7.0} {10.0 11.0 12.0}} 0.0 {6.5 6.6}
+} -result {{1 1 {}} { of every copy} 1 2}
+
+test place-grow-rest {a gap of the slice of devices in no copy grows there alone} -body {
+    place::grow {{0} {0} {}} {{copy latch} {copy latch} rest} {{0.0 1.0 2.0} {5.0 6.0 7.0} {10.0 11.0 12.0}} 0.0 {10.5}
+} -result {{0 0 0} { of the slice of devices in no copy} 0 1}
+
+test place-grow-groups {copies of one group grow without the copies of another} -body {
+    set kinds {{copy out} {copy gate} {copy out} {copy gate}}
+    set columns {{0.0 1.0 2.0} {4.0 5.0 6.0} {8.0 9.0 10.0} {12.0 13.0 14.0}}
+    list [lindex [place::grow {{} {} {} {}} $kinds $columns 0.0 {4.5 12.2}] 0] \
+        [lindex [place::grow {{} {} {} {}} $kinds $columns 0.0 {8.5 9.5 1.5}] 0]
+} -result {{{} 0 {} 0} {1 {} 1 {}}}
+
+test place-grow-none {a slice of one column has no gap to grow} -body {
+    place::grow {{}} {} {{1.0}} 0.0 {1.0}
+} -result {}
+
+# Two copies of two inverters, drawn with and without a site in their first gap
+proc copy_devices {suffix} {
+    return [list [device n XN1$suffix X$suffix A$suffix VSS 0.74] [device p XP1$suffix X$suffix A$suffix VDD 1.12] \
+        [device n XN2$suffix Y$suffix X$suffix VSS 0.74] [device p XP2$suffix Y$suffix X$suffix VDD 1.12]]
+}
+proc copies_order {} {
+    set slices {}
+    foreach suffix {1 2} {
+        set devices [copy_devices $suffix]
+        set counts [place::terminal_counts $devices {}]
+        lappend slices [lindex [dict get [place::arrange [place::units $devices] $counts 0 1] orders] 0]
+    }
+    return [dict create slices $slices score 0.0 breaks 0]
+}
+
+test place-draw-order-grown {a grown gap widens that gap of every copy by one site} -body {
+    set order [copies_order]
+    set margin [place::margins hardened]
+    set plain [dict get [place::draw_order $order {{} {}} 0 $margin 2.0 {} hardened 0 {}] columns_of]
+    set grown [dict get [place::draw_order $order {{0} {0}} 0 $margin 2.0 {} hardened 0 {}] columns_of]
+    lmap before $plain after $grown {
+        format %.3f [expr {([lindex $after 1] - [lindex $after 0]) - ([lindex $before 1] - [lindex $before 0])}]
+    }
+} -result [list [format %.3f [place::get site]] [format %.3f [place::get site]]]
+
 test place-no-devices {a slice with nothing to place is an error} -body {
     place::arrange {} {} 0
 } -returnCodes error -result {no devices to place}
@@ -359,6 +417,16 @@ test place-strap-middle {a band whose end straps lie more than twice LU.d apart 
         [expr {$right + 0.33}]
 } -result [list 0.330 [format %.3f [expr {0.33 + [rules::get LU.d]}]] \
     [format %.3f [expr {0.33 + 2 * [rules::get LU.d] + 1.0}]]]
+
+test place-strap-reach-at {one VSS contact exactly LU.d from the far end of its band needs no other} -body {
+    set reach [rules::get LU.d]
+    straps {{diff VSS 0 0.45 0.6 1.1}} [expr {0.45 + $reach}]
+} -result 0.450
+
+test place-strap-reach-past {a band one grid step past LU.d from its only VSS contact stops naming LU.d} -body {
+    set reach [rules::get LU.d]
+    straps {{diff VSS 0 0.45 0.6 1.1}} [expr {0.45 + $reach + [place::get grid]}]
+} -returnCodes error -match glob -result {rule LU.d: the VSS band of a core cell * um wide is further than * um from every VSS contact at *}
 
 test place-supply-on-pmos {VSS on a PMOS diffusion is refused} -body {
     place::metal {{diff VSS 1 0.33 3.9 4.9}} 1.44 1

@@ -166,7 +166,29 @@ test route-shared-stop {nets that cannot give way stop the run with their names}
     set settings [cell $covers [list [pad X [track 0] [row 6]] [pad X [track 2] [row 6]] \
         [pad Y [track 1] [row 2]] [pad Y [track 1] [row 11]]]]
     route::run $settings
-} -returnCodes error -match glob -result "the same conflicts in $route::frozen_limit iterations, at iteration *, with nets X, Y still sharing * items"
+} -returnCodes error -result "the same conflicts in $route::frozen_limit iterations, at iteration 12, with nets X, Y still sharing 5 items, Metal3 open from iteration 9"
+
+# The failed run leaves the middles of its shared items, on and beside track 1,
+# for the grown site; the next run starts with none
+test route-crowded {a failed run leaves the x middles of the items still shared} -body {
+    catch {route::run [cell $covers [list [pad X [track 0] [row 6]] [pad X [track 2] [row 6]] \
+        [pad Y [track 1] [row 2]] [pad Y [track 1] [row 11]]]]}
+    lmap x [lsort -real -unique $route::crowded] {format %.3f $x}
+} -result [lmap x [list [expr {([track 0] + [track 1]) / 2}] [track 1] [expr {([track 1] + [track 2]) / 2}]] {format %.3f $x}]
+
+test route-crowded-reset {a run that stops with no route leaves no shared items of an earlier run} -body {
+    catch {route::run [cell $covers [list [pad X [track 0] [row 6]] [pad X [track 2] [row 6]] \
+        [pad Y [track 1] [row 2]] [pad Y [track 1] [row 11]]]]}
+    set before [llength $route::crowded]
+    catch {route::run $walled} message
+    list [expr {$before > 0}] $message $route::crowded
+} -result {1 {net Z: no route} {}}
+
+test route-centre {the middle of an item spans all its rectangles} -body {
+    route::prepare $crossing
+    route::add_item centre_test {{m1 100 0 300 50} {v1 150 0 250 50} {m2 120 0 500 50}}
+    format %.3f [route::centre centre_test]
+} -result 0.300
 
 # A net whose every path leaves a notch with its own wiring is stuck; stuck nets
 # count as conflicts as shared items do. route_net is wrapped so that net Y
@@ -202,7 +224,7 @@ test route-stuck-always {a net stuck in every iteration, with nothing shared, st
     stuck_in [lmap k [place::iota 100] {expr {$k + 1}}] {
         route::run $apart
     }
-} -returnCodes error -match glob -result "the same conflicts in $route::frozen_limit iterations, at iteration *, with nets Y with no path free of notches"
+} -returnCodes error -match glob -result "the same conflicts in $route::frozen_limit iterations, at iteration *, with nets Y with no path free of notches, Metal3 open from iteration *"
 
 # Router settings of a case cell's best order at its least width, drawn as the
 # synthesiser draws a core cell

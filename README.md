@@ -66,8 +66,9 @@ Every command runs from the top of the repository with `PDK_ROOT` set.
 |---|---|---|
 | `make`, `make build/mag/CELL.mag` | the synthesiser, one Magic run per cell | GNU Make, Magic, tclsh |
 | `make views` | `make`, then a copy of `build/lef/*.lef` into `lef/` | as `make` |
-| `make test` | library, tests, pending list and sign-off, as CI does | every tool in these tables |
-| `tclsh tests/all.tcl` | every test file | every tool of the next table |
+| `make test` | library, tests, pending list, dense cases and sign-off, as CI does | every tool in these tables |
+| `make cases` | the dense cases into `build/cases/`, then the kit's DRC and LVS on them (`signoff/cases.toml`) | Magic, tclsh, `signoff`, Netgen, KLayout |
+| `tclsh tests/all.tcl` | every test file, two at a time | every tool of the next table |
 | `tclsh tests/all.tcl NAME.test` | one test file | see the next table |
 | `signoff run signoff/polyguard.toml` | the sign-off on the built library | `signoff`, Magic, Netgen, KLayout, ngspice, `PYTHON_EXE`, and patch and Make for the faults |
 | `signoff sim signoff/polyguard.toml spacing` | the spacing bench alone, on the extracted cells | `signoff`, Magic, Netgen, `PYTHON_EXE` |
@@ -86,6 +87,7 @@ tclsh 8.6 with tcltest:
 | `pins` | the same kit files and a built library (`make`) |
 | `route`, `rule_edits` | Magic |
 | `synth` | Magic, GNU Make and `PYTHON_EXE` |
+| `dense` | Magic |
 | `pin_access` | OpenROAD, the platform under `$FLOW_HOME` and a built library |
 | `seu` | ngspice with the kit's models, and patch |
 | `spacing` | `PYTHON_EXE` and the kit's KLayout layer file |

@@ -155,16 +155,25 @@ wire that another net holds or comes too close to: a present cost of 0.5 um of M
 other net, which grows 1.4 times an iteration, and a history cost of 3 um for every
 iteration that the wire ended shared. Two wires closer than their layer's spacing count as
 shared. The run ends when nothing is shared. Once no more than a quarter of the nets still
-clash, only those are routed again, since the others have settled and a full pass costs
-four times as much.
+clash, only those are routed again. In the runs that chose the schedule this took DFF from
+16.6 s to 12.8 s, routed in the same 12 iterations, three cells at a time on one machine.
 
 The present cost grows slowly because a cost that doubles every iteration freezes the nets
 before they have found each other's paths. LOGIC24's best order, with the present cost
 doubling, settled only once Metal3 opened (at iteration 23, routed in 24); growing 1.4
 times an iteration it routes on Metal1 and Metal2 in 14 iterations (`tests/route.test`,
-cases `route-schedule-*`). Growth of 1.3 and 1.6 each left the thin AOI22 (AOI22M)
-unrouted in runs on the project's cases on commit f2745dd with the other rules of this
-section.
+cases `route-schedule-*`). The growth was chosen from runs of 18 cases (the cells of
+`tests/cases/synth/` that need crossings, the dense cases, TILAT, and a 21- and a
+24-device flip-flop probe) with the router of commit be964c1, the growth alone changed,
+three cells at a time on one machine. Every case built at each growth, and 1.4 put
+Metal3 into the fewest cells that need no groups and took the least time.
+
+| growth | cells without groups that drew Metal3 | cells whose best order failed | total time |
+|---|---|---|---|
+| 1.3 | 6 | 6 | 124 s |
+| 1.4 | 3 | 4 | 58 s |
+| 1.6 | 3 | 5 | 65 s |
+| 2.0 | 5 | 5 | 101 s |
 
 An order gives way when 8 iterations in a row bring no fewer conflicts, when 3 iterations
 in a row end with the same wires shared, or at 80 iterations. In a cell without groups,
@@ -172,14 +181,21 @@ Metal3 is closed at first and opens to every net when the nets stop settling, or
 of them has no path on Metal1 and Metal2 at all. The order then goes on with Metal3 at the
 highest step cost, under the same rules. In a cell of copies only the nets between slices
 may use Metal3, because a storage node that detours on Metal3 in one copy loads that copy
-alone.
+alone. The message of an order that gives way names the nets still sharing wires and, where
+Metal3 had opened, the iteration from which it was open.
+
+Opening Metal3 at the first stall has a price in cells that a doubling present cost routed
+on Metal1 and Metal2 in a later order: XOR2, MAJ3, a half adder and an AOI222 now draw
+Metal3, and TGATE grows from 2.88 to 3.36 um. These stand as listed misses in
+`signoff/pending` (DR-91, DR-92).
 
 The best orders are tried in turn at the least width (at most `route_tries`, 4). An order
 that gives way grows one site, inserted in the column gap that held the most shared wires
 in its last iteration, and every order is tried again, up to `site_limit` (2) sites. A
 shared wire on a column counts in both gaps beside it, and one outside every gap counts in
-the nearest. Of equal gaps the leftmost grows. In a cell of copies the counts of all copies
-are added and the site goes into the same gap of every copy, so the copies stay alike. A
+the nearest. Of equal gaps the leftmost grows. In a cell of copies the counts of the copies
+of the same groups are added and the site goes into the same gap of each of them, so the
+copies stay alike. A
 cell with no legal route stops the run, names the nets that still share wiring and writes
 no views.
 
@@ -195,7 +211,9 @@ strap from the rail to the band leaves too little room for a Metal1 wire between
 VSS and VDD straps. The placement therefore prefers orders with a supply contact at a
 row end. A band point further than LU.d from every strap gets one more, at the supply
 contact within reach that lies furthest right. A cell wider than twice LU.d (12 um) such
-as DFF therefore has a strap inside.
+as DFF therefore has a strap inside. Where no supply contact is within reach of such a
+point, the run stops naming LU.d, because the template has no tie stripe inside a core
+cell.
 
 The order of the columns never depends on the order of lines in the netlist, because the
 devices are taken by name.
