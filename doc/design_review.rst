@@ -366,7 +366,7 @@ A part marked not built yet stays on the pending list (``signoff/pending``) unti
    * - DR-81
      - D flip-flops of 22 and 24 devices in one slice still stopped at every width up to six sites wider, because only nets between slices could use Metal3.
      - high
-     - Met. In a cell without groups Metal3 is closed at first and opens to every net when the nets stop settling on Metal1 and Metal2, or when a net has no path there, at the highest step cost. DFFTG, a flip-flop of 24 devices written afresh in the kit's transmission-gate style, builds clean with Metal3 (110 rectangles) in 41.6 s on one core. XOR2 and MAJ3, which earlier routed a later order on Metal1 and Metal2, now open Metal3 in their best order (listed misses).
+     - Met. In a cell without groups Metal3 is closed at first and opens to every net when the nets stop settling on Metal1 and Metal2, or when a net has no path there, at the highest step cost. DFFTG, a flip-flop of 24 devices written afresh in the kit's transmission-gate style, builds clean with Metal3 (110 rectangles) in 36.5 to 43.7 s on one core (README, commit 3a87cac). XOR2 and MAJ3, which earlier routed a later order on Metal1 and Metal2, now open Metal3 in their best order (listed misses).
      - ``tests/route.test`` cases ``route-metal3-in-slice`` and ``route-metal3-unused``; ``tests/synth.test`` cases ``synth-dense-DFFTG`` and ``synth-no-metal3-*``; ``plan:test:synth-no-metal3-XOR2`` and ``plan:test:synth-no-metal3-MAJ3``.
    * - DR-83
      - With Metal3 open inside slices, one TIDFF copy's storage node could detour on Metal3 and gain about 0.75 fF that the other copies lack.
@@ -376,7 +376,7 @@ A part marked not built yet stays on the pending list (``signoff/pending``) unti
    * - DR-86
      - The synthesis line gave 4 CPU-minutes while each of 14 cells could take 60 s.
      - medium
-     - Partly met. Every library cell built so far synthesises within 15 s on one core (README). Of the dense cases, LOGIC24 and DFF do, and DFFTG takes 41.6 s because all four of its orders leave Q and out_low sharing items at its left end until a site grows there. TIDFF is not built yet.
+     - Partly met. Every library cell built so far synthesises within 15 s on one core (README). Of the dense cases, LOGIC24 and DFF do, and DFFTG takes 36.5 to 43.7 s because all four of its orders leave Q and out_low sharing items at its left end until a site grows there. TIDFF is not built yet.
      - The README's synthesis times; ``plan:limit:synth-DFFTG``.
    * - DR-87
      - Leaving the stuck nets out of the conflict count in ``synth/route.tcl`` (``conflicts`` set from the shared items alone) passed every test of the project.

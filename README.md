@@ -371,13 +371,28 @@ named check to fail. Each patch begins with lines saying that it is a deliberate
 The whole CI run was measured on 2026-12-23 on a clean clone of commit 7e7ad71, held to
 two cores (`taskset -c 0,1`) with an empty HOME, while other work ran on the machine's
 other cores. The bench times are from the sign-off logs of the same kind of run on commit
-1a14a29. The synthesiser times per cell were measured on commit 3ec9430, each run held to
-one core (`taskset -c 5`).
+1a14a29.
+
+The synthesiser prints its own time, from the start of the run to the views written;
+Magic's start adds about 0.3 s. The times below were measured on a clean clone of commit
+3a87cac, three runs of each cell one after another, each held to one core
+(`taskset -c 6`) of an otherwise quiet machine. The limit is 15 s for every cell but
+TIDFF, which has 60 s and is not built yet.
+
+| cell | synthesiser time, three runs | router iterations |
+|---|---|---|
+| GG2 | 0.2 / 0.2 / 0.2 s | 1 |
+| INV_X1 | 0.1 / 0.1 / 0.1 s | 1 |
+| INV_X4 | 0.2 / 0.2 / 0.2 s | 1 |
+| BUF_X2 | 0.2 / 0.2 / 0.3 s | 1 |
+| TAP | 0.1 / 0.1 / 0.1 s | none |
+| TILAT | 2.7 / 2.8 / 2.9 s | 7 |
+| LOGIC24 (dense case) | 3.7 / 3.7 / 3.4 s | 14 |
+| DFF (dense case) | 12.2 / 12.3 / 12.4 s | 12, after two orders gave way |
+| DFFTG (dense case) | 43.7 / 36.5 / 39.9 s, past the limit (listed) | 26, after four orders gave way and a site grew |
 
 | run | wall time |
 |---|---|
-| one Magic synthesiser run, GG2 / INV_X1 / INV_X4 / BUF_X2 / TAP, on one core | 0.53 / 0.40 / 0.52 / 0.48 / 0.33 s |
-| one Magic synthesiser run, TILAT (five router iterations), on one core | 3.93 s |
 | `tclsh tests/all.tcl` (stage tests of `.ci/run`) | 153 s |
 | ngspice in `tilat_strike`, one corner | 5.4 s |
 | ngspice in `tilat_qcrit`, nine search rounds at tt | 31.5 s |
