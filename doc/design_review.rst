@@ -302,7 +302,7 @@ A part marked not built yet stays on the pending list (``signoff/pending``) unti
      - Ordinary cells of 8 to 28 transistors stopped: an XOR2 of transmission gates, an AOI22 at 0.30 um, XOR3, a half adder, a full adder and a D flip-flop. A Via1's Metal1 (0.24 um tall) beside a 0.21 um wire at an L-turn leaves a 0.125 by 0.015 um slot that the kit's deck flags, and the router banned the item after it, which was the terminal's only way in, so the net found no path in every iteration.
      - high
      - Met. A gap closer than the spacing between two items of one net, facing along at least a wire width and clear of other nets, is filled with metal of that net, and a filler that comes near another net's wiring counts as shared. The target of a path is never the item banned, and a net that finds only notched paths sits out one iteration while the others move. The half adder routed with that. The thin AOI22 routes since the slower present cost (DR-72), and the XOR2 of transmission gates once it grows a site in its crowded gap (DR-79).
-     - ``tests/route.test`` cases ``route-fill-*``; ``tests/synth.test`` cases ``synth-family-*``, ``synth-probe-XOR2TG`` and ``synth-probe-AOI22M``.
+     - ``tests/route.test`` cases ``route-fill-*``; ``tests/synth.test`` cases ``synth-family-*``; ``tests/dense.test`` cases ``synth-probe-XOR2TG`` and ``synth-probe-AOI22M``.
    * - DR-64
      - A cell that fails took longer than the 60 s budget to say so: a D flip-flop 101 s and XOR3 59 s on one core, because a stuck net kept every order running all 30 iterations at both widths.
      - high
@@ -347,17 +347,17 @@ A part marked not built yet stays on the pending list (``signoff/pending``) unti
      - A 24-device logic cell that the earlier router built stopped in every order in 25 s with 2 to 27 items shared, because a present cost that doubles every iteration froze the nets. With 1.4 times an iteration it built at 12.96 um in 12.9 s, while D flip-flops of 22 and 24 devices still stopped with 8 to 26 shared items.
      - high
      - Met. The present cost grows 1.4 times an iteration beside a history cost, an order gives way after 8 iterations without fewer conflicts or 3 that end with the same items shared (at most 80), and once a quarter of the nets or fewer clash only those are routed again. Growth of 1.3, 1.4, 1.6 and 2.0 was compared on 18 own cases (``doc/template.md``). LOGIC24, written afresh for this row, routes its best order on Metal1 and Metal2 in 14 iterations and builds clean.
-     - ``tests/route.test`` cases ``route-schedule-slow``, ``route-schedule-doubling`` and ``route-schedule-count-short``; ``tests/synth.test`` case ``synth-dense-LOGIC24``; ``cases:drc`` and ``cases:lvs`` in ``signoff/cases.toml``.
+     - ``tests/route.test`` cases ``route-schedule-slow``, ``route-schedule-doubling`` and ``route-schedule-count-short``; ``tests/dense.test`` case ``synth-dense-LOGIC24``; the drc and lvs checks of ``signoff/cases.toml``.
    * - DR-74
      - The same netlist with its device lines reordered scored its orders differently, so a cell built or failed by the order it was written in.
      - medium
      - Met. The placement takes the devices by name, so units, the order search and its ties never see the order of lines.
-     - ``tests/place.test`` case ``place-line-order`` (DLATCH reversed and shuffled) and ``tests/synth.test`` case ``synth-line-order`` (the same ``.mag`` from two orders of lines).
+     - ``tests/place.test`` case ``place-line-order`` (DLATCH reversed and shuffled) and ``tests/dense.test`` case ``synth-line-order`` (the same ``.mag`` from two orders of lines).
    * - DR-79
      - A grown site went to the cell's edge, and conflicts were counted per gap, so a site landed in one copy only: in MAJ3 it would widen one branch's series node, and in TIDFF one slave slice would grow and skew its Q. Copies were also ordered each on their own.
      - medium
      - Partly met. An order that gives way grows one site in the column gap that held the most shared items of its last iteration. A shared item on a column counts in both gaps beside it, and ties go to the leftmost gap. In a cell of copies the counts of all copies are added and the site goes into the same gap of every copy. The copies of a group are still ordered each on their own (identical copies take one order), which comes with TIDFF.
-     - ``tests/place.test`` cases ``place-crowded-*`` and ``place-widen*``; ``tests/synth.test`` case ``synth-grown-site`` (XOR2TG).
+     - ``tests/place.test`` cases ``place-crowded-*`` and ``place-widen*``; ``tests/dense.test`` case ``synth-grown-site`` (XOR2TG).
    * - DR-80
      - Nothing bounded the sites grown, and the synthesis line assumed every cell small.
      - medium
@@ -366,8 +366,8 @@ A part marked not built yet stays on the pending list (``signoff/pending``) unti
    * - DR-81
      - D flip-flops of 22 and 24 devices in one slice still stopped at every width up to six sites wider, because only nets between slices could use Metal3.
      - high
-     - Met. In a cell without groups Metal3 is closed at first and opens to every net when the nets stop settling on Metal1 and Metal2, or when a net has no path there, at the highest step cost. DFFTG, a flip-flop of 24 devices written afresh in the kit's transmission-gate style, builds clean with Metal3 (110 rectangles) in 36.5 to 43.7 s on one core (README, commit 3a87cac). XOR2 and MAJ3, which earlier routed a later order on Metal1 and Metal2, now open Metal3 in their best order (listed misses).
-     - ``tests/route.test`` cases ``route-metal3-in-slice`` and ``route-metal3-unused``; ``tests/synth.test`` cases ``synth-dense-DFFTG`` and ``synth-no-metal3-*``; ``plan:test:synth-no-metal3-XOR2`` and ``plan:test:synth-no-metal3-MAJ3``.
+     - Met. In a cell without groups Metal3 is closed at first and opens to every net when the nets stop settling on Metal1 and Metal2, or when a net has no path there, at the highest step cost. DFFTG, a flip-flop of 24 devices written afresh in the kit's transmission-gate style, builds with Metal3 (110 rectangles) in 36.5 to 43.7 s on one core (README, commit 3a87cac), clean in Magic's DRC and the kit's LVS. The kit's deck finds M1.e twice in it, a wide-metal rule that the router's graph does not hold yet (listed). XOR2 and MAJ3, which earlier routed a later order on Metal1 and Metal2, now open Metal3 in their best order (listed misses).
+     - ``tests/route.test`` cases ``route-metal3-in-slice`` and ``route-metal3-unused``; ``tests/dense.test`` cases ``synth-dense-DFFTG``, ``synth-dense-metal3`` and ``synth-no-metal3-*``; ``plan:test:synth-no-metal3-XOR2`` and ``plan:test:synth-no-metal3-MAJ3``; ``cases:drc:DFFTG/M1.e``.
    * - DR-83
      - With Metal3 open inside slices, one TIDFF copy's storage node could detour on Metal3 and gain about 0.75 fF that the other copies lack.
      - medium
@@ -392,7 +392,7 @@ A part marked not built yet stays on the pending list (``signoff/pending``) unti
      - A core cell wider than twice LU.d, whose supply contacts each lie within LU.d of a strap, was still left with the middle of its inner band past LU.d: DFF at 14.88 um had straps near both ends and failed LU.d and LU.d1 in Magic's DRC.
      - medium
      - Met. Wherever the straps leave a band point past LU.d, the supply contact within reach that lies furthest right gets a strap too. DFF now builds clean in Magic's DRC and the kit's deck, with one strap inside.
-     - ``tests/place.test`` cases ``place-band-gap-*`` (a grid step past the limit in both orders) and ``place-strap-middle``; ``tests/synth.test`` case ``synth-dense-DFF``.
+     - ``tests/place.test`` cases ``place-band-gap-*`` (a grid step past the limit in both orders) and ``place-strap-middle``; ``tests/dense.test`` case ``synth-dense-DFF``.
    * - DR-90
      - SERIES16 (one VSS contact at one end of a 13.44 um NMOS row) was written with an LU.d1 error: the strap repair found the band's far end past LU.d, but its only contact was already a strap, so the loop ended without a word. Magic's DRC and the kit's deck both flagged it.
      - high

@@ -174,8 +174,8 @@ proc synthesise {} {
         }
 
         # Route the best orders in turn at the least width. Each order that fails
-        # then grows a site in the column gap that held the most conflicts, in
-        # every copy alike, and all are tried again.
+        # then grows a site in the column gap that held the most conflicts, alike
+        # in the copies of the same groups, and all are tried again.
         set orders [dict get $placement orders]
         set grown [lmap order $orders {expr {[dict exists $order slices]
             ? [lmap slice [dict get $order slices] {list}] : [list {}]}}]

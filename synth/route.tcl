@@ -432,7 +432,6 @@ proc route::prepare {settings} {
             set reserved($other) $fixed($id)
         }
     }
-
     return [array size items]
 }
 
