@@ -368,7 +368,7 @@ named check to fail. Each patch begins with lines saying that it is a deliberate
 
 ## Run times
 
-The whole CI run was measured on 2026-12-23 on a clean clone of commit 7e7ad71, held to
+The whole CI run was measured on 2026-12-23 on a clean clone of commit 50d24e7, held to
 two cores (`taskset -c 0,1`) with an empty HOME, while other work ran on the machine's
 other cores. The bench times are from the sign-off logs of the same kind of run on commit
 1a14a29.
@@ -393,8 +393,9 @@ TIDFF, which has 60 s and is not built yet.
 
 | run | wall time |
 |---|---|
-| `tclsh tests/all.tcl` (stage tests of `.ci/run`) | 153 s |
+| `tclsh tests/all.tcl`, two files at a time (stage tests of `.ci/run`) | 136 s |
+| `make cases`, the dense cases and their DRC and LVS (stage cases) | 63 s |
 | ngspice in `tilat_strike`, one corner | 5.4 s |
 | ngspice in `tilat_qcrit`, nine search rounds at tt | 31.5 s |
-| `signoff run signoff/polyguard.toml` | 61 s |
-| `.ci/run` in all | 221 s |
+| `signoff run signoff/polyguard.toml` | 60 s |
+| `.ci/run` in all | 264 s |
