@@ -175,7 +175,6 @@ test place-score-span {the span term adds each net's extent, with the units in e
 
 # Grown sites: one site more in a gap moves every column right of it
 test place-widen {a site in gap 1 moves the columns right of it by one site} -body {
-    set site [place::get site]
     place::widen [list 0.0 0.5 1.0 1.5] {1}
 } -result [list 0.0 0.5 [expr {1.0 + [place::get site]}] [expr {1.5 + [place::get site]}]]
 
@@ -243,9 +242,9 @@ test place-grow-rest {a gap of the slice of devices in no copy grows there alone
 
 test place-grow-groups {copies of one group grow without the copies of another} -body {
     set kinds {{copy out} {copy gate} {copy out} {copy gate}}
-    set columns {{0.0 1.0 2.0} {4.0 5.0 6.0} {8.0 9.0 10.0} {12.0 13.0 14.0}}
-    list [lindex [place::grow {{} {} {} {}} $kinds $columns 0.0 {4.5 12.2}] 0] \
-        [lindex [place::grow {{} {} {} {}} $kinds $columns 0.0 {8.5 9.5 1.5}] 0]
+    set slices {{0.0 1.0 2.0} {4.0 5.0 6.0} {8.0 9.0 10.0} {12.0 13.0 14.0}}
+    list [lindex [place::grow {{} {} {} {}} $kinds $slices 0.0 {4.5 12.2}] 0] \
+        [lindex [place::grow {{} {} {} {}} $kinds $slices 0.0 {8.5 9.5 1.5}] 0]
 } -result {{{} 0 {} 0} {1 {} 1 {}}}
 
 test place-grow-none {a slice of one column has no gap to grow} -body {
