@@ -18,6 +18,14 @@ STAGE    := .ci/stage
 # Separation of a cell's copies: the min of its locked row separation_CELL
 separation = $(shell awk -v row='separation_$(1)' '/^[ \t]*\[/ {found = 0} /^[ \t]*name[ \t]*=/ {value = $$0; sub(/^[^=]*=[ \t]*/, "", value); sub(/[ \t]*(\#.*)?$$/, "", value); gsub(/"/, "", value); found = (value == row)} found && /^[ \t]*min[ \t]*=/ {value = $$0; sub(/^[^=]*=[ \t]*/, "", value); sub(/[ \t]*(\#.*)?\r?$$/, "", value); print value; exit}' $(LIMITS))
 
+# One Magic run of the synthesiser: cell, folder of cells, output folder,
+# separation; its log goes to the output folder's log/
+synth_run = POLYGUARD_CELL=$(1) POLYGUARD_CELLS=$(2) POLYGUARD_KIT=$(KIT) POLYGUARD_OUT=$(3) \
+	  POLYGUARD_TEMPLATE=$(TEMPLATE) POLYGUARD_SEPARATION="$(4)" \
+	  $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) synth/polyguard.tcl > $(3)/log/$(1).synth.log 2>&1 \
+	  || { grep -h "polyguard:" $(3)/log/$(1).synth.log >&2; exit 1; }; \
+	  grep -h "^polyguard:" $(3)/log/$(1).synth.log
+
 VIEWS := $(foreach cell,$(CELLS),build/mag/$(cell).mag build/gds/$(cell).gds build/lef/$(cell).lef build/cdl/$(cell).cdl)
 
 .PHONY: all library views test unit signoff cases clean kit
@@ -40,22 +48,14 @@ build/mag/%.mag build/gds/%.gds build/lef/%.lef build/cdl/%.cdl: cells/$$*/$$*.s
 	@separation="$(if $(wildcard cells/$*/$*.groups),$(call separation,$*))"; \
 	  if [ -f cells/$*/$*.groups ] && [ -z "$$separation" ]; then \
 	    echo "$*: cells/$*/$*.groups needs a row separation_$* with a min in $(LIMITS)" >&2; exit 1; fi; \
-	  POLYGUARD_CELL=$* POLYGUARD_KIT=$(KIT) POLYGUARD_OUT=build POLYGUARD_TEMPLATE=$(TEMPLATE) \
-	  POLYGUARD_SEPARATION="$$separation" \
-	  $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) synth/polyguard.tcl > build/log/$*.synth.log 2>&1 \
-	  || { grep -h "polyguard:" build/log/$*.synth.log >&2; exit 1; }
-	@grep -h "^polyguard:" build/log/$*.synth.log
+	  $(call synth_run,$*,cells,build,$$separation)
 
 # TILAT at the separation named in the folder, beside the library, and its
 # spacing figures; the library itself is always built at the locked row
 build/study/separation-%/spacing.txt: cells/TILAT/TILAT.sp cells/TILAT/TILAT.cell cells/TILAT/TILAT.groups $(SYNTH) $(TEMPLATE) checks/spacing/spacing.py | kit
 	@mkdir -p build/study/separation-$*/log
 	@echo "synth TILAT at separation $* um"
-	@POLYGUARD_CELL=TILAT POLYGUARD_KIT=$(KIT) POLYGUARD_OUT=build/study/separation-$* POLYGUARD_TEMPLATE=$(TEMPLATE) \
-	  POLYGUARD_SEPARATION="$*" \
-	  $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) synth/polyguard.tcl > build/study/separation-$*/log/TILAT.synth.log 2>&1 \
-	  || { grep -h "polyguard:" build/study/separation-$*/log/TILAT.synth.log >&2; exit 1; }
-	@grep -h "^polyguard:" build/study/separation-$*/log/TILAT.synth.log
+	@$(call synth_run,TILAT,cells,build/study/separation-$*,$*)
 	@echo "spacing TILAT at separation $* um"
 	@$(PYTHON_EXE) checks/spacing/spacing.py --gds build/study/separation-$*/gds TILAT > $@.part
 	@mv $@.part $@
@@ -69,11 +69,7 @@ CASE_VIEWS := $(foreach cell,$(CASES),build/cases/mag/$(cell).mag build/cases/le
 build/cases/mag/%.mag build/cases/gds/%.gds build/cases/lef/%.lef build/cases/cdl/%.cdl: tests/cases/synth/$$*/$$*.sp tests/cases/synth/$$*/$$*.cell $(SYNTH) $(TEMPLATE) | kit
 	@mkdir -p build/cases/log
 	@echo "synth $* (case)"
-	@POLYGUARD_CELL=$* POLYGUARD_CELLS=tests/cases/synth POLYGUARD_KIT=$(KIT) POLYGUARD_OUT=build/cases \
-	  POLYGUARD_TEMPLATE=$(TEMPLATE) \
-	  $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) synth/polyguard.tcl > build/cases/log/$*.synth.log 2>&1 \
-	  || { grep -h "polyguard:" build/cases/log/$*.synth.log >&2; exit 1; }
-	@grep -h "^polyguard:" build/cases/log/$*.synth.log
+	@$(call synth_run,$*,tests/cases/synth,build/cases,)
 
 cases: build/lef/polyguard_site.lef
 	-@$(MAKE) --no-print-directory -k $(CASE_VIEWS)

@@ -45,21 +45,29 @@ foreach {cell folder} {NAND2 cases NOR2 cases AOI21 cases OAI21 cases MUX2 cases
     } -result 0
 }
 
-# One netlist in two orders of its device lines builds the same layout
-proc reordered {cell folder order} {
+# Copy a case cell into a folder of cells, its netlist text passed through a command
+proc case_copy {cell folder transform} {
     global case_cells
-    set lines [split [string trim [read [set handle [open [file join $case_cells $cell $cell.sp]]]]] "\n"]
-    close $handle
-    set devices [lsearch -all -inline -regexp $lines {^X}]
-    set others [lsearch -all -inline -not -regexp $lines {^X}]
-    set moved [lmap k $order {lindex $devices $k}]
     file mkdir [file join $folder $cell]
     file copy -force [file join $case_cells $cell $cell.cell] [file join $folder $cell]
+    set handle [open [file join $case_cells $cell $cell.sp]]
+    set text [read $handle]
+    close $handle
     set handle [open [file join $folder $cell $cell.sp] w]
-    puts $handle [join [concat [lrange $others 0 end-1] $moved [lrange $others end end]] "\n"]
+    puts -nonewline $handle [{*}$transform $text]
     close $handle
 }
 
+# Netlist text with its device lines in the given order, the others in place
+proc devices_in {order text} {
+    set lines [split [string trim $text] "\n"]
+    set devices [lsearch -all -inline -regexp $lines {^X}]
+    set others [lsearch -all -inline -not -regexp $lines {^X}]
+    set moved [lmap k $order {lindex $devices $k}]
+    return "[join [concat [lrange $others 0 end-1] $moved [lrange $others end end]] "\n"]\n"
+}
+
+# One netlist in two orders of its device lines builds the same layout
 proc layout_text {magfile} {
     set handle [open $magfile]
     set text [read $handle]
@@ -70,8 +78,8 @@ proc layout_text {magfile} {
 test synth-line-order {DLATCH with its device lines reversed builds the same .mag} -body {
     set given [file join $scratch order_given]
     set turned [file join $scratch order_turned]
-    reordered DLATCH [file join $given cells] {0 1 2 3 4 5 6 7 8 9 10 11}
-    reordered DLATCH [file join $turned cells] {11 10 9 8 7 6 5 4 3 2 1 0}
+    case_copy DLATCH [file join $given cells] {devices_in {0 1 2 3 4 5 6 7 8 9 10 11}}
+    case_copy DLATCH [file join $turned cells] {devices_in {11 10 9 8 7 6 5 4 3 2 1 0}}
     lassign [synth DLATCH $given cells [file join $given cells]] first
     lassign [synth DLATCH $turned cells [file join $turned cells]] second
     list $first $second [expr {[layout_text [file join $given mag DLATCH.mag]]
@@ -111,23 +119,11 @@ test synth-rounds {orders give way at most route_tries times in each of site_lim
 } -result {1 1 1 1}
 
 # Net names that hold the characters of a glob pattern route as any other
-proc renamed {cell folder map} {
-    global case_cells
-    file mkdir [file join $folder $cell]
-    file copy -force [file join $case_cells $cell $cell.cell] [file join $folder $cell]
-    set handle [open [file join $case_cells $cell $cell.sp]]
-    set text [read $handle]
-    close $handle
-    set handle [open [file join $folder $cell $cell.sp] w]
-    puts -nonewline $handle [string map $map $text]
-    close $handle
-}
-
 test synth-net-brackets {MUX2 with brackets in its inner net names builds as with plain names} -body {
     set brackets [file join $scratch brackets]
     set plain [file join $scratch plain]
-    renamed MUX2 [file join $brackets cells] {middle {mid[0]} zero_low {zl[1]} one_low {ol[2]}}
-    renamed MUX2 [file join $plain cells] {middle mid_0_ zero_low zl_1_ one_low ol_2_}
+    case_copy MUX2 [file join $brackets cells] {string map {middle {mid[0]} zero_low {zl[1]} one_low {ol[2]}}}
+    case_copy MUX2 [file join $plain cells] {string map {middle mid_0_ zero_low zl_1_ one_low ol_2_}}
     lassign [synth MUX2 $brackets cells [file join $brackets cells]] first
     lassign [synth MUX2 $plain cells [file join $plain cells]] second
     list $first $second [expr {[layout_text [file join $brackets mag MUX2.mag]]
