@@ -443,3 +443,8 @@ A part marked not built yet stays on the pending list (``signoff/pending``) unti
      - medium
      - Tests added. The reviewer's changes to ``synth/route.tcl`` and ``synth/place.tcl`` were run again against ``tests/route.test`` and ``tests/place.test`` with them: the stall count, the frozen count and comparison, ``allowed`` ignoring ``metal3_open``, the middles and their reset, the tie order, the unique nearest gap and grown gaps of slices now fail them. These still pass them and stand as named: the limit of 80 to 60, the quarter rule skipped or halved, the frozen count starting at 0, ``best`` and ``again`` not reset when Metal3 opens, ``site_limit`` 2 to 1 (the rounds test counts with the limit it reads) and the equivalent 0 floor. The search calls ``price`` again, so its change no longer applies. The ``synth/polyguard.tcl`` changes were not run again: the offset and the growth of copies, groups and the rest slice now sit in ``place::grow`` with tests of their own, the rounds are counted by ``synth-rounds`` and the Metal3 message is read by ``synth-dense-metal3``. A failure with no conflicts and an order whose drawing fails stand as named.
      - ``tests/route.test`` cases ``route-shared-stop``, ``route-crowded``, ``route-crowded-reset`` and ``route-centre``; ``tests/place.test`` cases ``place-crowded-copies-alike``, ``place-crowded-set-first``, ``place-grow-*`` and ``place-draw-order-grown``; ``tests/dense.test`` cases ``synth-rounds`` and ``synth-dense-metal3``.
+   * - DR-100
+     - The documents let a user tie D1 to D3 to one driver; a strike on that net opens all three gates and upsets TILAT.
+     - medium
+     - Met: ``hardening/sizing.md`` and ``doc/seu.md`` require a gate per D pin.
+     - No bench; documents only.

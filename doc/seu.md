@@ -120,7 +120,8 @@ at ss, against no upset of TILAT up to 3 pC.
 - Only one node is struck at a time. Charge that reaches drains of two copies is what the
   separation rule in `hardening/separation.md` is for.
 - D and the clock pins are driven by ideal sources and the Q pins are unloaded. Strikes on
-  clock buffers and output drivers belong to TIDFF's bench.
+  clock buffers and output drivers belong to TIDFF's bench. Each D pin has a source of its
+  own. A strike on one net that feeds all three D pins upsets TILAT (see TILAT sizing).
 - The planted fault `tilat_guard_reads_nq1_twice` makes guard-gate 1 read nQ1 on both
   inputs. In the same sign-off run it leaves the four strikes at Q1 and nQ1 unrecovered at
   both corners, and the sign-off's `faults` check requires `spec:tilat_recovery` to fail.

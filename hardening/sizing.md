@@ -35,9 +35,11 @@ NMOS stays at 0.54 um and loads the clock lightly. The inverters have a PMOS no 
 their NMOS. That puts their switching point below VDD/2, so nQ falls early in a write of
 1, and keeps the gate load on Q small.
 
-Drive D from a gate at least as strong as INV_X1 (the sizes of the kit's sg13g2_inv_1).
-A gate with series PMOS, such as a two-input NOR, writes 1 more weakly than the bench
-assumes.
+Drive each D pin from a gate of its own, at least as strong as INV_X1 (the sizes of the
+kit's sg13g2_inv_1). Never tie D1, D2 and D3 to one net. A strike on such a net while the
+latch holds drives it past a rail, opens all three transmission gates and upsets TILAT,
+and one gate on all three pins fails to write 1 at ss, 1.08 V, -40 C. A gate with series
+PMOS, such as a two-input NOR, writes 1 more weakly than the bench assumes.
 
 ## Criterion
 
